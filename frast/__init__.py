@@ -1,0 +1,2 @@
+class FrastError(Exception):
+    """An input that Frast cannot use; the message says which and why."""

@@ -1,0 +1,5 @@
+import sys
+
+from frast.cli import main
+
+sys.exit(main())

@@ -1,0 +1,76 @@
+import argparse
+import sys
+from pathlib import Path
+
+from frast import FrastError, kit, spec
+
+
+def command_size(arguments):
+    from frast.defuzz import sizing
+    path = Path(arguments.out)
+    sizing.write_sizes(sizing.size_scalers(), path)
+    print(f"frast: wrote {path}")
+
+
+def command_schematic(arguments):
+    from frast.defuzz import scalers, sizing
+    sizes = sizing.read_sizes(arguments.sizes)
+    out = Path(arguments.out)
+    scalers.write_views(sizes, out / "xschem" / "scalers.sch", out / "xschem" / "scalers.sym",
+                        out / "cells" / "scalers.spice")
+    print(f"frast: wrote the scalers schematic, symbol and netlist under {out}")
+
+
+def command_bench(arguments):
+    from frast.defuzz import scalers, sizing
+    sizes = sizing.read_sizes(arguments.sizes)
+    out = Path(arguments.out)
+    out.mkdir(parents=True, exist_ok=True)
+    (out / "scaler_dc.sp").write_text(scalers.bench_dc(sizes))
+    (out / "scaler_release.sp").write_text(scalers.bench_release(sizes))
+    print(f"frast: wrote the scaler benches under {out}")
+
+
+def command_layout(arguments):
+    from frast.defuzz import scalers_layout, sizing
+    sizes = sizing.read_sizes(arguments.sizes)
+    path = Path(arguments.out) / "scalers.gds"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    scalers_layout.draw(sizes, path)
+    print(f"frast: wrote {path}")
+
+
+def parser():
+    top = argparse.ArgumentParser(prog="frast", description="Sizing and views of current-mode analog cells")
+    top.add_argument("--kit", help="process kit (default: the kit that the specification names)")
+    top.add_argument("--limits", default=str(spec.LIMITS), help="the locked specification")
+    commands = top.add_subparsers(dest="command", required=True)
+
+    size = commands.add_parser("size", help="size the cells and write the sizing table")
+    size.add_argument("--out", default="build/design/sizes.toml")
+    size.set_defaults(run=command_size)
+
+    for name, run, default, words in (
+            ("schematic", command_schematic, "build", "write xschem schematics, symbols and netlists"),
+            ("bench", command_bench, "build/benches", "write the ngspice benches"),
+            ("layout", command_layout, "build/gds", "draw the layouts")):
+        sub = commands.add_parser(name, help=words)
+        sub.add_argument("--sizes", default="build/design/sizes.toml")
+        sub.add_argument("--out", default=default)
+        sub.set_defaults(run=run)
+    return top
+
+
+def main(argv=None):
+    arguments = parser().parse_args(argv)
+    try:
+        if arguments.kit is not None:
+            kit.check_kit_name(arguments.kit)
+        else:
+            spec.read_limits(arguments.limits)
+        kit.pdk_root()
+        arguments.run(arguments)
+    except FrastError as error:
+        print(f"frast: error: {error}", file=sys.stderr)
+        return 2
+    return 0

@@ -1,0 +1,3 @@
+# A specification that names a kit Frast does not size for.
+kind = "analog"
+kit = "nokit"

@@ -1,0 +1,4 @@
+* A mismatch library without the beta term of sg13g2_hv_pmos.
+.param sg13g2_hv_pmos_delvto_mm  = 0.0045
+.param sg13g2_hv_pmos_dw_mm      = 3e-9
+.param sg13g2_hv_pmos_dl_mm      = 3e-9

@@ -1,0 +1,64 @@
+# Scalers and adders
+
+The `scalers` cell holds the five scalers of the defuzzifier and the wired adders NUM and DEN. Scaler k is a wide-swing pMOS cascode mirror of equal sg13_hv_pmos units: one input unit, k units to NUM and one unit to DEN, 25 units in all. NUM and DEN are metal joins inside the cell.
+
+## Ports
+
+| port | function |
+|---|---|
+| VDD | supply, sources of every mirror and the NWell |
+| VSS | substrate ring |
+| H1 to H5 | current inputs; the block sources h_k out of the pin into the driving sink |
+| NUM | sum of k * h_k, towards the multiplier-divider |
+| DEN | sum of h_k, towards the multiplier-divider |
+| VCP_IN | gate bias of the five input cascodes |
+| VCP_OUT | gate bias of the 20 output cascodes |
+
+## Unit
+
+A unit is two parallel chains, each from VDD a mirror of two series segments and then a cascode. The series segments keep every instance inside the kit's stated model range (L up to 10 um) while the unit has the long channel that matching needs. `frast size` picks the smallest gate area that meets the sigma target with a 10 % design margin, with the input unit's Vsg at 10 uA no higher than 1.75 V (the pin table's "about VDD - 1.7 V"). The sizing table is `design/sizes.toml`, written by `make size`.
+
+| item | value |
+|---|---|
+| chain | 6.0 um wide, mirror 2 x 9.0 um, cascode 1.0 um |
+| mirror gate area of a unit | 216 um2 |
+| predicted sigma(dI/I) of one unit at 5 uA | 0.096 % against 0.11 % |
+| Vsg of a unit at 10 uA, tt and ss at 3.0 V | 1.725 V and 1.801 V |
+| cascode bias | VDD - 2.1 V on both lines |
+
+The prediction weighs the two series segments by their own gate sensitivities and adds the kit's absolute width and length spread. The whole-area Pelgrom formula gives 0.085 % for the same unit, which the Monte Carlo of tests/test_sizing.py (200 pairs, seed 1) shows to be low.
+
+At 1 uA the input cascode leaves saturation at VCP = VDD - 2.1 V, because no single bias keeps both the mirror at 10 uA (ss) and the input cascode at 1 uA (tt) saturated. The nominal ratio error at 1 uA stays small (below), and the row's heights start at 2 uA.
+
+## Layout
+
+The units sit in one common-centroid array of five rows of five, with a dummy chain at each row end. For every scaler, the centroid of all its units, of its NUM units and of its input unit with its DEN unit lies at the array centre. NWell ties run between the rows, a P+ ring on VSS surrounds the NWell, and the signals run in Metal2 over the devices to Metal3 trunks at the centre of the top edge.
+
+The cell is 241.8 x 38.6 um, 9,344 um2. The plan budgeted 8,500 um2 for it, and the 6.0 um by 2 x 9.0 um chains of the final sizing make it larger. The layout generator estimates the VDD drop at 250 uA as 0.58 mV with the worst-case sheet resistance (`python3 -m frast.defuzz.scalers_layout -v`).
+
+The kit's full DRC deck also reports the chip-level density rules on the bare cell. Run by hand on default settings it reports the minimum metal densities, which need fill, and AFil.g1, since the array is about 80 % Activ against the 55 % maximum over the chip. The signoff run leaves density to cells marked `density = true`, and this cell is not a finished tile. The Activ density of the top level has to be planned with the floorplan.
+
+## Results
+
+Figures of `signoff run signoff/defuzz.toml` on the extracted netlist with parasitics (`make check`):
+
+| row | figure | limit |
+|---|---|---|
+| scaler_ratio_tt | 0.074 % at tt | 0.5 % |
+| scaler_ratio_mc (stretch) | 0.17 to 0.65 % over 40 draws, 4 draws over the limit | 0.5 % |
+| scaler_release | 1.243 at tt, 1.235 at slow, 1.250 at fast | 1.5 |
+
+The worst ratio error at 1 uA, which the bench prints apart as ratio_error_1ua_pct, is 0.031 % at tt in the same run.
+
+The stretch row misses in 4 of 40 draws. In the worst draw the largest error is the DEN copy of scaler 1 at 2 uA, the lowest height of the row, where gm/ID is highest. The untrimmable part of the scaler spread is judged where it matters, in defuzz_error_mc, once the top is built.
+
+## Power-up of the cascode bias
+
+The reference holds the cascodes off until the drivers of the multiplier-divider can regulate. With one shared cascode line the input cascodes go off too, the external sinks pull the H pins and mirror gates to VSS, and on release the outputs surge. We therefore split the line. VCP_IN stays biased, and only VCP_OUT is held at VDD and then released. The bench scaler_release holds VCP_OUT at VDD for 10 us, releases it over 1 us with every height at 5 uA, and prints the peak of NUM or DEN over its settled value.
+
+| lines | release_peak_ratio on the schematic (tt, slow, fast) |
+|---|---|
+| VCP_IN and VCP_OUT apart | 1.25, 1.24, 1.26 |
+| one shared line (planted fault shared_cascode_bias) | 4.44, 3.75, 5.15 |
+
+The first row comes from `signoff sim signoff/defuzz.toml scaler_release --schematic --samples 0` at each corner. The second comes from the same command in a copy of the project with tests/faults/shared_cascode_bias.patch applied and `make views` run. A faster release raises the surge. The same deck with a 100 ns release, run once through frast's ngspice runner on the schematic at tt, gave 1.76. The reference must therefore release VCP_OUT over at least 1 us.
