@@ -36,7 +36,7 @@ The units sit in one common-centroid array of five rows of five, with a dummy ch
 
 The cell is 241.8 x 38.6 um, 9,344 um2. The plan budgeted 8,500 um2 for it, and the 6.0 um by 2 x 9.0 um chains of the final sizing make it larger. The layout generator estimates the VDD drop at 250 uA as 0.58 mV with the worst-case sheet resistance (`python3 -m frast.defuzz.scalers_layout -v`).
 
-The kit's full DRC deck also reports the chip-level density rules on the bare cell. Run by hand on default settings it reports the minimum metal densities, which need fill, and AFil.g1, since the array is about 80 % Activ against the 55 % maximum over the chip. The signoff run leaves density to cells marked `density = true`, and this cell is not a finished tile. The Activ density of the top level has to be planned with the floorplan.
+The kit's full DRC deck also reports the chip-level density rules on the bare cell. Run through run_drc.py on its default settings, outside signoff, it reports the minimum metal densities, which need fill, and AFil.g1, the 55 % maximum of Activ. Activ covers 83 % of the cell's bounding box (klayout.db on build/gds/scalers.gds). The signoff run leaves density to cells marked `density = true`, and this cell is not a finished tile. The Activ density of the top level has to be planned with the floorplan.
 
 ## Results
 
