@@ -56,4 +56,4 @@ The figures below come from one whole `signoff run signoff/defuzz.toml`, as `mak
 
 `doc/scalers.md` describes the cell and its figures, and `doc/design_review.rst` lists the review findings and what covers each.
 
-On this machine, `.ci/run` on a clean clone, held to 2 cores with taskset and run with an empty HOME, took 8 min 46 s against CI's bound of 60 minutes. Its signoff run reported 229 s for spec and 233 s for faults.
+On this machine, `.ci/run` on a clean clone, held to 2 cores with taskset and run with an empty HOME, took 8 min 46 s and 7 min 40 s in two timed runs, against CI's bound of 60 minutes. In the first, the signoff run reported 229 s for spec and 233 s for faults.
