@@ -4,15 +4,15 @@ BUILD := build
 SIZES := $(BUILD)/design/sizes.toml
 
 # Committed views and the built files that they must equal.
-VIEWS := design/sizes.toml xschem/scalers.sch xschem/scalers.sym cells/scalers.spice \
+VIEWS := design/sizes.toml doc/sizing.md xschem/scalers.sch xschem/scalers.sym cells/scalers.spice \
 	benches/scaler_dc.sp benches/scaler_release.sp
 
-.PHONY: all size schematic bench layout views test signoff check clean
+.PHONY: all size schematic bench layout views test signoff check clean fit
 
 all: size schematic bench layout
 
 size:
-	$(FRAST) size --out $(SIZES)
+	$(FRAST) size --out $(SIZES) --report $(BUILD)/doc/sizing.md
 
 schematic: size
 	$(FRAST) schematic --sizes $(SIZES) --out $(BUILD)
@@ -22,6 +22,10 @@ bench: size
 
 layout: size
 	$(FRAST) layout --sizes $(SIZES) --out $(BUILD)/gds
+
+# Not part of all: the fitted table is committed, and the fit runs again when the kit changes.
+fit:
+	$(FRAST) fit --out design/matching.toml
 
 views: all
 	for view in $(VIEWS); do cp $(BUILD)/$$view $$view; done

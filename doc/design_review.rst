@@ -33,8 +33,9 @@ First review
      - high
      - A budget per row, 1.00 % exactly for the multiplier-divider, stated as the tightest row
        with its levers and the rule for a row out of reach.
-     - Still to come: md_error_mc in every signoff run, and the budget from the fitted numbers
-       in the sizing report (``defuzz:spec:md_error_mc*``, ``todo:check:matching_fit``).
+     - The sizing report (``doc/sizing.md``, written by ``frast size``) prints each row's
+       budget from the fitted numbers, and says that md_error_mc's does not close. Still to
+       come: md_error_mc in every signoff run (``defuzz:spec:md_error_mc*``).
    * - 3
      - The calibration was held only to within one code of an exhaustive search. One code off
        leaves up to 1.5 steps, 2.1 % of full scale, which fails both error rows while the test
@@ -49,15 +50,20 @@ First review
      - medium
      - Design centre between codes 7 and 8, with a symmetric range that the sizing sets from the
        corner shift and 3.5 sigma.
-     - Still to come: md_error_corners and defuzz_error_corners at slow and fast, and the trim
-       need against the range in the sizing report.
+     - ``frast size`` sets the design centre between codes 7 and 8 and the range from the larger
+       need, and the sizing report prints each need against the range at tt, slow and fast
+       (tests/test_trim.py holds a need one step beyond the range as unmet). Still to come:
+       md_error_corners and defuzz_error_corners at slow and fast.
    * - 5
      - The trim range left out the reference's own mismatch. A 1:8 core with few instances puts
        about 2.5 % sigma on c1, so 3.5 sigma at tt is about 12 %, beyond the top code.
      - medium
      - The reference core is sized for about 1 % sigma, and the range covers loop and reference
        together.
-     - Still to come: the matching fit of the core, md_error_mc and defuzz_error_mc.
+     - ``frast size`` sizes the core's instances for c1's own sigma of 1 % or less from the fit,
+       and the trim range covers loop and reference together. tests/test_reference.py holds the
+       predicted sigma against 40 draws of a schematic core and the predicted corner shift
+       against corner runs of it. Still to come: md_error_mc and defuzz_error_mc.
    * - 6
      - VDD ramp. DEN and Iy push current into W and Y before DW (about 1.5 V) and DY (about
        2.2 V) regulate, so Vce of QW reaches about 1.4 V and Vce of QY 1.26 to 1.4 V.
@@ -73,29 +79,36 @@ First review
      - medium
      - Compensation at Y as well as W, with follower currents sized from stability at the
        fastest point.
-     - Still to come: md_settle, whose steps at Ix = 150 uA and Iw = 50 uA fail a ringing loop.
+     - ``frast size`` sizes both followers and the collector capacitances from the stability
+       rule at each loop's fastest point (sizing report, "Drivers and compensation"). Still to
+       come: md_settle, whose steps at Ix = 150 uA and Iw = 50 uA fail a ringing loop.
    * - 8
      - DW loop. Compensating with a 5 to 10 uA follower needs 18 to 40 pF at W, which gives a
        time constant of 60 to 125 ns at Iw = 8 uA and about 690 ns to settle the h3 step.
      - high
      - Followers raised (DW tail about 60 uA, DY about 20 uA) and C_W near 3 pF.
-     - Still to come: settle_corners, settle_mc and md_settle at Iw = 5 uA.
+     - ``frast size`` picks the least follower current that keeps the lag of the DEN path over
+       the h3 step within 5 ns, with C_Y raised to match part of it (sizing report). Still to
+       come: settle_corners, settle_mc and md_settle at Iw = 5 uA.
    * - 9
      - Area as a bounding box. A ring of 76 dummies around 320 HBTs adds about 3,600 um2, and the
        plan's own total became about 40,600 um2.
      - high
      - HBT array capped at 15,000 um2 with dummies and ties, area budget recomputed to about
        34,000 um2.
-     - Still to come: the area row once the top is laid out (``defuzz:spec:area``). The area of
-       the scalers cell is in the README's figure table.
+     - The sizing report prints the area budget with dummies and ties and the first floorplan's
+       box, which is over the limit as the parts are sized now. Still to come: the area row once
+       the top is laid out (``defuzz:spec:area``). The area of the scalers cell is in the
+       README's figure table.
    * - 10
      - h4 = 5 uA alone. gm/ID is about 4.2 /V at 5 uA, so a unit sized at 10 uA has 0.18 %
        sigma, and the untrimmable scaler spread reaches 0.7 to 0.8 % against 0.6 %.
      - medium
      - Units sized for 0.11 % at 5 uA, cascodes small.
-     - ``frast size`` (design/sizes.toml), the Monte Carlo of a unit pair in
-       tests/test_sizing.py, scaler_ratio_tt after extraction and the stretch row
-       scaler_ratio_mc in every signoff run. defuzz_error_mc is still to come.
+     - ``frast size`` with the fitted sg13_hv_pmos matching (design/sizes.toml), the Monte
+       Carlo of a unit pair in tests/test_sizing.py, scaler_ratio_tt after extraction and the
+       stretch row scaler_ratio_mc in every signoff run. The sizing report gives the scaler
+       spread after calibration at the worst code. defuzz_error_mc is still to come.
    * - 11
      - CI time. About 27,000 DC points and 50 transients on netlists with about 250 VBIC HBTs
        leave about 0.1 s a point on 2 cores.
@@ -115,7 +128,8 @@ First review
        0.96 V.
      - low
      - Flagged by the sizing report and stated in the datasheet.
-     - Still to come with the sizing of the loop (``todo:check:matching_fit``).
+     - The sizing report flags every position below the kit's stated Vbe at each end of its
+       current range, the reference core's positions included. The datasheet is still to come.
    * - 14
      - Output mirror. One unit at 25 uA would need about 2.1 V of headroom.
      - low

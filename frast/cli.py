@@ -2,14 +2,18 @@ import argparse
 import sys
 from pathlib import Path
 
-from frast import FrastError, kit, spec
+from frast import FrastError, kit, matching, spec
 
 
 def command_size(arguments):
-    from frast.defuzz import sizing
+    from frast.defuzz import report, sizing
+    table = matching.read_table(arguments.matching)
+    found = sizing.size_defuzzifier(table, spec.read_limits(arguments.limits))
+    text = report.text(found)
     path = Path(arguments.out)
-    sizing.write_sizes(sizing.size_scalers(), path)
-    print(f"frast: wrote {path}")
+    sizing.write_sizes(found.sizes, path)
+    report.write(text, arguments.report)
+    print(f"frast: wrote {path} and {arguments.report}")
 
 
 def command_schematic(arguments):
@@ -40,6 +44,15 @@ def command_layout(arguments):
     print(f"frast: wrote {path}")
 
 
+def command_fit(arguments):
+    from frast import fit
+    if arguments.jobs is not None and arguments.jobs < 1:
+        raise FrastError(f"--jobs {arguments.jobs}: at least one worker is needed")
+    path = Path(arguments.out)
+    fit.fit_matching(path, arguments.jobs)
+    print(f"frast: wrote {path}")
+
+
 def parser():
     top = argparse.ArgumentParser(prog="frast", description="Sizing and views of current-mode analog cells")
     top.add_argument("--kit", help="process kit (default: the kit that the specification names)")
@@ -48,7 +61,14 @@ def parser():
 
     size = commands.add_parser("size", help="size the cells and write the sizing table")
     size.add_argument("--out", default="build/design/sizes.toml")
+    size.add_argument("--report", default="build/doc/sizing.md")
+    size.add_argument("--matching", default=str(matching.DEFAULT), help="the fitted matching table")
     size.set_defaults(run=command_size)
+
+    fit = commands.add_parser("fit", help="fit the local matching to Monte Carlo runs of the kit's mismatch models")
+    fit.add_argument("--out", default=str(matching.DEFAULT))
+    fit.add_argument("--jobs", type=int, default=None, help="runs at a time (default: the number of cores)")
+    fit.set_defaults(run=command_fit)
 
     for name, run, default, words in (
             ("schematic", command_schematic, "build", "write xschem schematics, symbols and netlists"),

@@ -179,15 +179,17 @@ def device_node(prefix, unit, part):
     return f"n.x{prefix}c0.n{unit.device}"
 
 
-def deck_head(title, process, vdd, temperature, mismatch=False, seed=None):
+def deck_head(title, process, vdd, temperature, mismatch=False, seed=None, hbt="typ", res="typ"):
+    """Title, options, temperature and the kit's corner sections, and a supply unless vdd is None."""
     lines = [f"* {title}"]
     if seed is not None:
         lines.append(f".option seed={seed}")
     # Sparse 1.3 spends most of a deck of many units in reordering, so we ask for KLU.
     lines.append(".option klu reltol=1e-6")
     lines.append(f".temp {temperature:g}")
-    lines += kit.corner_lib_lines(process=process, mismatch=mismatch)
-    lines.append(f"VDD vdd 0 {vdd:g}")
+    lines += kit.corner_lib_lines(process=process, hbt=hbt, res=res, mismatch=mismatch)
+    if vdd is not None:
+        lines.append(f"VDD vdd 0 {vdd:g}")
     return lines
 
 
@@ -321,11 +323,29 @@ def typical_points(units, vcps, rules, folder):
     return results
 
 
+def gm_over_id_points(unit, vcp_below_vdd_v, currents_a, process, vdd, temperature, folder):
+    """gm/ID of a unit as a diode at each current, from one sweep that steps each current up and down."""
+    steps = []
+    for current in currents_a:
+        share = current / unit.chains
+        steps += [share * (1 + CURRENT_STEP), share * (1 - CURRENT_STEP)]
+    lines = deck_head("mirror unit gm/ID", process, vdd, temperature)
+    lines += ["Vstep step 0 0", f"VCP vdd vcp {vcp_below_vdd_v:g}"]
+    lines += unit_lines(one_chain(unit), "a", "g", "g", "vcp", "vdd")
+    lines.append(f"B0 g 0 I = {pwl(steps)}")
+    columns = run_table(lines, [f"dc Vstep 0 {len(steps) - 1} 1", "let vsg = v(vdd) - v(g)"], ["vsg"], folder,
+                        "gm_over_id")
+    vsg = columns["vsg"]
+    if len(vsg) != len(steps):
+        raise FrastError(f"the gm/ID sweep in {folder} has {len(vsg)} points, not {len(steps)}")
+    spread = math.log((1 + CURRENT_STEP) / (1 - CURRENT_STEP))
+    return [spread / (vsg[2 * index] - vsg[2 * index + 1]) for index in range(len(currents_a))]
+
+
 # ASSESSMENT AND SEARCH
 
-def assess(units, rules, folder, parameters=None):
-    """Assess candidate units against the rules, in the order given."""
-    parameters = parameters or matching.kit_parameters(rules.device)
+def assess(units, rules, folder, parameters):
+    """Assess candidate units against the rules, in the order given, with the device's fitted matching."""
     folder = Path(folder)
     found = [Assessment(unit) for unit in units]
     for item in found:
@@ -381,9 +401,8 @@ def assess(units, rules, folder, parameters=None):
     return found
 
 
-def size_unit(rules, grid, folder, parameters=None):
+def size_unit(rules, grid, folder, parameters):
     """The candidate of smallest gate area that meets the rules, and how many were assessed."""
-    parameters = parameters or matching.kit_parameters(rules.device)
     candidates = grid.units(rules.device)
     for start in range(0, len(candidates), BATCH):
         batch = candidates[start:start + BATCH]

@@ -1,19 +1,13 @@
-import tomllib
 from pathlib import Path
 
-from frast import FrastError, kit
+from frast import FrastError, kit, tables
 
 LIMITS = Path("signoff/defuzz.limits.toml")
 
 
 def read_limits(path=LIMITS):
     path = Path(path)
-    try:
-        limits = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise FrastError(f"the specification {path} is missing") from None
-    except tomllib.TOMLDecodeError as error:
-        raise FrastError(f"the specification {path} is not valid TOML: {error}") from None
+    limits = tables.read_toml(path, "the specification")
     if "kit" not in limits:
         raise FrastError(f"the specification {path} names no kit")
     kit.check_kit_name(limits["kit"])

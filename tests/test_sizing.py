@@ -11,6 +11,7 @@ from frast.defuzz import sizing as defuzz_sizing
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 SIZES = ROOT / "design" / "sizes.toml"
+MATCHING = ROOT / "design" / "matching.toml"
 
 PAIRS = 200
 SEED = 1
@@ -33,6 +34,7 @@ class SizingTest(unittest.TestCase):
     def setUpClass(cls):
         cls.folder = tempfile.TemporaryDirectory(prefix="frast_sizing_")
         cls.sizes = defuzz_sizing.read_sizes(SIZES)
+        cls.parameters = matching.read_table(MATCHING).mos_parameters(defuzz_sizing.RULES.device)
         cls.unit = defuzz_sizing.scaler_unit(cls.sizes)
         lengths = defuzz_sizing.GRID.segment_lengths_um
         widths = defuzz_sizing.GRID.chain_widths_um
@@ -40,7 +42,8 @@ class SizingTest(unittest.TestCase):
                                           - (lengths[1] - lengths[0]))
         cls.narrower = dataclasses.replace(cls.unit, chain_width_um=cls.unit.chain_width_um - (widths[1] - widths[0]))
         cls.chosen, cls.shorter_found, cls.narrower_found = sizing.assess(
-            [cls.unit, cls.shorter, cls.narrower], defuzz_sizing.RULES, Path(cls.folder.name) / "assess")
+            [cls.unit, cls.shorter, cls.narrower], defuzz_sizing.RULES, Path(cls.folder.name) / "assess",
+            cls.parameters)
 
     @classmethod
     def tearDownClass(cls):
@@ -104,6 +107,10 @@ class SizingTest(unittest.TestCase):
     def test_segment_outside_the_model(self):
         with self.assertRaisesRegex(FrastError, "outside the kit's model range"):
             defuzz_sizing.read_sizes(CASES / "sizing_long_segment.toml")
+
+    def test_missing_table(self):
+        with self.assertRaisesRegex(FrastError, r"the table \[hbt_loop\] is missing"):
+            defuzz_sizing.read_sizes(CASES / "sizing_no_loop.toml")
 
     # MISMATCH LIBRARY
 

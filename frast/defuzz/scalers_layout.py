@@ -542,10 +542,21 @@ def pattern_for(sizes, unit_pitch, row_pitch):
     return Pattern(slots, rows, columns, unit_pitch, row_pitch).anneal()
 
 
-def draw(sizes, path, verbose=False):
+def drawn(sizes):
+    """The drawing of the cell in memory, and its pattern."""
     drawing = Drawing(sizes)
     pattern = pattern_for(sizes, drawing.unit.length() * p.DBU_UM, drawing.pitch * p.DBU_UM)
-    drawing.draw(pattern)
+    return drawing.draw(pattern), pattern
+
+
+def outline_um(sizes):
+    """Width and height of the cell's outline in um."""
+    box = drawn(sizes)[0].outline
+    return box.width() * p.DBU_UM, box.height() * p.DBU_UM
+
+
+def draw(sizes, path, verbose=False):
+    drawing, pattern = drawn(sizes)
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     options = db.SaveLayoutOptions()

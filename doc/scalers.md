@@ -16,17 +16,17 @@ The `scalers` cell holds the five scalers of the defuzzifier and the wired adder
 
 ## Unit
 
-A unit is two parallel chains, each from VDD a mirror of two series segments and then a cascode. The series segments keep every instance inside the kit's stated model range (L up to 10 um) while the unit has the long channel that matching needs. `frast size` picks the smallest gate area that meets the sigma target with a 10 % design margin, with the input unit's Vsg at 10 uA no higher than 1.75 V (the pin table's "about VDD - 1.7 V"). The sizing table is `design/sizes.toml`, written by `make size`.
+A unit is two parallel chains, each from VDD a mirror of two series segments and then a cascode. The series segments keep every instance inside the kit's stated model range (L up to 10 um) while the unit has the long channel that matching needs. `frast size` picks the smallest gate area that meets the sigma target with a 10 % design margin, from the sg13_hv_pmos matching that `frast fit` fitted to the kit's Monte Carlo runs (`design/matching.toml`), with the input unit's Vsg at 10 uA no higher than 1.75 V (the pin table's "about VDD - 1.7 V"). The sizing table is `design/sizes.toml`, written by `make size`.
 
 | item | value |
 |---|---|
 | chain | 6.0 um wide, mirror 2 x 9.0 um, cascode 1.0 um |
 | mirror gate area of a unit | 216 um2 |
-| predicted sigma(dI/I) of one unit at 5 uA | 0.096 % against 0.11 % |
+| predicted sigma(dI/I) of one unit at 5 uA | 0.098 % against 0.11 % |
 | Vsg of a unit at 10 uA, tt and ss at 3.0 V | 1.725 V and 1.801 V |
 | cascode bias | VDD - 2.1 V on both lines |
 
-The prediction weighs the two series segments by their own gate sensitivities and adds the kit's absolute width and length spread. The whole-area Pelgrom formula gives 0.085 % for the same unit, which the Monte Carlo of tests/test_sizing.py (200 pairs, seed 1) shows to be low.
+The prediction weighs the two series segments by their own gate sensitivities and adds the fitted absolute width and length spread. The whole-area Pelgrom formula gives 0.087 % for the same unit, which the Monte Carlo of tests/test_sizing.py (200 pairs, seed 1) shows to be low.
 
 At 1 uA the input cascode leaves saturation at VCP = VDD - 2.1 V, because no single bias keeps both the mirror at 10 uA (ss) and the input cascode at 1 uA (tt) saturated. The nominal ratio error at 1 uA stays small (below), and the row's heights start at 2 uA.
 
