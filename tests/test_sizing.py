@@ -63,6 +63,14 @@ class SizingTest(unittest.TestCase):
                         f"Monte Carlo sigma {measured:.4%} over {PAIRS} pairs (seed {SEED}) against the predicted "
                         f"{self.chosen.sigma:.4%}: ratio {ratio:.3f} outside {low:.3f} to {high:.3f}")
 
+    def test_gm_over_id_against_the_operating_point_sweep(self):
+        # The stepped sweep of gm_over_id_points and the sweep of assess give gm/ID of the same diode.
+        rules = defuzz_sizing.RULES
+        found = sizing.gm_over_id_points(self.unit, self.sizes["scalers"]["vcp_below_vdd_v"], [rules.sigma_current_a],
+                                         rules.typical_process, rules.typical_vdd_v, rules.temperature_c,
+                                         Path(self.folder.name) / "gm_over_id")
+        self.assertAlmostEqual(found[0] / self.chosen.gm_over_id, 1.0, delta=0.01)
+
     def test_bounds_catch_a_factor_of_two(self):
         low, high = sigma_ratio_bounds(PAIRS, BOUND_Z)
         self.assertGreater(low, 0.5)

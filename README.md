@@ -59,4 +59,4 @@ The figures below come from one whole `signoff run signoff/defuzz.toml`, as `mak
 
 `doc/sizing.md` is the sizing report that `frast size` writes beside the sizing table. It gives what the sizing chose for every block of the plan and every budget of the plan recomputed from the fitted matching. Its figures are predictions of the sizing, not signoff figures. In the report as committed, the error budget of md_error_mc and the area of the first floorplan do not close, and the report says by how much.
 
-On this machine, `.ci/run` on a clean clone, held to 2 cores with taskset and run with an empty HOME, took 8 min 46 s and 7 min 40 s in two timed runs, against CI's bound of 60 minutes. In the first, the signoff run reported 229 s for spec and 233 s for faults.
+On this machine, `.ci/run` on a clean clone of commit 1c83a1b, held to 2 cores with taskset and run with an empty HOME, took 7 min 28 s against CI's bound of 60 minutes. In that run the unit tests took 71 s, and the signoff run reported 119 s for spec and 187 s for faults.
