@@ -18,6 +18,20 @@ def yes(flag):
     return "yes" if flag else "no"
 
 
+# The causes of c1's spread: name, unit of the spread and its scale from the reference sizing's own.
+CORE_CAUSES = {
+    "hbt_a": ("area of QA", "%", 100),
+    "hbt_b": ("area of QB", "%", 100),
+    "r1a": ("R1 of branch A", "%", 100),
+    "r1b": ("R1 of branch B", "%", 100),
+    "r2": ("R2", "%", 100),
+    "offset": ("amplifier offset", "mV", 1000),
+    "mirror_a": ("mirror device of branch A", "%", 100),
+    "mirror_b": ("mirror device of branch B", "%", 100),
+    "output": ("output copy", "%", 100),
+}
+
+
 # SECTIONS
 
 def introduction():
@@ -122,8 +136,11 @@ def reference_section(sizing):
             ("amplifier pair and load", f"{design.pair[0]} x {design.pair[1]:g}/{design.pair[2]:g} um pMOS, "
                                         f"{design.load[0]} x {design.load[1]:g}/{design.load[2]:g} um nMOS"),
             ("area", f"{core.areas['total']:.0f} um2")]
-    causes = [(cause, f"{core.spreads[cause]:.4g}", f"{core.weights[cause]:.3f}", f"{value * 100:.3f}")
-              for cause, value in core.budget.items()]
+    causes = []
+    for cause, value in core.budget.items():
+        name, unit, scale = CORE_CAUSES[cause]
+        causes.append((name, f"{core.spreads[cause] * scale:.3f} {unit}", f"{core.weights[cause] * 100 / scale:.3f}",
+                       f"{value * 100:.3f}"))
     shifts = [(name, f"{value * 100:+.2f}") for name, value in sizing.shifts.items() if name != "tt"]
     return ["## Reference core", "",
             "The core is sized as a Banba-type cell of npn13G2 and rppd: each branch carries Vbe_A/R1 + "
@@ -131,8 +148,9 @@ def reference_section(sizing):
             "CTAT to PTAT current makes the temperature coefficient zero at 27 C. Among the designs whose own "
             "sigma of c1 is at most 1 %, the search takes the one of least area.", ""] + \
         table(("item", "value"), rows) + [
-            "", f"c1's own sigma is {core.sigma:.3%}. By cause (spread of the cause, its weight on c1, and "
-            "its share in %):", ""] + table(("cause", "spread", "weight", "share (%)"), causes) + [
+            "", f"c1's own sigma is {core.sigma:.3%}. By cause, with the spread of the cause, its weight "
+            "(% of c1 for each % or mV of the cause) and its share of c1:", ""] + \
+        table(("cause", "spread", "weight", "share of c1 (%)"), causes) + [
             "", "The shift of c1 from tt at each corner of the specification and at the temperatures of the "
             "stretch rows, from the rppd sheet resistance of each section and the simulated Vbe:", ""] + \
         table(("corner", "shift of c1 (%)"), shifts) + [""]

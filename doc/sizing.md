@@ -80,19 +80,19 @@ The core is sized as a Banba-type cell of npn13G2 and rppd: each branch carries 
 | amplifier pair and load | 8 x 10/1 um pMOS, 1 x 2/10 um nMOS |
 | area | 4129 um2 |
 
-c1's own sigma is 0.997%. By cause (spread of the cause, its weight on c1, and its share in %):
+c1's own sigma is 0.997%. By cause, with the spread of the cause, its weight (% of c1 for each % or mV of the cause) and its share of c1:
 
-| cause | spread | weight | share (%) |
+| cause | spread | weight | share of c1 (%) |
 |---|---|---|---|
-| hbt_a | 0.04937 | -0.146 | 0.721 |
-| hbt_b | 0.02631 | 0.122 | 0.320 |
-| r1a | 0.001384 | 0.211 | 0.029 |
-| r1b | 0.001384 | -0.803 | 0.111 |
-| r2 | 0.003024 | -0.433 | 0.131 |
-| offset | 0.0008552 | 5.838 | 0.499 |
-| mirror_a | 0.001758 | 0.357 | 0.063 |
-| mirror_b | 0.001758 | -1.357 | 0.239 |
-| output | 0.001758 | 1.000 | 0.176 |
+| area of QA | 4.937 % | -0.146 | 0.721 |
+| area of QB | 2.631 % | 0.122 | 0.320 |
+| R1 of branch A | 0.138 % | 0.211 | 0.029 |
+| R1 of branch B | 0.138 % | -0.803 | 0.111 |
+| R2 | 0.302 % | -0.433 | 0.131 |
+| amplifier offset | 0.855 mV | 0.584 | 0.499 |
+| mirror device of branch A | 0.176 % | 0.357 | 0.063 |
+| mirror device of branch B | 0.176 % | -1.357 | 0.239 |
+| output copy | 0.176 % | 1.000 | 0.176 |
 
 The shift of c1 from tt at each corner of the specification and at the temperatures of the stretch rows, from the rppd sheet resistance of each section and the simulated Vbe:
 
