@@ -7,7 +7,7 @@ SIZES := $(BUILD)/design/sizes.toml
 VIEWS := design/sizes.toml doc/sizing.md xschem/scalers.sch xschem/scalers.sym cells/scalers.spice \
 	benches/scaler_dc.sp benches/scaler_release.sp
 
-.PHONY: all size schematic bench layout views test signoff check clean fit
+.PHONY: all size schematic bench layout rules views test signoff check clean fit
 
 all: size schematic bench layout
 
@@ -23,6 +23,10 @@ bench: size
 layout: size
 	$(FRAST) layout --sizes $(SIZES) --out $(BUILD)/gds
 
+# The shell glob stays literal when no layout was built, and frast then fails on the missing file.
+rules: layout
+	$(FRAST) rules $(BUILD)/gds/*.gds
+
 # Not part of all: the fitted table is committed, and the fit runs again when the kit changes.
 fit:
 	$(FRAST) fit --out design/matching.toml
@@ -36,7 +40,7 @@ test:
 signoff: all
 	signoff run signoff/defuzz.toml
 
-check: all test signoff
+check: all test rules signoff
 
 clean:
 	rm -rf $(BUILD)

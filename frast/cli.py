@@ -53,6 +53,23 @@ def command_fit(arguments):
     print(f"frast: wrote {path}")
 
 
+def command_rules(arguments):
+    from frast import rules
+    unread, failed = False, False
+    for path in arguments.layouts:
+        try:
+            cell, margins = rules.measure(path)
+        except FrastError as error:
+            print(f"frast: error: {error}", file=sys.stderr)
+            unread = True
+            continue
+        print(rules.table(path, cell, margins))
+        failed = failed or any(margin.failed for margin in margins)
+    if unread:
+        return 2
+    return 1 if failed else 0
+
+
 def parser():
     top = argparse.ArgumentParser(prog="frast", description="Sizing and views of current-mode analog cells")
     top.add_argument("--kit", help="process kit (default: the kit that the specification names)")
@@ -69,6 +86,10 @@ def parser():
     fit.add_argument("--out", default=str(matching.DEFAULT))
     fit.add_argument("--jobs", type=int, default=None, help="runs at a time (default: the number of cores)")
     fit.set_defaults(run=command_fit)
+
+    rules = commands.add_parser("rules", help="measure the margins of LU.b and the wide-line spacing rules")
+    rules.add_argument("layouts", nargs="+", metavar="LAYOUT.gds")
+    rules.set_defaults(run=command_rules)
 
     for name, run, default, words in (
             ("schematic", command_schematic, "build", "write xschem schematics, symbols and netlists"),
@@ -89,8 +110,8 @@ def main(argv=None):
         else:
             spec.read_limits(arguments.limits)
         kit.pdk_root()
-        arguments.run(arguments)
+        status = arguments.run(arguments)
     except FrastError as error:
         print(f"frast: error: {error}", file=sys.stderr)
         return 2
-    return 0
+    return status or 0

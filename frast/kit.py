@@ -111,3 +111,24 @@ def rule(name):
     if name not in table:
         raise FrastError(f"the kit's rule table has no rule '{name}'")
     return float(table[name])
+
+
+@lru_cache(maxsize=None)
+def drc_rules():
+    """Rule name (such as 'LU_b') to value in um, from the rule table of the kit's DRC deck."""
+    path = tech_path("klayout", "tech", "drc", "rule_decks", "sg13g2_tech_default.json")
+    try:
+        table = json.loads(path.read_text())["drc_rules"]
+    except (ValueError, KeyError) as error:
+        raise FrastError(f"cannot read the DRC deck's rule table {path}: {error}") from None
+    return table
+
+
+def drc_rule(name):
+    table = drc_rules()
+    if name not in table:
+        raise FrastError(f"the DRC deck's rule table has no rule '{name}'")
+    try:
+        return float(table[name])
+    except (TypeError, ValueError):
+        raise FrastError(f"the DRC deck's rule '{name}' is not a number: {table[name]!r}") from None

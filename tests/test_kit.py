@@ -63,6 +63,12 @@ class KitTest(unittest.TestCase):
             kit.layer("Metal9.drawing")
         with self.assertRaises(FrastError):
             kit.rule("No_such_rule")
+        with self.assertRaisesRegex(FrastError, "DRC deck's rule table has no rule 'No_such_rule'"):
+            kit.drc_rule("No_such_rule")
+
+    def test_deck_rules_agree_with_the_rules_of_the_pcells(self):
+        for name in ("LU_b", "M1_e", "M1_e_w", "Mn_e", "Mn_f_cr"):
+            self.assertEqual(kit.drc_rule(name), float(kit.rules()[name]), name)
 
 
 if __name__ == "__main__":

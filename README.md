@@ -11,7 +11,8 @@ built from pMOS cascode scalers, wired adders and an npn13G2 translinear multipl
 | command | what it does |
 |---|---|
 | `make` | sizes the cells, writes schematics, netlists and benches, and draws the layouts into `build/` |
-| `make check` | runs `make`, the unit tests, and `signoff run signoff/defuzz.toml` whole, and fails when any of them fails |
+| `make rules` | runs `frast rules` on every layout in `build/gds/` and prints the margins of LU.b and the wide-line spacing rules |
+| `make check` | runs `make`, the unit tests, `make rules` and `signoff run signoff/defuzz.toml` whole, and fails when any of them fails |
 | `make fit` | runs the kit's mismatch models through ngspice and fits `design/matching.toml`; not part of `make`, and run again when the kit changes |
 
 `make views` copies the built sizing table, sizing report, schematics, netlists and benches over the committed ones after a design change. The signoff run compares them through its `[[rebuilt]]` entries, so a stale committed view fails CI.
@@ -31,6 +32,13 @@ built from pMOS cascode scalers, wired adders and an npn13G2 translinear multipl
 | `signoff` | the project's sign-off |
 
 The sign-off is the `signoff` command. Its last line decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, which CI prints, and no release is cut while that list holds a row.
+
+## Rule margins
+
+The kit's DRC deck, run by `signoff`, is the sign-off for every rule. `frast rules LAYOUT.gds` measures two of the kit's rules again as margins, so that a designer sees how close a layout comes to them. It reads the layer numbers from the kit's layer table and the values from the rule table of the kit's DRC deck, and it exits with 1 when a margin is negative and with 2 when a layout cannot be read.
+
+- LU.b. Every part of an N+ Activ area outside NWell and PWell.block must lie within 20 um of a substrate tie (P+ Activ outside NWell). The script grows the ties by a 512-corner polygon and searches for the radius that covers all N+ Activ, so it reports the largest distance and the point where it occurs, within 2 nm up to 100 um. The kit's deck only asks that each N+ area come within 20 um of a tie somewhere, so our reading is the stricter one.
+- Wide-line spacing. For each of M1.e, M1.f, M2.e to M5.e, M2.f to M5.f and TM2.bR (a recommended rule of the deck), the script finds the lines wider than the rule's width as the kit's deck does, and reports the smallest space to a neighbour over a parallel run above the rule's run, up to 1 um beyond the rule's space. A case with no such line or neighbour says so and has no margin.
 
 ## Layout of the repository
 
@@ -54,6 +62,15 @@ The figures below come from one whole `signoff run signoff/defuzz.toml`, as `mak
 | scaler_release, worst surge over the settled output | 1.250 (fast) | 1.5, the project's own row |
 | area of the scalers cell (scalers.area_um2) | 9,344 um2 | none for the cell |
 | planted faults caught | ratio4_three_units_drawn (lvs), ratio4_three_units (scaler_ratio_tt), shared_cascode_bias (scaler_release) | all |
+
+The rule margins come from `frast rules build/gds/scalers.gds`, as `make rules` runs it in CI. A margin is the measured distance against the kit's value, positive inside the rule.
+
+| rule | what is measured | scalers |
+|---|---|---|
+| LU.b | largest distance from N+ Activ outside NWell to a substrate tie, against 20 um | nothing to measure, the cell has no N+ Activ outside NWell |
+| M2.e | smallest space beside a Metal2 line wider than 0.39 um over a run above 1 um, against 0.24 um | 0.240 um, margin 0.000 um at (119.000, 14.390) |
+| M3.e | the same on Metal3 | no neighbour within 1.24 um |
+| M1.e, M4.e, M5.e, M1.f to M5.f, TM2.bR | the other wide-line cases | no line wide enough in the cell |
 
 `doc/scalers.md` describes the cell and its figures, and `doc/design_review.rst` lists the review findings and what covers each.
 
