@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from frast import FrastError, kit, matching, spec
+from frast import FrastError, kit, matching, spec, xschem
 
 
 def command_size(arguments):
@@ -20,9 +20,10 @@ def command_schematic(arguments):
     from frast.defuzz import scalers, sizing
     sizes = sizing.read_sizes(arguments.sizes)
     out = Path(arguments.out)
-    scalers.write_views(sizes, out / "xschem" / "scalers.sch", out / "xschem" / "scalers.sym",
-                        out / "cells" / "scalers.spice")
-    print(f"frast: wrote the scalers schematic, symbol and netlist under {out}")
+    drawn = out / "xschem" / "scalers.sch"
+    scalers.write_views(sizes, drawn, out / "xschem" / "scalers.sym", out / "cells" / "scalers.spice")
+    xschem.render_svg(drawn, out / "svg" / "scalers.svg")
+    print(f"frast: wrote the scalers schematic, symbol, netlist and SVG under {out}")
 
 
 def command_bench(arguments):

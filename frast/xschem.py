@@ -3,6 +3,7 @@ import re
 import shutil
 import subprocess
 import tempfile
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from frast import FrastError, kit
@@ -32,8 +33,10 @@ def attribute_text(attributes):
     return " ".join(f"{key}={value}" for key, value in attributes.items())
 
 
+# WRITING
+
 class Schematic:
-    """An xschem schematic whose connections are net labels placed on every pin."""
+    """An xschem schematic drawn with wires inside its groups and net labels where a net leaves them."""
 
     def __init__(self):
         self.lines = []
@@ -43,29 +46,69 @@ class Schematic:
     def text(self, words, x, y, size=0.4):
         self.lines.append(f"T {{{words}}} {x:g} {y:g} 0 0 {size:g} {size:g} {{}}")
 
-    def instance(self, symbol, symbol_file, x, y, attributes, nets):
-        pins = symbol_pins(symbol_file)
-        missing = sorted(set(pins) - set(nets))
-        unknown = sorted(set(nets) - set(pins))
-        if missing or unknown:
-            raise FrastError(f"instance {attributes.get('name')} of {symbol}: "
-                             f"pins left open {missing}, pins not on the symbol {unknown}")
+    def instance(self, symbol, symbol_file, x, y, attributes):
+        """Place one instance; returns each pin's position in the schematic."""
         self.lines.append(f"C {{{symbol}}} {x:g} {y:g} 0 0 {{{attribute_text(attributes)}}}")
-        for pin, (pin_x, pin_y) in pins.items():
-            self.labels += 1
-            flip = 1 if pin_x > 0 else 0
-            self.lines.append(f"C {{lab_pin.sym}} {x + pin_x:g} {y + pin_y:g} 0 {flip} "
-                              f"{{name=l{self.labels} sig_type=std_logic lab={nets[pin]}}}")
+        return {pin: (x + pin_x, y + pin_y) for pin, (pin_x, pin_y) in symbol_pins(symbol_file).items()}
+
+    def wire(self, *points):
+        """A wire through the points in turn, each leg horizontal or vertical."""
+        for (x1, y1), (x2, y2) in zip(points, points[1:]):
+            if x1 != x2 and y1 != y2:
+                raise FrastError(f"wire from ({x1:g}, {y1:g}) to ({x2:g}, {y2:g}) is neither horizontal nor vertical")
+            self.lines.append(f"N {x1:g} {y1:g} {x2:g} {y2:g} {{}}")
+
+    def label(self, net, x, y, side="left"):
+        """A net label at a wire's end, its text on the given side."""
+        if side not in ("left", "right"):
+            raise FrastError(f"label {net}: side '{side}' is neither left nor right")
+        self.labels += 1
+        flip = 1 if side == "right" else 0
+        self.lines.append(f"C {{lab_pin.sym}} {x:g} {y:g} 0 {flip} "
+                          f"{{name=l{self.labels} sig_type=std_logic lab={net}}}")
 
     def port(self, name, x, y):
         self.ports.append(name)
         self.lines.append(f"C {{iopin.sym}} {x:g} {y:g} 0 0 {{name=p{len(self.ports)} lab={name}}}")
+
+    def row(self, symbol, symbol_file, x, y, pitch, attribute_rows, routes):
+        """Repeated instances side by side, pitch apart, never one instance with m=. Each pin named in routes
+        is led along the route's path to one bus wire that joins the whole row, and the bus carries one label
+        at its left end. Returns the pin positions of every instance."""
+        if not attribute_rows:
+            raise FrastError(f"a row of {symbol} needs at least one instance")
+        placed = [self.instance(symbol, symbol_file, x + index * pitch, y, attributes)
+                  for index, attributes in enumerate(attribute_rows)]
+        for pin, route in routes.items():
+            if pin not in placed[0]:
+                raise FrastError(f"a row of {symbol} routes pin {pin}, which the symbol does not have")
+            ends = []
+            for pins in placed:
+                points = [pins[pin]]
+                for step_x, step_y in route.path:
+                    points.append((points[-1][0] + step_x, points[-1][1] + step_y))
+                self.wire(*points)
+                ends.append(points[-1])
+            if len({end_y for _, end_y in ends}) != 1:
+                raise FrastError(f"the path of pin {pin} must end on one horizontal bus")
+            if len(ends) > 1:
+                self.wire(ends[0], ends[-1])
+            self.label(route.net, *ends[0], side="left")
+        return placed
 
     def write(self, path):
         path = Path(path)
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(HEADER + "\n".join(self.lines) + "\n")
         return path
+
+
+@dataclass(frozen=True)
+class Route:
+    """Where a row's pin goes: the net of its bus and the path from the pin to the bus, as (dx, dy) legs."""
+
+    net: str
+    path: tuple
 
 
 def write_symbol(path, ports, left, title):
@@ -131,3 +174,367 @@ def netlist(schematic_path, output_path, generated_note):
     output_path.parent.mkdir(parents=True, exist_ok=True)
     output_path.write_text(f"* {generated_note}\n" + "\n".join(body) + "\n")
     return output_path
+
+
+def render_svg(schematic_path, svg_path):
+    """An SVG of the whole schematic, drawn by xschem itself."""
+    if shutil.which("xschem") is None:
+        raise FrastError("xschem is not on PATH")
+    schematic_path = Path(schematic_path).resolve()
+    svg_path = Path(svg_path).resolve()
+    svg_path.parent.mkdir(parents=True, exist_ok=True)
+    drawing = read_schematic(schematic_path)
+    extent = drawing_extent(drawing)
+    width = max(SVG_MIN_PIXELS, int((extent.x2 - extent.x1 + 2 * SVG_MARGIN) * SVG_PIXELS_PER_UNIT))
+    height = max(SVG_MIN_PIXELS, int((extent.y2 - extent.y1 + 2 * SVG_MARGIN) * SVG_PIXELS_PER_UNIT))
+    rcfile = kit.tech_path("xschem", "xschemrc")
+    with tempfile.TemporaryDirectory(prefix="frast_xschem_") as work:
+        home = Path(work) / "home"
+        (home / ".xschem").mkdir(parents=True)
+        environment = dict(os.environ, HOME=str(home))
+        view = f"{extent.x1 - SVG_MARGIN:g} {extent.y1 - SVG_MARGIN:g} {extent.x2 + SVG_MARGIN:g} {extent.y2 + SVG_MARGIN:g}"
+        command = ["xschem", "-x", "-q", "--rcfile", str(rcfile),
+                   "--tcl", "set undo_type memory; set dark_colorscheme 0",
+                   "--command", f"xschem zoom_box {view}; xschem print svg {{{svg_path}}} {width} {height}",
+                   "--quit", str(schematic_path)]
+        result = subprocess.run(command, cwd=work, env=environment, capture_output=True, text=True)
+    if result.returncode != 0 or not svg_path.exists() or "<svg" not in svg_path.read_text()[:400]:
+        raise FrastError(f"xschem drew no SVG of {schematic_path}: {(result.stderr or result.stdout).strip()[:400]}")
+    return svg_path
+
+
+# READING
+
+# Text extents at size 1, measured with xschem 3.4.7's instance_bbox on its cairo Sans font, each class
+# rounded up to its widest character, so that a text's box holds what xschem draws.
+NARROW_CHARACTERS = set("!',-./:;()[]IJfijlrt| ")
+WIDE_CHARACTERS = set("#%&+<=>^~MWmw")
+NARROW_WIDTH, NORMAL_WIDTH, WIDE_WIDTH = 21.0, 41.0, 51.0
+TEXT_HEIGHT = 61.0
+
+SVG_PIXELS_PER_UNIT = 1.0
+SVG_MIN_PIXELS = 400
+SVG_MARGIN = 40
+
+# Overlaps below this area are rounding where two boxes only touch.
+TOUCH_AREA = 1e-6
+
+ATTRIBUTE = re.compile(r'([A-Za-z_][\w.]*)=("(?:[^"\\]|\\.)*"|\S*)')
+TOKEN = re.compile(r"@([A-Za-z_]\w*)")
+
+
+@dataclass(frozen=True)
+class Box:
+    x1: float
+    y1: float
+    x2: float
+    y2: float
+
+    @staticmethod
+    def around(points):
+        xs = [x for x, _ in points]
+        ys = [y for _, y in points]
+        return Box(min(xs), min(ys), max(xs), max(ys))
+
+    def overlap(self, other):
+        width = min(self.x2, other.x2) - max(self.x1, other.x1)
+        height = min(self.y2, other.y2) - max(self.y1, other.y1)
+        return width * height if width > 0 and height > 0 else 0.0
+
+    def union(self, other):
+        return Box(min(self.x1, other.x1), min(self.y1, other.y1), max(self.x2, other.x2), max(self.y2, other.y2))
+
+
+@dataclass(frozen=True)
+class Text:
+    words: str
+    x: float
+    y: float
+    rotation: int
+    flip: int
+    width_scale: float
+    height_scale: float
+    properties: dict
+
+
+@dataclass
+class Symbol:
+    name: str
+    graphics: list = field(default_factory=list)
+    pins: dict = field(default_factory=dict)
+    texts: list = field(default_factory=list)
+    template: dict = field(default_factory=dict)
+
+
+@dataclass(frozen=True)
+class Placement:
+    symbol: str
+    x: float
+    y: float
+    rotation: int
+    flip: int
+    attributes: dict
+
+
+@dataclass
+class Drawing:
+    path: Path
+    instances: list = field(default_factory=list)
+    texts: list = field(default_factory=list)
+    wires: list = field(default_factory=list)
+
+
+def _records(path):
+    """(tag, fields) of each record of an xschem file; a field in braces may span lines."""
+    text = Path(path).read_text()
+    records = []
+    position = 0
+    while position < len(text):
+        if text[position] in " \t\r\n":
+            position += 1
+            continue
+        tag = text[position]
+        position += 1
+        fields = []
+        while True:
+            while position < len(text) and text[position] in " \t\r":
+                position += 1
+            if position >= len(text) or text[position] == "\n":
+                break
+            if text[position] == "{":
+                value, position = _braced(path, text, position)
+            else:
+                stop = position
+                while stop < len(text) and text[stop] not in " \t\r\n":
+                    stop += 1
+                value, position = text[position:stop], stop
+            fields.append(value)
+        records.append((tag, fields))
+    return records
+
+
+def _braced(path, text, start):
+    """The text inside the braces that open at start, and the position after them."""
+    depth = 0
+    position = start
+    while position < len(text):
+        character = text[position]
+        if character == "\\":
+            position += 2
+            continue
+        if character == "{":
+            depth += 1
+        elif character == "}":
+            depth -= 1
+            if depth == 0:
+                return text[start + 1:position], position + 1
+        position += 1
+    raise FrastError(f"{path}: a brace that opens at character {start} is never closed")
+
+
+def attributes_of(text):
+    values = {}
+    for key, value in ATTRIBUTE.findall(text or ""):
+        if value.startswith('"') and value.endswith('"') and len(value) >= 2:
+            value = value[1:-1].replace('\\"', '"')
+        values[key] = value
+    return values
+
+
+def _numbers(path, tag, fields, count):
+    try:
+        return [float(value) for value in fields[:count]]
+    except (ValueError, IndexError):
+        raise FrastError(f"{path}: the record '{tag} {' '.join(fields[:count])}' has no {count} numbers") from None
+
+
+def _text(path, fields):
+    if len(fields) < 7:
+        raise FrastError(f"{path}: the text record '{fields[:1]}' is cut short")
+    x, y, rotation, flip, width_scale, height_scale = _numbers(path, "T", fields[1:], 6)
+    properties = attributes_of(fields[7]) if len(fields) > 7 else {}
+    return Text(fields[0], x, y, int(rotation) % 4, int(flip) % 2, width_scale, height_scale, properties)
+
+
+def read_symbol(path):
+    symbol = Symbol(Path(path).name)
+    for tag, fields in _records(path):
+        if tag == "K":
+            template = attributes_of(fields[0] if fields else "").get("template", "")
+            symbol.template = attributes_of(template)
+        elif tag == "L":
+            x1, y1, x2, y2 = _numbers(path, tag, fields[1:], 4)
+            symbol.graphics.append(Box.around([(x1, y1), (x2, y2)]))
+        elif tag == "B":
+            x1, y1, x2, y2 = _numbers(path, tag, fields[1:], 4)
+            box = Box.around([(x1, y1), (x2, y2)])
+            properties = attributes_of(fields[5] if len(fields) > 5 else "")
+            if "name" in properties:
+                symbol.pins[properties["name"]] = box
+            else:
+                symbol.graphics.append(box)
+        elif tag == "P":
+            count = int(_numbers(path, tag, fields[1:], 1)[0])
+            values = _numbers(path, tag, fields[2:], 2 * count)
+            symbol.graphics.append(Box.around(list(zip(values[0::2], values[1::2]))))
+        elif tag == "A":
+            x, y, radius = _numbers(path, tag, fields[1:], 3)
+            symbol.graphics.append(Box(x - radius, y - radius, x + radius, y + radius))
+        elif tag == "T":
+            symbol.texts.append(_text(path, fields))
+    if not symbol.pins:
+        raise FrastError(f"the symbol {path} has no pins")
+    return symbol
+
+
+def read_schematic(path):
+    path = Path(path)
+    if not path.is_file():
+        raise FrastError(f"{path}: no such schematic")
+    drawing = Drawing(path)
+    for tag, fields in _records(path):
+        if tag == "C":
+            if len(fields) < 5:
+                raise FrastError(f"{path}: the instance record '{' '.join(fields[:1])}' is cut short")
+            x, y, rotation, flip = _numbers(path, tag, fields[1:], 4)
+            attributes = attributes_of(fields[5] if len(fields) > 5 else "")
+            drawing.instances.append(Placement(fields[0], x, y, int(rotation) % 4, int(flip) % 2, attributes))
+        elif tag == "T":
+            drawing.texts.append(_text(path, fields))
+        elif tag == "N":
+            drawing.wires.append(tuple(_numbers(path, tag, fields, 4)))
+    return drawing
+
+
+def symbol_folders(schematic_folder):
+    folders = [Path(schematic_folder), kit.tech_path("xschem")]
+    program = shutil.which("xschem")
+    if program is not None:
+        share = Path(program).resolve().parents[1] / "share" / "xschem" / "xschem_library"
+        folders += [share / "devices", share]
+    return folders
+
+
+def find_symbol(reference, schematic_folder):
+    for folder in symbol_folders(schematic_folder):
+        candidate = folder / reference
+        if candidate.is_file():
+            return candidate
+    raise FrastError(f"symbol {reference} is in none of {', '.join(str(f) for f in symbol_folders(schematic_folder))}")
+
+
+def text_width(words):
+    widest = 0.0
+    for line in words.split("\n"):
+        width = 0.0
+        for character in line:
+            if character in NARROW_CHARACTERS:
+                width += NARROW_WIDTH
+            elif character in WIDE_CHARACTERS or not character.isascii():
+                width += WIDE_WIDTH
+            else:
+                width += NORMAL_WIDTH
+        widest = max(widest, width)
+    return widest
+
+
+def _turn(rotation, flip, x, y):
+    x = -x if flip else x
+    return {0: (x, y), 1: (-y, x), 2: (-x, -y), 3: (y, -x)}[rotation]
+
+
+def text_box(words, x, y, rotation, flip, width_scale, height_scale, properties):
+    """The box that xschem gives a text anchored at x, y."""
+    width = text_width(words) * width_scale
+    height = TEXT_HEIGHT * height_scale * (words.count("\n") + 1)
+    left = -width if flip else 0.0
+    top = 0.0
+    if properties.get("hcenter") == "true":
+        left = -width / 2
+    if properties.get("vcenter") == "true":
+        top = -height / 2
+    corners = [(left, top), (left + width, top + height)]
+    # The corner rotation carries no flip of its own: the flip already chose the side.
+    turned = [_turn(rotation, 0, corner_x, corner_y) for corner_x, corner_y in corners]
+    return Box.around([(x + turned_x, y + turned_y) for turned_x, turned_y in turned])
+
+
+def _substitute(words, placement, symbol):
+    def value(match):
+        key = match.group(1)
+        if key in placement.attributes:
+            return placement.attributes[key]
+        return symbol.template.get(key, "")
+    return TOKEN.sub(value, words)
+
+
+def instance_parts(placement, symbol):
+    """The graphics box of a placed symbol (None when it draws only pins), its pin boxes and its text boxes."""
+
+    def placed(box):
+        corners = [_turn(placement.rotation, placement.flip, x, y) for x, y in ((box.x1, box.y1), (box.x2, box.y2))]
+        return Box.around([(placement.x + x, placement.y + y) for x, y in corners])
+
+    graphics = None
+    for box in symbol.graphics:
+        graphics = placed(box) if graphics is None else graphics.union(placed(box))
+    pins = {name: placed(box) for name, box in symbol.pins.items()}
+    texts = []
+    for text in symbol.texts:
+        if text.properties.get("hide") == "true":
+            continue
+        words = _substitute(text.words, placement, symbol)
+        anchor_x, anchor_y = _turn(placement.rotation, placement.flip, text.x, text.y)
+        box = text_box(words, placement.x + anchor_x, placement.y + anchor_y,
+                       (placement.rotation + text.rotation) % 4, placement.flip ^ text.flip,
+                       text.width_scale, text.height_scale, text.properties)
+        texts.append((words, box))
+    return graphics, pins, texts
+
+
+def drawn_boxes(path):
+    """(owner, what, box) of every symbol's graphics and every text of a schematic. Pin boxes are left out,
+    since they sit where wires and labels join."""
+    drawing = read_schematic(path)
+    symbols = {}
+    boxes = []
+    for index, placement in enumerate(drawing.instances):
+        if placement.symbol not in symbols:
+            symbols[placement.symbol] = read_symbol(find_symbol(placement.symbol, drawing.path.parent))
+        graphics, _, texts = instance_parts(placement, symbols[placement.symbol])
+        owner = placement.attributes.get("name", f"instance {index + 1}")
+        if graphics is not None:
+            boxes.append((owner, f"symbol {placement.symbol}", graphics))
+        boxes += [(owner, f"text '{words}'", box) for words, box in texts if box.x2 > box.x1]
+    for index, text in enumerate(drawing.texts):
+        box = text_box(text.words, text.x, text.y, text.rotation, text.flip, text.width_scale,
+                       text.height_scale, text.properties)
+        boxes.append((f"text {index + 1}", f"text '{text.words}'", box))
+    return boxes
+
+
+def drawing_extent(drawing):
+    boxes = [box for _, _, box in drawn_boxes(drawing.path)]
+    boxes += [Box.around([(x1, y1), (x2, y2)]) for x1, y1, x2, y2 in drawing.wires]
+    if not boxes:
+        raise FrastError(f"{drawing.path} draws nothing")
+    extent = boxes[0]
+    for box in boxes[1:]:
+        extent = extent.union(box)
+    return extent
+
+
+def overlaps(path):
+    """Every pair of boxes of different owners that overlap, as (owner, what, owner, what, area)."""
+    boxes = sorted(drawn_boxes(path), key=lambda item: item[2].x1)
+    found = []
+    for index, (owner, what, box) in enumerate(boxes):
+        for other_owner, other_what, other in boxes[index + 1:]:
+            if other.x1 >= box.x2:
+                break
+            if other_owner == owner:
+                continue
+            area = box.overlap(other)
+            if area > TOUCH_AREA:
+                found.append((owner, what, other_owner, other_what, area))
+    return found

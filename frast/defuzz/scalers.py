@@ -20,57 +20,134 @@ def units(sizes):
     return rows
 
 
-def chain_devices(sizes, scaler, unit, side, output, cascode_gate):
-    """The devices of one chain from VDD: series mirror segments, then the cascode."""
+def chain_devices(sizes, scaler, unit, side):
+    """(name, width, length) of the devices of one chain from VDD: series mirror segments, then the cascode."""
     geometry = sizes["scaler_unit"]
     width = f"{geometry['chain_width_um']:g}u"
-    segments = geometry["mirror_segments"]
     stem = f"{scaler}_{unit}_{side}"
-    devices = []
-    source = "VDD"
-    for segment in range(1, segments + 1):
-        drain = f"h{stem}_{segment}"
-        devices.append((f"M{stem}_mirror{segment}", drain, f"H{scaler}", source,
-                        width, f"{geometry['mirror_segment_length_um']:g}u"))
-        source = drain
-    devices.append((f"M{stem}_cascode", output, cascode_gate, source,
-                    width, f"{geometry['cascode_length_um']:g}u"))
+    devices = [(f"M{stem}_mirror{segment}", width, f"{geometry['mirror_segment_length_um']:g}u")
+               for segment in range(1, geometry["mirror_segments"] + 1)]
+    devices.append((f"M{stem}_cascode", width, f"{geometry['cascode_length_um']:g}u"))
     return devices
 
 
 # SCHEMATIC
+
+# Drawing grid of the schematic, in xschem units. A column is one chain, so a unit takes two.
+COLUMN_PITCH = 260
+ROW_PITCH = 100
+GROUP_PITCH = 480
+FIRST_COLUMN = 220
+GATE_DROP = 45
+OUTPUT_DROP = 75
+BULK_OFFSET = 6
+PORT_X = -300
+
+
+def unit_caption(unit):
+    if unit == "in":
+        return "input unit"
+    kind, number = unit[:3], unit[3:]
+    return f"{kind.upper()} unit {number}"
+
 
 def schematic(sizes):
     geometry = sizes["scaler_unit"]
     symbol = "sg13g2_pr/sg13_hv_pmos.sym"
     symbol_file = xschem.kit_symbol_folder() / "sg13_hv_pmos.sym"
     drawing = xschem.Schematic()
-
     for number, port in enumerate(PORTS):
-        drawing.port(port, -400, 40 * number)
+        drawing.port(port, PORT_X, 40 * number)
 
-    column = 0
-    last_scaler = None
+    scalers = {}
     for scaler, unit, output, cascode_gate in units(sizes):
-        if scaler != last_scaler:
-            column = 0
-            last_scaler = scaler
-            drawing.text(f"scaler {scaler}: input unit, {scaler} units to NUM, one to DEN",
-                         0, (scaler - 1) * 600 - 60)
-        for side_number, side in enumerate(SIDES[:geometry["chains"]]):
-            x = column * 420 + side_number * 180
-            for row, (name, drain, gate, source, width, length) in enumerate(
-                    chain_devices(sizes, scaler, unit, side, output, cascode_gate)):
-                attributes = {"name": name, "l": length, "w": width, "ng": 1, "m": 1,
-                              "model": "sg13_hv_pmos", "spiceprefix": "X"}
-                nets = {"D": drain, "G": gate, "S": source, "B": "VDD"}
-                drawing.instance(symbol, symbol_file, x, (scaler - 1) * 600 + row * 140, attributes, nets)
-        column += 1
+        scalers.setdefault(scaler, []).append((unit, output, cascode_gate))
+    for scaler, scaler_units in scalers.items():
+        top = (scaler - 1) * GROUP_PITCH
+        draw_scaler(drawing, sizes, symbol, symbol_file, scaler, scaler_units, top,
+                    geometry["chains"])
     return drawing
 
 
+def draw_scaler(drawing, sizes, symbol, symbol_file, scaler, scaler_units, top, chains):
+    """One scaler as a group: a VDD rail on top, the units side by side as columns of chains, the gate line
+    on the left through both mirror rows, and each unit's cascode gate and output joined under it."""
+    gate_line = 0
+    rows = [top + 60 + row * ROW_PITCH for row in range(sizes["scaler_unit"]["mirror_segments"] + 1)]
+    drawing.text(f"scaler {scaler}: input unit, {scaler} to NUM, one to DEN", gate_line, top - 75)
+
+    # CHAINS
+    columns = []
+    for index, (unit, output, cascode_gate) in enumerate(scaler_units):
+        unit_x = FIRST_COLUMN + index * chains * COLUMN_PITCH
+        drawing.text(unit_caption(unit), unit_x - 60, top - 38, size=0.3)
+        pins = []
+        for side_number, side in enumerate(SIDES[:chains]):
+            x = unit_x + side_number * COLUMN_PITCH
+            placed = []
+            for row, (name, width, length) in enumerate(chain_devices(sizes, scaler, unit, side)):
+                attributes = {"name": name, "l": length, "w": width, "ng": 1, "m": 1,
+                              "model": "sg13_hv_pmos", "spiceprefix": "X"}
+                placed.append(drawing.instance(symbol, symbol_file, x, rows[row], attributes))
+            draw_chain(drawing, placed, top)
+            pins.append(placed)
+        columns.append((unit, output, cascode_gate, pins))
+
+    # GATE LINE
+    every_chain = [chain for *_, unit_pins in columns for chain in unit_pins]
+    last_gate = every_chain[-1][0]["G"][0]
+    for row in range(len(rows) - 1):
+        for chain in every_chain:
+            gate_x, gate_y = chain[row]["G"]
+            drawing.wire((gate_x, gate_y), (gate_x, gate_y + GATE_DROP))
+        drawing.wire((gate_line, rows[row] + GATE_DROP), (last_gate, rows[row] + GATE_DROP))
+    bottom = rows[-1] + OUTPUT_DROP
+    drawing.wire((gate_line, rows[0] + GATE_DROP), (gate_line, bottom))
+    drawing.wire((gate_line, rows[0] + GATE_DROP), (gate_line - 40, rows[0] + GATE_DROP))
+    drawing.label(f"H{scaler}", gate_line - 40, rows[0] + GATE_DROP)
+
+    # VDD RAIL
+    last_bulk = every_chain[-1][0]["B"][0] + BULK_OFFSET
+    drawing.wire((gate_line, top), (last_bulk, top))
+    drawing.label("VDD", gate_line, top)
+
+    # CASCODE GATES AND OUTPUTS
+    for unit, output, cascode_gate, unit_pins in columns:
+        cascodes = [chain[-1] for chain in unit_pins]
+        gates = [(pins["G"][0], pins["G"][1] + GATE_DROP) for pins in cascodes]
+        drains = [(pins["D"][0], bottom) for pins in cascodes]
+        for pins, gate, drain in zip(cascodes, gates, drains):
+            drawing.wire(pins["G"], gate)
+            drawing.wire(pins["D"], drain)
+        drawing.wire(gates[0], gates[-1])
+        drawing.label(cascode_gate, *gates[0])
+        if unit == "in":
+            drawing.wire((gate_line, bottom), drains[-1])
+        else:
+            drawing.wire(drains[0], drains[-1])
+            drawing.label(output, *drains[0])
+
+
+def draw_chain(drawing, placed, top):
+    """A chain's series segments and cascode joined drain to source, its top source on the VDD rail,
+    and every bulk on one line beside the chain."""
+    source_x, source_y = placed[0]["S"]
+    drawing.wire((source_x, source_y), (source_x, top))
+    for upper, lower in zip(placed, placed[1:]):
+        drawing.wire(upper["D"], lower["S"])
+    bulk_x = placed[0]["B"][0] + BULK_OFFSET
+    for pins in placed:
+        drawing.wire(pins["B"], (bulk_x, pins["B"][1]))
+    drawing.wire((bulk_x, top), (bulk_x, placed[-1]["B"][1]))
+
+
 def write_views(sizes, schematic_path, symbol_path, netlist_path):
-    schematic(sizes).write(schematic_path)
+    drawn = schematic(sizes).write(schematic_path)
+    crowded = xschem.overlaps(drawn)
+    if crowded:
+        owner, what, other_owner, other_what, _ = crowded[0]
+        raise FrastError(f"{drawn}: {len(crowded)} overlaps of texts or symbols, the first {owner} {what} "
+                         f"over {other_owner} {other_what}")
     xschem.write_symbol(symbol_path, PORTS, SYMBOL_LEFT, "scalers")
     xschem.netlist(schematic_path, netlist_path,
                    f"Generated by frast schematic (make) with xschem from {schematic_path.name}; do not edit.")

@@ -1,0 +1,209 @@
+import os
+import re
+import shutil
+import subprocess
+import tempfile
+import unittest
+from pathlib import Path
+
+from frast import FrastError, kit, xschem
+from frast.defuzz import scalers, sizing
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+INSTANCE_BOX = re.compile(r"Instance: (\S+) (\S+) (\S+) (\S+)")
+
+# Our text boxes are rounded up per class of character, so they may be this much wider than xschem's.
+WIDEST_RATIO = 1.5
+
+
+def xschem_instance_boxes(schematic, indices):
+    """xschem's own box, texts included, of each instance index of a schematic."""
+    with tempfile.TemporaryDirectory() as work:
+        home = Path(work) / "home"
+        (home / ".xschem").mkdir(parents=True)
+        result_file = Path(work) / "boxes.txt"
+        listing = " ".join(str(index) for index in indices)
+        command = (f"set out [open {{{result_file}}} w]; foreach i {{{listing}}} "
+                   "{puts $out [xschem instance_bbox $i]}; close $out")
+        subprocess.run(["xschem", "-x", "-q", "--rcfile", str(kit.tech_path("xschem", "xschemrc")),
+                        "--tcl", "set undo_type memory", "--command", command, "--quit", str(schematic)],
+                       cwd=work, env=dict(os.environ, HOME=str(home)), capture_output=True, text=True, timeout=120)
+        if not result_file.exists():
+            raise AssertionError("xschem wrote no instance boxes")
+        found = [tuple(float(value) for value in match.groups())
+                 for match in INSTANCE_BOX.finditer(result_file.read_text())]
+    if len(found) != len(indices):
+        raise AssertionError(f"xschem gave {len(found)} boxes for {len(indices)} instances")
+    return [xschem.Box(*values) for values in found]
+
+
+def device_nets(netlist):
+    """Devices with their parameters, the sets of device pins joined by each net, and each port's set."""
+    devices, nets, ports = {}, {}, []
+    for line in Path(netlist).read_text().splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            ports = words[2:]
+        elif words and words[0].upper().startswith("X"):
+            model = next(index for index, word in enumerate(words) if word.startswith("sg13") or word == "npn13G2")
+            devices[words[0]] = (words[model], tuple(words[model + 1:]))
+            for pin, net in enumerate(words[1:model]):
+                nets.setdefault(net, set()).add((words[0], pin))
+    joins = {frozenset(members) for members in nets.values()}
+    return devices, joins, {port: frozenset(nets.get(port, ())) for port in ports}
+
+
+class OverlapTest(unittest.TestCase):
+
+    def test_scalers_schematic_has_no_overlap(self):
+        self.assertEqual(xschem.overlaps(ROOT / "xschem" / "scalers.sch"), [])
+
+    def test_overlapping_case_fails(self):
+        found = xschem.overlaps(CASES / "schematic_overlap.sch")
+        pairs = {frozenset((owner, other)) for owner, _, other, _, _ in found}
+        self.assertIn(frozenset(("M_first", "M_second")), pairs)
+        self.assertIn(frozenset(("text 1", "M_first")), pairs)
+        self.assertIn(frozenset(("l1", "M_first")), pairs)
+
+    def test_overlap_found_in_either_order(self):
+        text = (CASES / "schematic_overlap.sch").read_text().splitlines()
+        instances = [line for line in text if line.startswith("C ")]
+        others = [line for line in text if not line.startswith("C ")]
+        with tempfile.TemporaryDirectory() as work:
+            path = Path(work) / "reversed.sch"
+            path.write_text("\n".join(others + instances[::-1]) + "\n")
+            shutil.copy(CASES / "schematic_overlap.sch", Path(work) / "forward.sch")
+            forward = xschem.overlaps(Path(work) / "forward.sch")
+            backward = xschem.overlaps(path)
+        key = lambda found: sorted(frozenset((a, b)) for a, _, b, _, _ in found)
+        self.assertEqual(len(forward), len(backward))
+        self.assertEqual(set(map(frozenset, key(forward))), set(map(frozenset, key(backward))))
+
+    def test_boxes_that_only_touch_do_not_overlap(self):
+        self.assertEqual(xschem.Box(0, 0, 10, 10).overlap(xschem.Box(10, 0, 20, 10)), 0.0)
+        self.assertGreater(xschem.Box(0, 0, 10, 10).overlap(xschem.Box(9.9, 0, 20, 10)), 0.0)
+
+    def test_text_box_against_hand_placement(self):
+        # A text of size 0.2 right of its anchor and growing up from it (rotation 2 with flip), as the
+        # kit's MOS symbols place their model name.
+        box = xschem.text_box("sg", 30, 31.25, 2, 1, 0.2, 0.2, {})
+        width = (xschem.NORMAL_WIDTH + xschem.NORMAL_WIDTH) * 0.2
+        self.assertAlmostEqual(box.x1, 30)
+        self.assertAlmostEqual(box.x2, 30 + width)
+        self.assertAlmostEqual(box.y1, 31.25 - xschem.TEXT_HEIGHT * 0.2)
+        self.assertAlmostEqual(box.y2, 31.25)
+        left = xschem.text_box("sg", 5, -30, 0, 1, 0.2, 0.2, {})
+        self.assertAlmostEqual(left.x2, 5)
+        self.assertAlmostEqual(left.x1, 5 - width)
+        centred = xschem.text_box("sg", 0, 0, 0, 0, 0.2, 0.2, {"hcenter": "true"})
+        self.assertAlmostEqual(centred.x1, -width / 2)
+
+    def test_boxes_hold_what_xschem_draws(self):
+        path = ROOT / "xschem" / "scalers.sch"
+        drawing = xschem.read_schematic(path)
+        chosen = {}
+        for index, placement in enumerate(drawing.instances):
+            chosen.setdefault(placement.symbol, index)
+        indices = sorted(chosen.values())
+        self.assertEqual(len(indices), 3)
+        theirs = xschem_instance_boxes(path, indices)
+        for index, their in zip(indices, theirs):
+            placement = drawing.instances[index]
+            symbol = xschem.read_symbol(xschem.find_symbol(placement.symbol, path.parent))
+            graphics, pins, texts = xschem.instance_parts(placement, symbol)
+            ours = None
+            for box in [graphics, *pins.values(), *(box for _, box in texts)]:
+                if box is not None:
+                    ours = box if ours is None else ours.union(box)
+            with self.subTest(symbol=placement.symbol):
+                self.assertLessEqual(ours.x1, their.x1 + 0.01)
+                self.assertLessEqual(ours.y1, their.y1 + 0.01)
+                self.assertGreaterEqual(ours.x2, their.x2 - 0.01)
+                self.assertGreaterEqual(ours.y2, their.y2 - 0.01)
+                self.assertLess(ours.x2 - ours.x1, WIDEST_RATIO * (their.x2 - their.x1))
+                self.assertLess(ours.y2 - ours.y1, WIDEST_RATIO * (their.y2 - their.y1))
+
+
+class ReadingTest(unittest.TestCase):
+
+    def test_missing_schematic_fails(self):
+        with self.assertRaisesRegex(FrastError, "no such schematic"):
+            xschem.overlaps(CASES / "absent.sch")
+
+    def test_unclosed_brace_fails(self):
+        with self.assertRaisesRegex(FrastError, "never closed"):
+            xschem.overlaps(CASES / "schematic_unclosed.sch")
+
+    def test_garbled_coordinate_fails(self):
+        with self.assertRaisesRegex(FrastError, "has no 4 numbers"):
+            xschem.overlaps(CASES / "schematic_garbled.sch")
+
+    def test_unknown_symbol_fails(self):
+        with self.assertRaisesRegex(FrastError, "no_such_device.sym is in none of"):
+            xschem.overlaps(CASES / "schematic_unknown_symbol.sch")
+
+    def test_diagonal_wire_is_refused(self):
+        with self.assertRaisesRegex(FrastError, "neither horizontal nor vertical"):
+            xschem.Schematic().wire((0, 0), (10, 10))
+
+
+class DrawingTest(unittest.TestCase):
+
+    def setUp(self):
+        self.assertIsNotNone(shutil.which("xschem"), "xschem is not on PATH")
+        self.folder = tempfile.TemporaryDirectory()
+        self.addCleanup(self.folder.cleanup)
+
+    def test_redrawn_scalers_keep_devices_and_connections(self):
+        sizes = sizing.read_sizes(ROOT / "design" / "sizes.toml")
+        out = Path(self.folder.name)
+        scalers.write_views(sizes, out / "scalers.sch", out / "scalers.sym", out / "scalers.spice")
+        new = device_nets(out / "scalers.spice")
+        old = device_nets(CASES / "scalers_labels_only.spice")
+        self.assertEqual(new[0], old[0])
+        self.assertEqual(new[1], old[1])
+        self.assertEqual(new[2], old[2])
+        labels = [placement for placement in xschem.read_schematic(out / "scalers.sch").instances
+                  if placement.symbol == "lab_pin.sym"]
+        # Per scaler, a label for VDD and H, and two for each output unit: its cascode gate and its output.
+        # The input unit's cascode gate takes one more.
+        units = sum(ratio + 1 for ratio in sizes["scalers"]["ratios"])
+        self.assertEqual(len(labels), 5 * 3 + 2 * units)
+
+    def test_row_of_parallel_devices_on_buses(self):
+        symbol_file = xschem.kit_symbol_folder() / "npn13G2.sym"
+        drawing = xschem.Schematic()
+        for number, port in enumerate(("C", "B", "E", "SUB")):
+            drawing.port(port, -300, 40 * number)
+        routes = {"C": xschem.Route("C", ((0, -30),)),
+                  "B": xschem.Route("B", ((0, 50),)),
+                  "E": xschem.Route("E", ((0, 40),)),
+                  "S": xschem.Route("SUB", ((40, 0), (0, 100)))}
+        count = 6
+        rows = [{"name": f"Q{index + 1}", "model": "npn13G2", "spiceprefix": "X", "Nx": 1} for index in range(count)]
+        drawing.row("sg13g2_pr/npn13G2.sym", symbol_file, 0, 0, 160, rows, routes)
+        path = drawing.write(Path(self.folder.name) / "position.sch")
+        self.assertEqual(xschem.overlaps(path), [])
+        netlist = xschem.netlist(path, Path(self.folder.name) / "position.spice", "row test")
+        lines = [line.split() for line in netlist.read_text().splitlines() if line.startswith("XQ")]
+        self.assertEqual(len(lines), count)
+        for words in lines:
+            self.assertEqual(words[1:5], ["C", "B", "E", "SUB"])
+            self.assertFalse(any(word.startswith("m=") for word in words))
+
+    def test_row_route_on_unknown_pin_fails(self):
+        symbol_file = xschem.kit_symbol_folder() / "npn13G2.sym"
+        with self.assertRaisesRegex(FrastError, "routes pin X"):
+            xschem.Schematic().row("sg13g2_pr/npn13G2.sym", symbol_file, 0, 0, 160, [{"name": "Q1"}],
+                                   {"X": xschem.Route("N", ((0, 40),))})
+
+    def test_svg_is_drawn_by_xschem(self):
+        svg = xschem.render_svg(CASES / "schematic_overlap.sch", Path(self.folder.name) / "case.svg")
+        text = svg.read_text()
+        self.assertIn("<svg", text[:400])
+        self.assertIn("M_second", text)
+
+
+if __name__ == "__main__":
+    unittest.main()

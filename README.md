@@ -10,7 +10,7 @@ built from pMOS cascode scalers, wired adders and an npn13G2 translinear multipl
 
 | command | what it does |
 |---|---|
-| `make` | sizes the cells, writes schematics, netlists and benches, and draws the layouts into `build/` |
+| `make` | sizes the cells, writes schematics, netlists and benches, and draws the layouts into `build/`, with an SVG of every schematic in `build/svg/` |
 | `make rules` | runs `frast rules` on every layout in `build/gds/` and prints the margins of LU.b and the wide-line spacing rules |
 | `make check` | runs `make`, the unit tests, `make rules` and `signoff run signoff/defuzz.toml` whole, and fails when any of them fails |
 | `make fit` | runs the kit's mismatch models through ngspice and fits `design/matching.toml`; not part of `make`, and run again when the kit changes |
@@ -26,7 +26,7 @@ built from pMOS cascode scalers, wired adders and an npn13G2 translinear multipl
 | IHP SG13G2 under `PDK_ROOT` | models, layer and rule tables, symbols, DRC and extraction decks |
 | Python 3.11 with the klayout and numpy modules | Frast itself |
 | ngspice | sizing operating points, benches |
-| xschem | netlists of the generated schematics |
+| xschem | netlists and SVG drawings of the generated schematics |
 | KLayout | the kit's DRC deck |
 | Magic and netgen | extraction and LVS, run by signoff |
 | `signoff` | the project's sign-off |

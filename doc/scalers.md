@@ -30,6 +30,14 @@ The prediction weighs the two series segments by their own gate sensitivities an
 
 At 1 uA the input cascode leaves saturation at VCP = VDD - 2.1 V, because no single bias keeps both the mirror at 10 uA (ss) and the input cascode at 1 uA (tt) saturated. The nominal ratio error at 1 uA stays small (below), and the row's heights start at 2 uA.
 
+## Schematic
+
+`frast schematic` draws `xschem/scalers.sch` with one group for each scaler, stacked from scaler 1 at the top to scaler 5. A group has a title and a VDD rail on top. Below the rail the input unit, the k NUM units and the DEN unit stand side by side, each as two columns of chains, with each chain's mirror segments and cascode joined drain to source and its bulks on one line beside it. The gate line runs down the left of the group from the H pin label through both mirror rows and ends at the input unit's output. Each unit's two cascode gates and its two outputs are joined under it, with one label for VCP_IN or VCP_OUT and one for NUM or DEN. Internal nets carry no label, so xschem names them netN in `cells/scalers.spice`.
+
+The writer refuses a schematic in which two symbols or texts overlap. It computes the boxes from the symbols and the texts, with text widths rounded up from xschem's own font, and tests/test_xschem.py holds them against xschem's `instance_bbox` for one instance of each symbol. `make` renders the schematic to `build/svg/scalers.svg` with xschem.
+
+The redraw left the netlist equal in devices and connections to the earlier one, which drew every pin with a label (tests/test_xschem.py, against tests/cases/scalers_labels_only.spice).
+
 ## Layout
 
 The units sit in one common-centroid array of five rows of five, with a dummy chain at each row end. For every scaler, the centroid of all its units, of its NUM units and of its input unit with its DEN unit lies at the array centre. NWell ties run between the rows, a P+ ring on VSS surrounds the NWell, and the signals run in Metal2 over the devices to Metal3 trunks at the centre of the top edge.
