@@ -6,6 +6,41 @@ plan and the locked specification. We keep one row per finding, with the case th
 changed and the test or signoff row that now covers it. A row whose test does not exist yet says
 so and names the open item in ``signoff/pending`` that holds it.
 
+Several rows are now covered at schematic level by the c1 reference cref, which holds the
+reference core, its bias and the trim. ``frast schematic`` draws it (``xschem/cref.sch``,
+``cells/cref.spice``), and the benches cref_dc and cref_startup run it. The project's rows for
+cref are below. The cell has no layout yet, so these rows stay in ``signoff/pending`` as not laid
+out.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - Row
+     - Bench
+     - Runs
+   * - cref_step_error
+     - cref_dc
+     - tt, slow, fast
+   * - cref_copy_error
+     - cref_dc
+     - tt, slow, fast
+   * - cref_copy_error_mc
+     - cref_dc
+     - 40 draws
+   * - cref_trim_margin
+     - cref_dc
+     - tt, slow, fast
+   * - cref_startup
+     - cref_startup
+     - tt, slow, fast
+   * - cref_release
+     - cref_startup
+     - tt, slow, fast
+   * - cref_vce
+     - cref_startup
+     - tt, slow, fast
+
 First review
 ------------
 
@@ -24,9 +59,10 @@ First review
        4.50 uA against 5.00 uA, 2 % of full scale.
      - high
      - The source into Y and the sink at A are both mirrored from the one trim DAC output.
-     - Still to come with the multiplier-divider and the reference: md_dc and defuzz_dc at slow
-       and fast after calibration, and a bench that prints the net current into node A
-       (``todo:cell:md``, ``todo:cell:cref``).
+     - In cref the source into Y and the sink at A are both mirrored from the one trim DAC sum.
+       cref_copy_error and cref_copy_error_mc cover the copy between them. Still to come:
+       md_dc and defuzz_dc at slow and fast after calibration, which come with those benches
+       (``todo:cell:md``, ``todo:cell:defuzz``).
    * - 2
      - md_dc over 40 draws. Half a trim step (0.70 %) and the loop terms (0.30 %) already fill the
        1 % row, and the DAC, output mirror and wiring shares were not counted.
@@ -42,8 +78,11 @@ First review
        passes.
      - high
      - The routine must pick exactly the code that the exhaustive two-point search picks.
-     - Still to come: a unit test against an exhaustive search, and one run on the extracted
-       typical netlist (``todo:check:calibration``).
+     - ``frast/calibrate.py`` and its ngspice control-script fragment choose the code.
+       tests/test_calibrate.py holds them to exactly the code of an exhaustive search of all 16
+       codes, on fixed cases in both orders, at the ends and with ties. Still to come: the run on
+       the extracted typical netlist, which comes with md_dc and defuzz_dc
+       (``todo:check:calibration``).
    * - 4
      - Slow corner. With code 8 at the centre the trim spans -11.2 % to +9.8 %, and the slow
        corner already needs about +9.4 %.
@@ -52,8 +91,10 @@ First review
        corner shift and 3.5 sigma.
      - ``frast size`` sets the design centre between codes 7 and 8 and the range from the larger
        need, and the sizing report prints each need against the range at tt, slow and fast
-       (tests/test_trim.py holds a need one step beyond the range as unmet). Still to come:
-       md_error_corners and defuzz_error_corners at slow and fast.
+       (tests/test_trim.py holds a need one step beyond the range as unmet). In cref the
+       reference is base + 7.5 trim cells, one of them of half width, which puts the design
+       centre between codes 7 and 8. cref_trim_margin runs at tt, slow and fast. Still to come:
+       md_error_corners and defuzz_error_corners, which come with those benches.
    * - 5
      - The trim range left out the reference's own mismatch. A 1:8 core with few instances puts
        about 2.5 % sigma on c1, so 3.5 sigma at tt is about 12 %, beyond the top code.
@@ -63,15 +104,19 @@ First review
      - ``frast size`` sizes the core's instances for c1's own sigma of 1 % or less from the fit,
        and the trim range covers loop and reference together. tests/test_reference.py holds the
        predicted sigma against 40 draws of a schematic core and the predicted corner shift
-       against corner runs of it. Still to come: md_error_mc and defuzz_error_mc.
+       against corner runs of it. cref draws its core at these sizes, and cref_copy_error_mc
+       runs it over 40 draws. Still to come: md_error_mc and defuzz_error_mc.
    * - 6
      - VDD ramp. DEN and Iy push current into W and Y before DW (about 1.5 V) and DY (about
        2.2 V) regulate, so Vce of QW reaches about 1.4 V and Vce of QY 1.26 to 1.4 V.
      - high
      - Bias-ready sequencing holds the output cascodes and Iy off, and clamps that are off in
        normal operation hold Y, W and the collector of QO within 1.2 V.
-     - Still to come: hbt_vce_startup and startup at every corner. The scalers side of the hold
-       is built (second review, case 3).
+     - The bias ready signal of cref holds VCP_OUT at VDD and keeps Iy off until VDD is above
+       the driver stack and the core runs. cref_startup, cref_release and cref_vce cover it.
+       Still to come: the clamps of the multiplier-divider and hbt_vce_startup, which come with
+       the multiplier-divider and the top (``todo:cell:md``, ``defuzz:spec:hbt_vce_startup*``).
+       The scalers side of the hold is built (second review, case 3).
    * - 7
      - DY loop at Ix = 150 uA. Y carries about 0.3 pF, node B about 0.8 pF of bases and the
        follower about 5 uA, so the crossover lies above the follower pole and the phase margin
@@ -141,7 +186,8 @@ Second review
 
 The second review came from reading the plan and the specification. We ran the shortest
 simulation that shows a case where the part exists, and wrote the rule into the open item of the
-part where it does not.
+part where it does not. Cases T1 to T3 concern the top level. For T1 the review ran short
+ngspice decks on the committed scaler netlist.
 
 .. list-table::
    :header-rows: 1
@@ -177,6 +223,48 @@ part where it does not.
      - The scalers have two cascode gate lines. VCP_IN biases the input cascodes at all times,
        and only VCP_OUT is held at VDD and released. The reference must release VCP_OUT over
        at least 1 us.
-     - The project's row scaler_release (bench scaler_release) at tt, slow and fast, and the
-       planted fault shared_cascode_bias, which joins the input cascodes to VCP_OUT in every
-       view and must fail that row. ``todo:cell:cref`` carries the release rule.
+     - In cref VCP_IN comes from its own line, biased at all times. A switch on bias ready
+       holds VCP_OUT at VDD, and its bias current into a capacitor releases it. cref_release
+       holds the release to at least 1 us. On the scalers side, the project's row
+       scaler_release (bench scaler_release) at tt, slow and fast and the planted fault
+       shared_cascode_bias, which joins the input cascodes to VCP_OUT in every view and must
+       fail that row, cover it.
+   * - T1
+     - h3 step from 0 to 10 uA with the other heights at 2 uA. The input unit of scaler 3 is
+       fully off with its gate at VDD, so DEN reaches 1 % of its step only after about 250 ns
+       and 99 % after 1.26 us. With tau_w = 10 ns the lag of DEN behind NUM keeps Iout outside
+       1 % until about 560 ns at tt, slow and fast, while the falling edge settles in about
+       260 ns.
+     - not built yet
+     - On the extracted scalers at tt, with NUM and DEN held at 0.6 and 0.8 V and the lag
+       applied to DEN afterwards, Iout settled in 576 ns rising and 266 ns falling with a
+       10 ns lag, 271 ns and 83 ns with 5 ns, and 253 ns and 0 ns with 2 ns. DEN reached 1 %,
+       50 % and 99 % of its step at 248, 475 and 1,287 ns. The lag of the DEN path behind the
+       NUM path must stay under about 5 ns at Iw = 8 to 18 uA, through a faster DW loop with
+       C_W near 1.5 pF or a matched lag in the NUM path. The settling budget comes from the
+       rising edge of the built scalers.
+     - Still to come: defuzz_step at tt, slow, fast and 40 draws (settle_corners, settle_mc),
+       judged on the worse edge, and md_ratio_step with the project's row md_ratio_settle
+       (``defuzz:spec:settle_corners*``, ``defuzz:spec:settle_mc*``, and ``todo:cell:md`` for
+       md_ratio_step).
+   * - T2
+     - CI time. 49 runs of defuzz_dc at 244 points and 0.5 s a point cost about 6,000
+       core-seconds, 50 minutes on 2 cores, before the transients, the wiring copy and the
+       faults.
+     - not built yet
+     - A time budget per bench and run, measured on the extracted netlist, with 0.2 s a point
+       for defuzz_dc and about 4,800 core-seconds in all. The wiring copy runs at the three
+       corners only, and the compliance ends run in md_dc only. A bench over its budget is made
+       faster before the next block, and nothing is dropped to fit.
+     - Still to come: the cost table of the design note of the top from a whole signoff run,
+       and ``.ci/run`` timed on 2 cores at every layout.
+   * - T3
+     - Floorplan. The plan gave 14 x 22 sites at 7.1 x 7.5 um as 99 x 156 um. They are
+       156.2 x 105.0 um, 16,400 um2 before ties, which is over the 15,000 um2 HBT line. Read
+       the other way round the box is 242 x 204 um, or 49,300 um2.
+     - not built yet
+     - Two floorplans worked with the right pitch, one of 22 x 12 sites above the scalers
+       (about 34,800 um2) and one with folded scalers (about 29,600 um2). The HBT line of the
+       budget is 14,100 to 16,400 um2, and the target is 36,000 um2 with channels and rings.
+     - Still to come: the budget table of the floorplan in the design note of the top, and the
+       area row once the top is drawn (``defuzz:spec:area``).

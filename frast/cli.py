@@ -17,23 +17,26 @@ def command_size(arguments):
 
 
 def command_schematic(arguments):
-    from frast.defuzz import scalers, sizing
+    from frast.defuzz import cref, scalers, sizing
     sizes = sizing.read_sizes(arguments.sizes)
     out = Path(arguments.out)
-    drawn = out / "xschem" / "scalers.sch"
-    scalers.write_views(sizes, drawn, out / "xschem" / "scalers.sym", out / "cells" / "scalers.spice")
-    xschem.render_svg(drawn, out / "svg" / "scalers.svg")
-    print(f"frast: wrote the scalers schematic, symbol, netlist and SVG under {out}")
+    for name, writer in (("scalers", scalers.write_views), ("cref", cref.write_views)):
+        drawn = out / "xschem" / f"{name}.sch"
+        writer(sizes, drawn, out / "xschem" / f"{name}.sym", out / "cells" / f"{name}.spice")
+        xschem.render_svg(drawn, out / "svg" / f"{name}.svg")
+    print(f"frast: wrote the schematics, symbols, netlists and SVG drawings of scalers and cref under {out}")
 
 
 def command_bench(arguments):
-    from frast.defuzz import scalers, sizing
+    from frast.defuzz import cref, scalers, sizing
     sizes = sizing.read_sizes(arguments.sizes)
     out = Path(arguments.out)
     out.mkdir(parents=True, exist_ok=True)
     (out / "scaler_dc.sp").write_text(scalers.bench_dc(sizes))
     (out / "scaler_release.sp").write_text(scalers.bench_release(sizes))
-    print(f"frast: wrote the scaler benches under {out}")
+    (out / "cref_dc.sp").write_text(cref.bench_dc(sizes))
+    (out / "cref_startup.sp").write_text(cref.bench_startup(sizes))
+    print(f"frast: wrote the scaler and cref benches under {out}")
 
 
 def command_layout(arguments):

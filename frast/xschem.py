@@ -8,6 +8,17 @@ from pathlib import Path
 
 from frast import FrastError, kit
 
+# Group drawing, in xschem units: pitch and the step right of a pin on the symbol's middle line,
+# by symbol; tracks of the nets above and below the row; joints of nets on both sides.
+GROUP_PITCH = {"sg13_hv_pmos.sym": (250, 6), "sg13_hv_nmos.sym": (250, 6), "npn13G2.sym": (160, 40),
+               "rppd.sym": (200, 6)}
+GROUP_PITCH_DEFAULT = (250, 6)
+GROUP_TRACK_START = 60
+GROUP_TRACK_PITCH = 25
+GROUP_JOINT_PITCH = 20
+GROUP_TITLE_GAP = 60
+GROUP_LABEL_ROOM = 40
+
 HEADER = "v {xschem version=3.4.8RC file_version=1.3}\nG {}\nK {}\nV {}\nS {}\nE {}\n"
 PIN_BOX = re.compile(r"^B 5 (\S+) (\S+) (\S+) (\S+) \{name=(\S+)")
 
@@ -95,6 +106,78 @@ class Schematic:
                 self.wire(ends[0], ends[-1])
             self.label(route.net, *ends[0], side="left")
         return placed
+
+    def group(self, title, x, top, parts, outside):
+        """One row of parts, each (symbol, symbol file, attributes, pin to net), joined by wires, under a
+        title at top. Returns the lowest y that the group takes.
+
+        Every pin leads straight up or down to a track of its net, a pin on the symbol's middle line
+        after a short step to the right (clear of the symbol's texts), a gate or base pin down.
+        A net with pins on both sides joins its two tracks at the left of the row. A net in outside
+        carries one label at the left end of its track."""
+        upper = set()
+        for symbol, symbol_file, _, nets in parts:
+            for pin, (_, pin_y) in symbol_pins(symbol_file).items():
+                if pin_y < 0:
+                    upper.add(nets.get(pin))
+        y = top + GROUP_TITLE_GAP + GROUP_TRACK_START + GROUP_TRACK_PITCH * max(len(upper) - 1, 0)
+        places, x_at = [], x
+        for symbol, symbol_file, attributes, nets in parts:
+            pitch, _ = GROUP_PITCH.get(Path(symbol).name, GROUP_PITCH_DEFAULT)
+            places.append((x_at + pitch / 2, symbol, symbol_file, attributes, nets))
+            x_at += pitch
+        stubs = {}
+        for place_x, symbol, symbol_file, attributes, nets in places:
+            pins = self.instance(symbol, symbol_file, place_x, y, attributes)
+            _, jog = GROUP_PITCH.get(Path(symbol).name, GROUP_PITCH_DEFAULT)
+            for pin, (pin_x, pin_y) in pins.items():
+                if pin not in nets:
+                    raise FrastError(f"{attributes.get('name')}: pin {pin} of {symbol} has no net")
+                side = "up" if pin_y < y else "down"
+                start = [(pin_x, pin_y)]
+                if pin_y == y and pin_x > place_x:
+                    start.append((pin_x + jog, pin_y))
+                stubs.setdefault(nets[pin], []).append((side, start))
+            unknown = sorted(set(nets) - set(pins))
+            if unknown:
+                raise FrastError(f"{attributes.get('name')}: {symbol} has no pins {unknown}")
+
+        # TRACKS
+        sides = {"up": [], "down": []}
+        for net, ends in stubs.items():
+            for side in ("up", "down"):
+                if any(end_side == side for end_side, _ in ends):
+                    sides[side].append(net)
+        track_y = {}
+        for side, sign in (("up", -1), ("down", 1)):
+            for index, net in enumerate(sides[side]):
+                track_y[(net, side)] = y + sign * (GROUP_TRACK_START + index * GROUP_TRACK_PITCH)
+        both = [net for net in stubs if (net, "up") in track_y and (net, "down") in track_y]
+        joint_x = {net: x - GROUP_JOINT_PITCH * (index + 1) for index, net in enumerate(both)}
+        for net, ends in stubs.items():
+            lefts = {}
+            for side, start in ends:
+                level = track_y[(net, side)]
+                corner_x = start[-1][0]
+                self.wire(*start, (corner_x, level))
+                lefts.setdefault(side, []).append(corner_x)
+            for side, xs in lefts.items():
+                level = track_y[(net, side)]
+                left = joint_x.get(net, min(xs))
+                if max(xs) > left:
+                    self.wire((left, level), (max(xs), level))
+            if net in joint_x:
+                self.wire((joint_x[net], track_y[(net, "up")]), (joint_x[net], track_y[(net, "down")]))
+            if net in outside:
+                side = "down" if (net, "down") in track_y else "up"
+                left = joint_x.get(net, min(lefts[side]))
+                self.label(net, left, track_y[(net, side)])
+        for net, ends in stubs.items():
+            if net not in outside and len(ends) < 2:
+                raise FrastError(f"net {net} has one pin in the group '{title}' and does not leave it")
+        self.text(title, x - GROUP_JOINT_PITCH * (len(both) + 1), top)
+        below = GROUP_TRACK_START + GROUP_TRACK_PITCH * max(len(sides["down"]) - 1, 0)
+        return y + below + GROUP_LABEL_ROOM
 
     def write(self, path):
         path = Path(path)
@@ -538,3 +621,12 @@ def overlaps(path):
             if area > TOUCH_AREA:
                 found.append((owner, what, other_owner, other_what, area))
     return found
+
+
+def refuse_overlaps(path):
+    """Raise FrastError where two symbols or texts of a schematic overlap."""
+    crowded = overlaps(path)
+    if crowded:
+        owner, what, other_owner, other_what, _ = crowded[0]
+        raise FrastError(f"{path}: {len(crowded)} overlaps of texts or symbols, the first {owner} {what} "
+                         f"over {other_owner} {other_what}")

@@ -80,6 +80,11 @@ class OverlapTest(unittest.TestCase):
         self.assertEqual(len(forward), len(backward))
         self.assertEqual(set(map(frozenset, key(forward))), set(map(frozenset, key(backward))))
 
+    def test_writer_refuses_an_overlapping_schematic(self):
+        with self.assertRaisesRegex(FrastError, "overlaps of texts or symbols"):
+            xschem.refuse_overlaps(CASES / "schematic_overlap.sch")
+        xschem.refuse_overlaps(ROOT / "xschem" / "scalers.sch")
+
     def test_boxes_that_only_touch_do_not_overlap(self):
         self.assertEqual(xschem.Box(0, 0, 10, 10).overlap(xschem.Box(10, 0, 20, 10)), 0.0)
         self.assertGreater(xschem.Box(0, 0, 10, 10).overlap(xschem.Box(9.9, 0, 20, 10)), 0.0)
@@ -197,6 +202,30 @@ class DrawingTest(unittest.TestCase):
         with self.assertRaisesRegex(FrastError, "routes pin X"):
             xschem.Schematic().row("sg13g2_pr/npn13G2.sym", symbol_file, 0, 0, 160, [{"name": "Q1"}],
                                    {"X": xschem.Route("N", ((0, 40),))})
+
+    def test_group_joins_pins_by_tracks(self):
+        symbol_file = xschem.kit_symbol_folder() / "sg13_hv_nmos.sym"
+        parts = [("sg13g2_pr/sg13_hv_nmos.sym", symbol_file,
+                  {"name": f"M{index}", "w": "1u", "l": "1u", "ng": 1, "m": 1, "model": "sg13_hv_nmos",
+                   "spiceprefix": "X"}, {"D": f"out{index}", "G": "gate", "S": "VSS", "B": "VSS"})
+                 for index in (1, 2)]
+        parts[0][3]["D"] = "gate"
+        drawing = xschem.Schematic()
+        for number, port in enumerate(("gate", "out2", "VSS")):
+            drawing.port(port, -400, 40 * number)
+        drawing.group("a mirror", 0, 0, parts, {"out2", "VSS", "gate"})
+        path = drawing.write(Path(self.folder.name) / "mirror.sch")
+        self.assertEqual(xschem.overlaps(path), [])
+        netlist = xschem.netlist(path, Path(self.folder.name) / "mirror.spice", "group test")
+        lines = sorted(line.split()[:5] for line in netlist.read_text().splitlines() if line.startswith("XM"))
+        self.assertEqual(lines, [["XM1", "gate", "gate", "VSS", "VSS"], ["XM2", "out2", "gate", "VSS", "VSS"]])
+
+    def test_group_refuses_a_net_that_goes_nowhere(self):
+        symbol_file = xschem.kit_symbol_folder() / "sg13_hv_nmos.sym"
+        part = ("sg13g2_pr/sg13_hv_nmos.sym", symbol_file, {"name": "M1", "model": "sg13_hv_nmos"},
+                {"D": "open", "G": "gate", "S": "VSS", "B": "VSS"})
+        with self.assertRaisesRegex(FrastError, "net open has one pin"):
+            xschem.Schematic().group("one device", 0, 0, [part], {"gate", "VSS"})
 
     def test_svg_is_drawn_by_xschem(self):
         svg = xschem.render_svg(CASES / "schematic_overlap.sch", Path(self.folder.name) / "case.svg")

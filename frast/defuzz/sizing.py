@@ -147,6 +147,49 @@ RING_UM = 5.0
 UNSIZED_AREA_UM2 = 2000.0
 AREA_TARGET_UM2 = 36000.0
 
+# BIAS, TRIM AND COPIES OF THE REFERENCE
+# Devices of the c1 reference's bias, trim and copies that no search sizes: chosen from operating points
+# at tt (VCP lines about 2.1 V below VDD, VCPO about 1.5 V below, trim cells in weak inversion with
+# cascodes, the amplifier's pole set by its capacitor) and held by the cref benches.
+CREF_RULES = {
+    "cell_unit_width_um": 1.0, "cell_unit_length_um": 2.0,
+    "cell_cascode_width_um": 1.0, "cell_cascode_length_um": 1.0,
+    "bias_nmos_width_um": 6.0, "bias_nmos_length_um": 9.0,
+    "amplifier_capacitor_width_um": 10.0, "amplifier_capacitor_length_um": 10.0,
+    "startup_pull_width_um": 0.3, "startup_pull_length_um": 10.0,
+    "startup_kick_width_um": 0.5, "startup_kick_length_um": 2.0,
+    "startup_sense_width_um": 10.0, "startup_sense_length_um": 1.0,
+    "cascode_bias_scale": 0.2, "cascode_bias_nmos_width_um": 1.0, "cascode_bias_nmos_length_um": 10.0,
+    "vcp_diode_width_um": 10.0, "vcp_diode_length_um": 1.5, "vcp_out_scale": 0.2,
+    "hold_switch_width_um": 2.0, "hold_switch_length_um": 0.5,
+    "release_capacitor_width_um": 10.0, "release_capacitor_length_um": 10.0,
+    "vcpo_diode_width_um": 2.0, "vcpo_diode_length_um": 4.0,
+    "vcn_nmos_width_um": 6.0, "vcn_nmos_length_um": 1.0,
+    "ready_stack_scale": 0.2, "ready_stack_nmos_width_um": 10.0, "ready_stack_nmos_length_um": 1.0,
+    "ready_source_scale": 0.4, "ready_detector_width_um": 10.0, "ready_detector_length_um": 1.0,
+    "ready_sink_scale": 0.2,
+    "inverter_pmos_width_um": 1.0, "inverter_nmos_width_um": 0.5, "inverter_length_um": 0.5,
+    "switch_width_um": 2.0, "switch_length_um": 0.5,
+    "sink_cascode_width_um": 10.0, "sink_cascode_length_um": 1.0,
+}
+CREF_STARTUP_SENSE_UNITS = 2
+CREF_STARTUP_PULL_UNITS = 4
+CREF_AMPLIFIER_CAPACITORS = 4
+CREF_RELEASE_CAPACITORS = 8
+CREF_SINK_CASCODES = 2
+
+# The Iy copies: pMOS units of the scaler unit's geometry with four chains, and an nMOS sink mirror of long
+# chains in strong inversion. A Monte Carlo of the copy path alone, run once outside the repository
+# (40 draws, seed 7), gave a sigma of the copy error of 0.36 % with the scaler unit over a cascoded sink
+# of 4 chains of 6 x 2 x 9 um and 0.18 % with these. pMOS chains of 3 x 4 x 9 um gave 0.13 %, but they
+# settle too slowly for the trim steps of cref_dc.
+CREF_COPY = {"copy_pmos_chains": 4, "copy_pmos_segments": 2, "copy_pmos_width_um": 6.0,
+             "copy_pmos_segment_length_um": 9.0, "copy_pmos_cascode_length_um": 1.0}
+CREF_SINK = {"copy_nmos_chains": 8, "copy_nmos_segments": 8, "copy_nmos_width_um": 3.0,
+             "copy_nmos_segment_length_um": 9.0}
+
+
+
 # FILE LAYOUT
 # Table to key and type. Every table is written by `frast size`; a reader needs those in REQUIRED.
 TABLES = {
@@ -231,6 +274,14 @@ TABLES = {
         "cascode_length_um": float,
         "vcp_below_vdd_v": float,
     },
+    "cref": {key: kind for key, kind in (
+        [(f"copy_pmos_{part}", int if part in ("chains", "segments") else float)
+         for part in ("chains", "segments", "width_um", "segment_length_um", "cascode_length_um")]
+        + [(f"copy_nmos_{part}", int if part in ("chains", "segments") else float)
+           for part in ("chains", "segments", "width_um", "segment_length_um")]
+        + [(key, int) for key in ("startup_sense_units", "startup_pull_units", "amplifier_capacitors",
+                                  "release_capacitors", "sink_cascodes", "dy_units", "dw_units")]
+        + [(key, float) for key in CREF_RULES] + [("follower_pmos_scale", float)])},
     "defuzz_prediction": {
         "loop_gain_sigma_pct": float,
         "c1_sigma_pct": float,
@@ -641,6 +692,7 @@ def size_defuzzifier(table, limits, folder=RUNS):
 
     sizes.update(sizes_tables(counts, core, design_trim, design, capacitors, output, loop_sigma, gain_sigma,
                               shifts))
+    sizes["cref"] = cref_table(sizes)
     return Sizing(sizes, table, scaler, scaler_outline, floors, counts, core, shifts, output, gm_over_id,
                   gain_sigmas, design_trim, coverage, crossings, design, parasitic, density, instances,
                   reference_instances, model_range, nonlinearity, errors, stretch_rows, supply, area, floorplan)
@@ -708,6 +760,31 @@ def sizes_tables(counts, core, design_trim, design, capacitors, output, loop_sig
             "worst_lag_ns": round(design.worst_lag_s * 1e9, 4),
         },
     }
+
+
+def cref_table(sizes):
+    """The [cref] table: the follower current outputs from the drivers, the rest from the rules above."""
+    reference_table, drive = sizes["reference"], sizes["drivers"]
+    branch = reference_table["branch_current_ua"]
+    table = {}
+    table.update(CREF_COPY)
+    table.update(CREF_SINK)
+    table["startup_sense_units"] = CREF_STARTUP_SENSE_UNITS
+    table["startup_pull_units"] = CREF_STARTUP_PULL_UNITS
+    table["amplifier_capacitors"] = CREF_AMPLIFIER_CAPACITORS
+    table["release_capacitors"] = CREF_RELEASE_CAPACITORS
+    table["sink_cascodes"] = CREF_SINK_CASCODES
+    for name, current in (("dy_units", drive["dy_nmos_current_ua"]), ("dw_units", drive["dw_tail_current_ua"])):
+        units = round(current / branch)
+        if abs(units * branch - current) > 1e-6:
+            raise FrastError(f"the follower current of {current:g} uA is no whole number of {branch:g} uA units")
+        table[name] = units
+    table.update(CREF_RULES)
+    scale = drive["dy_pmos_current_ua"] / branch
+    if drive["dw_pmos_current_ua"] != drive["dy_pmos_current_ua"]:
+        raise FrastError("the pMOS follower currents of DY and DW differ; cref gives both the same")
+    table["follower_pmos_scale"] = round(scale, 6)
+    return table
 
 
 def scaler_unit(sizes):

@@ -1,0 +1,535 @@
+from dataclasses import dataclass
+
+from frast import FrastError, xschem
+
+PORTS = ["VDD", "VSS", "T0", "T1", "T2", "T3", "IY", "IA", "VCP_IN", "VCP_OUT", "VCPO", "VCN",
+         "IDYN", "IDYP", "IDWN", "IDWP", "READY"]
+
+PMOS = "sg13_hv_pmos"
+NMOS = "sg13_hv_nmos"
+NPN = "npn13G2"
+RPPD = "rppd"
+
+
+@dataclass(frozen=True)
+class Device:
+    """One kit device: its nets in the kit model's pin order and its parameters."""
+
+    name: str
+    model: str
+    nets: tuple
+    parameters: dict
+
+    def line(self):
+        words = " ".join(f"{key}={value}" for key, value in self.parameters.items())
+        return f"X{self.name} {' '.join(self.nets)} {self.model} {words}"
+
+
+@dataclass
+class Group:
+    """Devices drawn together in the schematic, under a title."""
+
+    title: str
+    devices: list
+
+
+def um(value):
+    return f"{value:g}u"
+
+
+def mos(name, model, drain, gate, source, width, length, bulk=None):
+    if bulk is None:
+        bulk = "VDD" if model == PMOS else "VSS"
+    return Device(name, model, (drain, gate, source, bulk),
+                  {"w": um(width), "l": um(length), "ng": 1, "m": 1})
+
+
+def npn(name, collector, base, emitter, nx):
+    return Device(name, NPN, (collector, base, emitter, "VSS"), {"Nx": nx})
+
+
+def resistor(name, plus, minus, width, length, bends):
+    return Device(name, RPPD, (plus, minus, "VSS"), {"w": um(width), "l": um(length), "b": bends})
+
+
+# UNITS
+
+def pmos_unit(name, output, gate, cascode_gate, unit, width_scale=1.0, diode=False):
+    """A cascoded pMOS mirror unit: chains of series segments from VDD, each with its cascode.
+    A diode unit ties the mirror gate to its own output, the wide-swing way."""
+    devices = []
+    for chain in range(1, unit["chains"] + 1):
+        source = "VDD"
+        for segment in range(1, unit["segments"] + 1):
+            drain = f"{name}_{chain}_{segment}"
+            devices.append(mos(f"M{name}_{chain}_mirror{segment}", PMOS, drain, gate, source,
+                               unit["width_um"] * width_scale, unit["segment_length_um"]))
+            source = drain
+        devices.append(mos(f"M{name}_{chain}_cascode", PMOS, output, cascode_gate, source,
+                           unit["width_um"] * width_scale, unit["cascode_length_um"]))
+    if diode and gate != output:
+        raise FrastError(f"the diode unit {name} must have its gate on its output")
+    return devices
+
+
+def nmos_unit(name, output, gate, unit):
+    """An nMOS mirror unit from VSS: chains of series segments, the last segment's drain on the output."""
+    devices = []
+    for chain in range(1, unit["chains"] + 1):
+        source = "VSS"
+        for segment in range(1, unit["segments"] + 1):
+            drain = output if segment == unit["segments"] else f"{name}_{chain}_{segment}"
+            devices.append(mos(f"M{name}_{chain}_segment{segment}", NMOS, drain, gate, source,
+                               unit["width_um"], unit["segment_length_um"]))
+            source = drain
+    return devices
+
+
+def dac_cells(name, count, drain, gate, cascode_gate, cell, width_scale=1.0):
+    """count trim cells in parallel: unit devices on gate, their cascodes joined at drain."""
+    middle = f"{name}_x"
+    devices = []
+    for index in range(1, count + 1):
+        devices.append(mos(f"M{name}_{index}_unit", NMOS, middle, gate, "VSS",
+                           cell["unit_width_um"] * width_scale, cell["unit_length_um"]))
+    for index in range(1, count + 1):
+        devices.append(mos(f"M{name}_{index}_cascode", NMOS, drain, cascode_gate, middle,
+                           cell["cascode_width_um"] * width_scale, cell["cascode_length_um"]))
+    return devices
+
+
+# CIRCUIT
+
+def groups(sizes):
+    if "cref" not in sizes:
+        raise FrastError("the sizing table has no [cref] table; `frast size` (make size) writes it")
+    reference = sizes["reference"]
+    table = sizes["cref"]
+    trim = sizes["trim"]
+    core_unit = {"chains": reference["mirror_chains"], "segments": reference["mirror_segments"],
+                 "width_um": reference["mirror_chain_width_um"],
+                 "segment_length_um": reference["mirror_segment_length_um"],
+                 "cascode_length_um": reference["mirror_cascode_length_um"]}
+    copy_unit, sink_unit = (
+        {"chains": table[f"{kind}_chains"], "segments": table[f"{kind}_segments"], "width_um": table[f"{kind}_width_um"],
+         "segment_length_um": table[f"{kind}_segment_length_um"]} for kind in ("copy_pmos", "copy_nmos"))
+    copy_unit["cascode_length_um"] = table["copy_pmos_cascode_length_um"]
+    cell = {key: table[f"cell_{key}"] for key in ("unit_width_um", "unit_length_um", "cascode_width_um",
+                                                  "cascode_length_um")}
+    bias = {"width_um": table["bias_nmos_width_um"], "length_um": table["bias_nmos_length_um"]}
+    inverter = {key: table[f"inverter_{key}"] for key in ("pmos_width_um", "nmos_width_um", "length_um")}
+    found = []
+
+    # CORE
+    core = [npn(f"QA{index}", "a", "a", "VSS", reference["qa_nx"]) for index in range(1, reference["qa_instances"] + 1)]
+    core += [npn(f"QB{index}", "c", "c", "VSS", reference["qb_nx"]) for index in range(1, reference["qb_instances"] + 1)]
+    r1 = (reference["r1_width_um"], reference["r1_leg_length_um"], reference["r1_legs"] - 1)
+    r2 = (reference["r2_width_um"], reference["r2_leg_length_um"], reference["r2_legs"] - 1)
+    core += [resistor("R1A", "a", "VSS", *r1), resistor("R1B", "b", "VSS", *r1), resistor("R2", "b", "c", *r2)]
+    found.append(Group("core: Vbe/R1 + dVbe/R2", core))
+
+    # CORE MIRROR
+    mirror = pmos_unit("PM", "pg", "pg", "VCP_IN", core_unit, diode=True)
+    mirror += pmos_unit("PA", "a", "pg", "VCP_IN", core_unit)
+    mirror += pmos_unit("PB", "b", "pg", "VCP_IN", core_unit)
+    mirror += pmos_unit("PT", "tail", "pg", "VCP_IN", core_unit)
+    found.append(Group("core mirror: master, branches A and B, amplifier tail", mirror))
+
+    # AMPLIFIER
+    pair, load = reference["pair_instances"], reference["load_instances"]
+    amplifier = []
+    for index in range(1, pair + 1):
+        amplifier.append(mos(f"MPA{index}", PMOS, "amp_d", "a", "tail", reference["pair_width_um"],
+                             reference["pair_length_um"]))
+    for index in range(1, pair + 1):
+        amplifier.append(mos(f"MPB{index}", PMOS, "amp_o", "b", "tail", reference["pair_width_um"],
+                             reference["pair_length_um"]))
+    for index in range(1, load + 1):
+        amplifier.append(mos(f"MLD{index}", NMOS, "amp_d", "amp_d", "VSS", reference["load_width_um"],
+                             reference["load_length_um"]))
+        amplifier.append(mos(f"MLO{index}", NMOS, "amp_o", "amp_d", "VSS", reference["load_width_um"],
+                             reference["load_length_um"]))
+    for index in range(1, 2 * load + 1):
+        amplifier.append(mos(f"MCTL{index}", NMOS, "pg", "amp_o", "VSS", reference["load_width_um"],
+                             reference["load_length_um"]))
+    amplifier += [mos(f"MCA{index}", NMOS, "VSS", "amp_o", "VSS", table["amplifier_capacitor_width_um"],
+                      table["amplifier_capacitor_length_um"]) for index in range(1, table["amplifier_capacitors"] + 1)]
+    found.append(Group("amplifier: pMOS pair on A and B, nMOS load, control of the master", amplifier))
+
+    # START-UP
+    # While node A is low, su is high: it pulls the master's gate and the cascode bias of the core mirror
+    # down, and holds bias ready low.
+    kick = (table["startup_kick_width_um"], table["startup_kick_length_um"])
+    # The pull-up is a long series stack, far weaker than the bias line's pull-down at a tenth of its current.
+    pulls = table["startup_pull_units"]
+    start = [mos(f"MSU_PULL{index}", PMOS, "su" if index == pulls else f"su_{index}", "VSS",
+                 "VDD" if index == 1 else f"su_{index - 1}", table["startup_pull_width_um"],
+                 table["startup_pull_length_um"]) for index in range(1, pulls + 1)]
+    start += [mos("MSU_KICK", NMOS, "pg", "su", "VSS", *kick),
+             mos("MSU_CASCODE", NMOS, "VCP_IN", "su", "VSS", *kick),
+             mos("MSU_READY", NMOS, "ready_d", "su", "VSS", *kick)]
+    # The core also rests where both diodes are off and R1A and R1B carry a small equal current, so the
+    # kick holds until node A reaches about a Vbe, not until some current flows.
+    start += [mos(f"MSU_SENSE{index}", NMOS, "su", "a", "VSS", table["startup_sense_width_um"],
+                  table["startup_sense_length_um"]) for index in range(1, table["startup_sense_units"] + 1)]
+    found.append(Group("start-up: kicks the master until the bias line carries current", start))
+
+    # BIAS
+    biasing = pmos_unit("PN", "nbg", "pg", "VCP_IN", core_unit)
+    biasing.append(mos("MNB", NMOS, "nbg", "nbg", "VSS", bias["width_um"], bias["length_um"]))
+    biasing += pmos_unit("PV", "vbcn", "pg", "VCP_IN", core_unit, width_scale=table["cascode_bias_scale"])
+    biasing.append(mos("MVB", NMOS, "vbcn", "vbcn", "VSS", table["cascode_bias_nmos_width_um"],
+                       table["cascode_bias_nmos_length_um"]))
+    found.append(Group("bias lines: nMOS mirror line and the cascode bias of the trim and the sink", biasing))
+
+    # CASCODE BIAS OF THE SCALERS
+    stack = {"width_um": table["vcp_diode_width_um"], "length_um": table["vcp_diode_length_um"]}
+    lines = [mos("MVI1", PMOS, "vcp_in_mid", "vcp_in_mid", "VDD", stack["width_um"], stack["length_um"]),
+             mos("MVI2", PMOS, "VCP_IN", "VCP_IN", "vcp_in_mid", stack["width_um"], stack["length_um"]),
+             mos("MVIS", NMOS, "VCP_IN", "nbg", "VSS", bias["width_um"], bias["length_um"])]
+    scale = table["vcp_out_scale"]
+    lines += [mos("MVO1", PMOS, "vcp_out_mid", "vcp_out_mid", "VDD", stack["width_um"] * scale, stack["length_um"]),
+              mos("MVO2", PMOS, "VCP_OUT", "VCP_OUT", "vcp_out_mid", stack["width_um"] * scale, stack["length_um"]),
+              mos("MVOS", NMOS, "VCP_OUT", "nbg", "VSS", bias["width_um"] * scale, bias["length_um"]),
+              mos("MVOH", PMOS, "VCP_OUT", "READY", "VDD", table["hold_switch_width_um"],
+                  table["hold_switch_length_um"])]
+    lines += [mos(f"MVOC{index}", PMOS, "VDD", "VCP_OUT", "VDD", table["release_capacitor_width_um"],
+                  table["release_capacitor_length_um"]) for index in range(1, table["release_capacitors"] + 1)]
+    found.append(Group("scaler cascode bias: VCP_IN always, VCP_OUT held at VDD until ready", lines))
+
+    # OUTPUT CASCODE AND CLAMP BIAS
+    clamp = [mos("MCO", PMOS, "VCPO", "VCPO", "VDD", table["vcpo_diode_width_um"], table["vcpo_diode_length_um"]),
+             mos("MCOS", NMOS, "VCPO", "nbg", "VSS", bias["width_um"], bias["length_um"])]
+    clamp += pmos_unit("PC", "VCN", "pg", "VCP_IN", core_unit)
+    clamp.append(mos("MCN", NMOS, "VCN", "VCN", "vcn_q", table["vcn_nmos_width_um"],
+                     table["vcn_nmos_length_um"]))
+    clamp += [npn("QCN1", "vcn_q", "vcn_q", "vcn_r", 1), npn("QCN2", "vcn_r", "vcn_r", "VSS", 1)]
+    found.append(Group("output mirror cascode bias VCPO and clamp bias VCN", clamp))
+
+    # FOLLOWER CURRENTS
+    follower = pmos_unit("PDY", "IDYP", "pg", "VCP_IN", core_unit, width_scale=table["follower_pmos_scale"])
+    follower += pmos_unit("PDW", "IDWP", "pg", "VCP_IN", core_unit, width_scale=table["follower_pmos_scale"])
+    follower += [mos(f"MDY{index}", NMOS, "IDYN", "nbg", "VSS", bias["width_um"], bias["length_um"])
+                 for index in range(1, table["dy_units"] + 1)]
+    follower += [mos(f"MDW{index}", NMOS, "IDWN", "nbg", "VSS", bias["width_um"], bias["length_um"])
+                 for index in range(1, table["dw_units"] + 1)]
+    found.append(Group("follower currents of DY and DW", follower))
+
+    # BIAS READY
+    sense = pmos_unit("PRP", "ready_p", "pg", "VCP_IN", core_unit, width_scale=table["ready_stack_scale"])
+    stack = (table["ready_stack_nmos_width_um"], table["ready_stack_nmos_length_um"])
+    sense += [mos("MRP", NMOS, "ready_p", "ready_p", "ready_q", *stack),
+              mos("MRQ", NMOS, "ready_q", "ready_q", "VSS", *stack)]
+    sense += pmos_unit("PRS", "ready_s", "pg", "VCP_IN", core_unit, width_scale=table["ready_source_scale"])
+    sense += [mos("MRD", PMOS, "ready_d", "ready_p", "ready_s", table["ready_detector_width_um"],
+                  table["ready_detector_length_um"]),
+              mos("MRS", NMOS, "ready_d", "nbg", "VSS", bias["width_um"] * table["ready_sink_scale"], bias["length_um"])]
+    sense += [mos("MRI1P", PMOS, "ready_n", "ready_d", "VDD", inverter["pmos_width_um"], inverter["length_um"]),
+              mos("MRI1N", NMOS, "ready_n", "ready_d", "VSS", inverter["nmos_width_um"], inverter["length_um"]),
+              mos("MRI2P", PMOS, "READY", "ready_n", "VDD", inverter["pmos_width_um"], inverter["length_um"]),
+              mos("MRI2N", NMOS, "READY", "ready_n", "VSS", inverter["nmos_width_um"], inverter["length_um"])]
+    found.append(Group("bias ready: VDD above the driver stack and the core running", sense))
+
+    # TRIM
+    # The design centre lies half-way between the two middle codes, so the reference holds
+    # base + centre cells: the whole cells and one cell of half width.
+    whole = trim["base_units"] + 2 ** (trim["bits"] - 1) - 1
+    dac = pmos_unit("PR", "ndac", "pg", "VCP_IN", core_unit)
+    dac += dac_cells("DR", whole, "ndac", "ndac", "vbcn", cell)
+    dac += dac_cells("DH", 1, "ndac", "ndac", "vbcn", cell, width_scale=0.5)
+    found.append(Group("trim reference: one core unit into base + 7.5 cells", dac))
+
+    # A cell that is off steers its current to VDD, so that no cell leaves its node floating.
+    switch = (table["switch_width_um"], table["switch_length_um"])
+    cells = dac_cells("DB", trim["base_units"], "sdac", "ndac", "vbcn", cell)
+    for bit in range(trim["bits"]):
+        cells += dac_cells(f"DT{bit}", 2 ** bit, f"bit{bit}", "ndac", "vbcn", cell)
+        cells += [mos(f"MTS{bit}", NMOS, "sdac", f"T{bit}", f"bit{bit}", *switch),
+                  mos(f"MTD{bit}", NMOS, "VDD", f"tn{bit}", f"bit{bit}", *switch),
+                  mos(f"MTI{bit}P", PMOS, f"tn{bit}", f"T{bit}", "VDD", inverter["pmos_width_um"],
+                      inverter["length_um"]),
+                  mos(f"MTI{bit}N", NMOS, f"tn{bit}", f"T{bit}", "VSS", inverter["nmos_width_um"],
+                      inverter["length_um"])]
+    cells += [mos("MEN", NMOS, "psum", "READY", "sdac", *switch),
+              mos("MED", NMOS, "VDD", "ready_n", "sdac", *switch)]
+    found.append(Group("trim cells: base and bits T0 to T3, enabled by READY", cells))
+
+    copies = pmos_unit("PS", "psum", "psum", "VCP_IN", copy_unit, diode=True)
+    copies += pmos_unit("PY", "IY", "psum", "VCP_IN", copy_unit)
+    copies += pmos_unit("PX", "na", "psum", "VCP_IN", copy_unit)
+    # The sink at A has no room for a cascode below the 0.65 V of node A, so its mirror is long and in
+    # strong inversion, where its Vt spread weighs least. Its diode gets a cascode instead, biased from the
+    # two HBT diodes of the VCN stack, which holds the diode's drain near a Vbe, as node A is.
+    copies += nmos_unit("NA", "na_c", "na", sink_unit)
+    copies += [mos(f"MNC{index}", NMOS, "na", "vcn_q", "na_c", table["sink_cascode_width_um"],
+                   table["sink_cascode_length_um"]) for index in range(1, table["sink_cascodes"] + 1)]
+    copies += nmos_unit("NS", "IA", "na", sink_unit)
+    found.append(Group("trimmed Iy: source into Y and sink at A from the one sum", copies))
+    return found
+
+
+def spice_subcircuit(sizes, name="cref"):
+    lines = [f".subckt {name} {' '.join(PORTS)}"]
+    for group in groups(sizes):
+        lines.append(f"* {group.title}")
+        lines += [device.line() for device in group.devices]
+    lines.append(".ends")
+    return lines
+
+
+# SCHEMATIC
+
+SYMBOLS = {PMOS: ("sg13_hv_pmos.sym", ("D", "G", "S", "B")), NMOS: ("sg13_hv_nmos.sym", ("D", "G", "S", "B")),
+           NPN: ("npn13G2.sym", ("C", "B", "E", "S")), RPPD: ("rppd.sym", ("P", "M"))}
+
+# Nets that the benches probe keep their names in the netlist.
+PROBED = ("a", "b", "c", "pg", "vcn_q", "vcn_r", "ready_d")
+
+GROUP_SIZE = 16
+GROUP_GAP = 120
+PORT_X = -400
+
+
+def part(device):
+    if device.model not in SYMBOLS:
+        raise FrastError(f"{device.name}: no symbol for the model {device.model}")
+    file_name, pins = SYMBOLS[device.model]
+    attributes = {"name": device.name, **device.parameters, "model": device.model, "spiceprefix": "X"}
+    if device.model == RPPD:
+        attributes["body"] = device.nets[2]
+        attributes["value"] = resistance_label(device)
+    nets = dict(zip(pins, device.nets))
+    return f"sg13g2_pr/{file_name}", xschem.kit_symbol_folder() / file_name, attributes, nets
+
+
+def resistance_label(device):
+    width = float(device.parameters["w"].rstrip("u"))
+    length = float(device.parameters["l"].rstrip("u"))
+    squares = (device.parameters["b"] + 1) * length / width
+    return f"{squares:.0f}sq"
+
+
+def chunks(group):
+    devices = group.devices
+    count = (len(devices) + GROUP_SIZE - 1) // GROUP_SIZE
+    for index in range(count):
+        title = group.title if count == 1 else f"{group.title} ({index + 1} of {count})"
+        yield title, devices[index * GROUP_SIZE:(index + 1) * GROUP_SIZE]
+
+
+def schematic(sizes):
+    drawing = xschem.Schematic()
+    for number, port in enumerate(PORTS):
+        drawing.port(port, PORT_X, 40 * number)
+    pieces = [(title, devices) for group in groups(sizes) for title, devices in chunks(group)]
+    users = {}
+    for index, (_, devices) in enumerate(pieces):
+        for device in devices:
+            for net in device.nets:
+                users.setdefault(net, set()).add(index)
+    leaving = {net for net, found in users.items() if len(found) > 1} | set(PORTS) | set(PROBED)
+    top = 0
+    for title, devices in pieces:
+        top = drawing.group(title, 0, top, [part(device) for device in devices], leaving) + GROUP_GAP
+    return drawing
+
+
+def write_views(sizes, schematic_path, symbol_path, netlist_path):
+    drawn = schematic(sizes).write(schematic_path)
+    xschem.refuse_overlaps(drawn)
+    left = ["VDD", "T0", "T1", "T2", "T3", "VSS"]
+    xschem.write_symbol(symbol_path, PORTS, left, "cref")
+    xschem.netlist(schematic_path, netlist_path,
+                   f"Generated by frast schematic (make) with xschem from {schematic_path.name}; do not edit.")
+
+
+# BENCHES
+
+C1_UA = 5.0
+Y_VOLTAGE = 1.6
+A_VOLTAGE = 0.65
+DY_BASE_VOLTAGE = 1.3
+DW_BASE_VOLTAGE = 0.65
+FOLLOWER_DROP_V = 1.0
+NEED_SIGMAS = 3.5
+STARTUP_RAMP_US = 10
+STARTUP_STOP_US = 40
+SETTLE_BAND = 0.01
+
+# Largest Vce of any npn13G2: every HBT of the cell is a diode, so Vce is its collector over its emitter.
+HBT_NODES = (("a", None), ("c", None), ("vcn_q", "vcn_r"), ("vcn_r", None))
+
+HEAD = """.lib cornerMOShv.lib mos_tt
+.lib cornerHBT.lib hbt_typ
+.lib cornerRES.lib res_typ
+* KLU solves the cell about four times faster than the default solver. With the trapezoidal rule the
+* copies ring after each code step. With reltol 1e-3 or 1e-4, the VDD ramp stopped on a time step too
+* small in the npn13G2 diodes of VCN at one corner or another.
+.option klu method=gear reltol=1e-5
+.include ../cells/cref.spice
+.param vdd=3.3"""
+
+INSTANCE = "xdut VDD 0 T0 T1 T2 T3 IY IA VCP_IN VCP_OUT VCPO VCN IDYN IDYP IDWN IDWP READY cref"
+
+
+def following_loads():
+    """Loads at the outputs that follow the supply up and reach their working voltages from 3.0 V on,
+    as the loop's nodes do; vy and va read the two Iy outputs."""
+    return ["* Loads that follow the supply up to their working voltages, as the loop's nodes do.",
+            "vy IY ly 0", f"by ly 0 v = min({Y_VOLTAGE:g}, max(v(VDD) - 1.2, 0))",
+            "va IA la 0", f"ba la 0 v = min({A_VOLTAGE:g}, 0.25*v(VDD))",
+            f"bdyn IDYN 0 v = min({DY_BASE_VOLTAGE:g}, max(v(VDD) - 1.5, 0))",
+            f"bdwn IDWN 0 v = min({DW_BASE_VOLTAGE:g}, 0.25*v(VDD))",
+            f"bdyp IDYP 0 v = max(v(VDD) - {FOLLOWER_DROP_V:g}, 0)",
+            f"bdwp IDWP 0 v = max(v(VDD) - {FOLLOWER_DROP_V:g}, 0)"]
+
+
+def gain_need_pct(sizes):
+    return NEED_SIGMAS * sizes["defuzz_prediction"]["gain_sigma_pct"]
+
+
+# The supply ramps up at code 0 and code 0 is read at FIRST_READ_US; each later code is held for
+# CODE_HOLD_US and read just before the next. A DC sweep of the code needed gmin stepping at every
+# switching point, and an operating point at full supply failed to converge in one of 40 draws.
+POWER_RAMP_US = 10.0
+FIRST_READ_US = 20.0
+CODE_HOLD_US = 1.0
+READ_BEFORE_US = 0.05
+CODE_EDGE_NS = 100
+
+# The sink at A settles slower than a code is held, so the copy error is read at code 0 and at code 15
+# after this much longer.
+LAST_HOLD_US = 6.0
+READ_STEP_NS = 10
+
+
+def code_start_us(code):
+    return FIRST_READ_US + (code - 1) * CODE_HOLD_US
+
+
+def bit_steps(bit, codes):
+    """pwl of time that is 1 while the code held has the bit."""
+    points = [(0.0, 0)]
+    level = 0
+    for code in range(1, codes):
+        value = (code >> bit) & 1
+        if value != level:
+            start = code_start_us(code) * 1e-6
+            points += [(start, level), (start + CODE_EDGE_NS * 1e-9, value)]
+            level = value
+    points.append((code_start_us(codes) * 1e-6, level))
+    return "pwl(time, " + ", ".join(f"{time:.6g}, {value}" for time, value in points) + ")"
+
+
+def bench_dc(sizes):
+    bits = sizes["trim"]["bits"]
+    codes = 2 ** bits
+    middle = codes // 2
+    per_code = round(CODE_HOLD_US * 1000 / READ_STEP_NS)
+    first = round((FIRST_READ_US - READ_BEFORE_US) * 1000 / READ_STEP_NS)
+    lines = ["cref_dc: Iy at every trim code, its steps and range, and its copy into Y and out of A",
+             "* Generated by frast bench (make); do not edit.", HEAD, "",
+             INSTANCE, f"vsupply VDD 0 pwl(0 0 {POWER_RAMP_US:g}u {{vdd}})",
+             "* The trim inputs step through the codes in time, one code each microsecond after code 0."]
+    lines += [f"bt{bit} T{bit} 0 v = {{vdd}}*{bit_steps(bit, codes)}" for bit in range(bits)]
+    lines += following_loads()
+    lines += [
+        "",
+        ".control",
+        f"tran {READ_STEP_NS}n {code_start_us(codes) + LAST_HOLD_US:g}u",
+        "linearize i(vy) i(va)",
+        f"let iy = vector({codes})",
+        f"let ia = vector({codes})",
+        "let code = 0",
+        f"while code < {codes}",
+        f"  let iy[code] = i(vy)[{first} + {per_code}*code]",
+        f"  let ia[code] = -i(va)[{first} + {per_code}*code]",
+        "  let source = iy[code]",
+        "  let sink = ia[code]",
+        '  echo "code $&code source $&source A sink $&sink A"',
+        "  let code = code + 1",
+        "end",        f"let centre = (iy[{middle - 1}] + iy[{middle}])/2",
+        f"let mean_step = (iy[{codes - 1}] - iy[0])/{codes - 1}",
+        f"let steps = iy[1,{codes - 1}] - iy[0,{codes - 2}]",
+        "let step_error = vecmax(abs(steps - mean_step))/mean_step",
+        "let step = 100*mean_step/centre",
+        "let range_low = 100*(1 - iy[0]/centre)",
+        f"let range_high = 100*(iy[{codes - 1}]/centre - 1)",
+        f"let correction = 100*({C1_UA:g}e-6/centre - 1)",
+        f"let spread = {gain_need_pct(sizes):.6g}",
+        "let need = max(abs(correction), spread)",
+        "if correction > 0",
+        "  let margin = min(range_high - need, range_low - spread)",
+        "else",
+        "  let margin = min(range_low - need, range_high - spread)",
+        "end",
+        f"let settled_source = i(vy)[{first}]",
+        f"let settled_sink = -i(va)[{first}]",
+        "let copy_low = abs(settled_source - settled_sink)/settled_sink",
+        f"let settled_source = i(vy)[length(i(vy)) - 1]",
+        f"let settled_sink = -i(va)[length(i(va)) - 1]",
+        "let copy_high = abs(settled_source - settled_sink)/settled_sink",
+        "let copy = 100*max(copy_low, copy_high)",
+        'echo "step_pct = $&step"',
+        'echo "step_error_steps = $&step_error"',
+        'echo "range_low_pct = $&range_low"',
+        'echo "range_high_pct = $&range_high"',
+        'echo "correction_pct = $&correction"',
+        'echo "need_pct = $&need"',
+        'echo "trim_margin_pct = $&margin"',
+        'echo "copy_error_pct = $&copy"',
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def vce_expression():
+    terms = []
+    for collector, emitter in HBT_NODES:
+        terms.append(f"v(xdut.{collector})" + (f" - v(xdut.{emitter})" if emitter else ""))
+    expression = f"({terms[0]})"
+    for term in terms[1:]:
+        expression = f"max({expression}, ({term}))"
+    return expression
+
+
+def bench_startup(sizes):
+    bits = sizes["trim"]["bits"]
+    ramp, stop = STARTUP_RAMP_US, STARTUP_STOP_US
+    lines = ["cref_startup: c1, the bias lines and bias ready while VDD ramps from 0 V",
+             "* Generated by frast bench (make); do not edit.", HEAD, "",
+             INSTANCE, f"vsupply VDD 0 pwl(0 0 {ramp}u {{vdd}})"]
+    lines += [f"vt{bit} T{bit} 0 0" for bit in range(bits - 1)]
+    lines += [f"vt{bits - 1} T{bits - 1} VDD 0"]
+    lines += following_loads()
+    lines += [
+        "",
+        ".control",
+        f"tran 20n {stop}u",
+        "let iy = i(vy)",
+        "let final = iy[length(iy) - 1]",
+        f"let outside = abs(iy - final) gt {SETTLE_BAND:g}*abs(final)",
+        "let settle = 1e6*vecmax(time*outside)",
+        "* VCP_OUT's release, from 10 % to 90 % of its drop below VDD, once bias ready is up",
+        "let ready = (v(READY) gt 0.5*v(VDD)) * (v(VDD) gt 1)",
+        "let late = 1",
+        "let ready_at = vecmax(time*(1 - ready))",
+        "let drop = v(VDD) - v(VCP_OUT)",
+        "let full = drop[length(drop) - 1]",
+        "let after = time ge ready_at",
+        "let begun = after * (drop gt 0.1*full)",
+        "let done = after * (drop gt 0.9*full)",
+        "let release = 1e6*(vecmin(time*done + late*(1 - done)) - vecmin(time*begun + late*(1 - begun)))",
+        f"let ready_vdd = ready_at*v(VDD)[length(time) - 1]/{STARTUP_RAMP_US}e-6",
+        f"let vce = {vce_expression()}",
+        "let vce_max = vecmax(vce)",
+        'echo "settle_us = $&settle"',
+        'echo "release_us = $&release"',
+        'echo "ready_vdd_v = $&ready_vdd"',
+        'echo "vce_max_v = $&vce_max"',
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+

@@ -1,0 +1,116 @@
+import re
+import shutil
+import tempfile
+import unittest
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from frast import FrastError, ngspice, xschem
+from frast.defuzz import cref, sizing
+
+ROOT = Path(__file__).resolve().parents[1]
+CODE_LINE = re.compile(r"^code (\d+) source (\S+) A sink (\S+) A$")
+MODELS = ("sg13_hv_pmos", "sg13_hv_nmos", "npn13G2", "rppd")
+
+# Corner sections and supply of the specification's three binding corners.
+CORNERS = {"tt": ("mos_tt", "hbt_typ", "res_typ", 3.3), "slow": ("mos_ss", "hbt_wcs", "res_wcs", 3.0),
+           "fast": ("mos_ff", "hbt_bcs", "res_bcs", 3.6)}
+
+
+def devices_and_joins(lines):
+    """Devices with their models and parameters, and the sets of device pins that each net joins."""
+    devices, nets = {}, {}
+    for line in lines:
+        words = line.split()
+        if not words or not words[0].upper().startswith("X"):
+            continue
+        model = next(index for index, word in enumerate(words) if word in MODELS)
+        parameters = tuple(sorted(word for word in words[model + 1:] if word.split("=")[0] not in ("m", "ng")))
+        devices[words[0]] = (words[model], parameters)
+        for pin, net in enumerate(words[1:model]):
+            nets.setdefault(net, set()).add((words[0], pin))
+    return devices, {frozenset(members) for members in nets.values()}
+
+
+def run_bench(deck, corner, folder):
+    """The figures and the log of a cref bench at one of the three corners."""
+    process, hbt, res, vdd = CORNERS[corner]
+    text = (deck.replace("mos_tt", process).replace("hbt_typ", hbt).replace("res_typ", res)
+            .replace(".param vdd=3.3", f".param vdd={vdd:g}"))
+    work = Path(folder) / corner
+    (work / "cells").mkdir(parents=True)
+    shutil.copy(ROOT / "cells" / "cref.spice", work / "cells" / "cref.spice")
+    figures = ngspice.run(text, work / "benches", "cref_dc", expect=["step_error_steps", "correction_pct"])
+    return figures, (work / "benches" / "cref_dc.log").read_text()
+
+
+class CrefViewsTest(unittest.TestCase):
+
+    def setUp(self):
+        self.sizes = sizing.read_sizes(ROOT / "design" / "sizes.toml")
+
+    def test_netlist_of_the_schematic_equals_the_device_list(self):
+        drawn = devices_and_joins((ROOT / "cells" / "cref.spice").read_text().splitlines())
+        listed = devices_and_joins(cref.spice_subcircuit(self.sizes))
+        self.assertEqual(drawn[0], listed[0])
+        self.assertEqual(drawn[1], listed[1])
+
+    def test_schematic_has_no_overlap(self):
+        self.assertEqual(xschem.overlaps(ROOT / "xschem" / "cref.sch"), [])
+
+    def test_reference_holds_base_and_centre_cells(self):
+        trim = self.sizes["trim"]
+        names = [device.name for group in cref.groups(self.sizes) for device in group.devices]
+        whole = [name for name in names if re.fullmatch(r"MDR_\d+_unit", name)]
+        half = [name for name in names if re.fullmatch(r"MDH_\d+_unit", name)]
+        self.assertEqual(len(whole) + 0.5 * len(half), trim["base_units"] + (2 ** trim["bits"] - 1) / 2)
+
+    def test_sizing_table_without_cref_fails(self):
+        sizes = dict(self.sizes)
+        del sizes["cref"]
+        with self.assertRaisesRegex(FrastError, r"no \[cref\] table"):
+            cref.groups(sizes)
+
+
+class CrefBenchTest(unittest.TestCase):
+
+    @classmethod
+    def setUpClass(cls):
+        cls.sizes = sizing.read_sizes(ROOT / "design" / "sizes.toml")
+        cls.folder = tempfile.TemporaryDirectory()
+        deck = (ROOT / "benches" / "cref_dc.sp").read_text()
+        with ThreadPoolExecutor(max_workers=3) as pool:
+            runs = {corner: pool.submit(run_bench, deck, corner, cls.folder.name) for corner in CORNERS}
+            cls.runs = {corner: run.result() for corner, run in runs.items()}
+
+    @classmethod
+    def tearDownClass(cls):
+        cls.folder.cleanup()
+
+    def test_corner_shift_against_the_sizing(self):
+        # The bench prints the correction back to 5 uA; the sizing predicts c1's shift from tt.
+        typical = 1 / (1 + self.runs["tt"][0]["correction_pct"] / 100)
+        prediction = self.sizes["defuzz_prediction"]
+        for corner, predicted in (("slow", prediction["c1_shift_slow_pct"]), ("fast", prediction["c1_shift_fast_pct"])):
+            centre = 1 / (1 + self.runs[corner][0]["correction_pct"] / 100)
+            shift = 100 * (centre / typical - 1)
+            with self.subTest(corner=corner):
+                self.assertLess(abs(shift - predicted), 0.25 * abs(predicted))
+
+    def test_step_error_against_a_hand_calculation(self):
+        figures, log = self.runs["tt"]
+        currents = {}
+        for line in log.splitlines():
+            match = CODE_LINE.match(line.strip())
+            if match:
+                currents[int(match.group(1))] = float(match.group(2))
+        codes = 2 ** self.sizes["trim"]["bits"]
+        self.assertEqual(sorted(currents), list(range(codes)))
+        mean = (currents[codes - 1] - currents[0]) / (codes - 1)
+        worst = max(abs(currents[code + 1] - currents[code] - mean) for code in range(codes - 1)) / mean
+        self.assertAlmostEqual(figures["step_error_steps"], worst, delta=1e-3)
+        self.assertAlmostEqual(figures["step_pct"], 100 * mean / ((currents[7] + currents[8]) / 2), delta=1e-3)
+
+
+if __name__ == "__main__":
+    unittest.main()

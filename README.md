@@ -53,7 +53,7 @@ The kit's DRC deck, run by `signoff`, is the sign-off for every rule. `frast rul
 
 ## Figures
 
-The figures below come from one whole `signoff run signoff/defuzz.toml`, as `make check` runs it, on the extracted netlist of the scalers with parasitics. The run ends SIGNOFF OPEN, because the multiplier-divider, the reference and the top are not built yet and stand in `signoff/pending`.
+The figures below come from one whole `signoff run signoff/defuzz.toml`, as `make check` runs it, on the extracted netlist of the scalers with parasitics. The run ends SIGNOFF OPEN, because the multiplier-divider and the top are not built yet and the reference has no layout, and all of these stand in `signoff/pending`.
 
 | figure | value | limit |
 |---|---|---|
@@ -72,7 +72,17 @@ The rule margins come from `frast rules build/gds/scalers.gds`, as `make rules` 
 | M3.e | the same on Metal3 | no neighbour within 1.24 um |
 | M1.e, M4.e, M5.e, M1.f to M5.f, TM2.bR | the other wide-line cases | no line wide enough in the cell |
 
-`doc/scalers.md` describes the cell and its figures, and `doc/design_review.rst` lists the review findings and what covers each.
+The c1 reference, bias and trim, `cref`, is built at schematic level. The same kind of signoff run holds its schematic netlist to the project's cref rows:
+
+| figure | value | limit |
+|---|---|---|
+| cref_step_error, worst of tt, slow and fast | 0.025 steps | 0.1 steps |
+| cref_copy_error, worst of tt, slow and fast | 0.058 % | 0.5 % |
+| cref_copy_error_mc, worst over 40 draws | 0.515 %, 1 of 40 draws over, in `signoff/pending` | 0.5 % |
+| cref_trim_margin, least of tt, slow and fast | 1.112 % | at least 0 |
+| cref_startup, cref_release and cref_vce, worst of the three corners | 9.95 us, 4.89 us, 0.711 V | 20 us, at least 1 us, 1.2 V |
+
+`doc/scalers.md` and `doc/cref.md` describe the two cells and their figures, and `doc/design_review.rst` lists the review findings and what covers each.
 
 `doc/sizing.md` is the sizing report that `frast size` writes beside the sizing table. It gives what the sizing chose for every block of the plan and every budget of the plan recomputed from the fitted matching. Its figures are predictions of the sizing, not signoff figures. In the report as committed, the error budget of md_error_mc and the area of the first floorplan do not close, and the report says by how much.
 
