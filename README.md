@@ -86,4 +86,4 @@ The c1 reference, bias and trim, `cref`, is built at schematic level. The same k
 
 `doc/sizing.md` is the sizing report that `frast size` writes beside the sizing table. It gives what the sizing chose for every block of the plan and every budget of the plan recomputed from the fitted matching. Its figures are predictions of the sizing, not signoff figures. In the report as committed, the error budget of md_error_mc and the area of the first floorplan do not close, and the report says by how much.
 
-On this machine, `.ci/run` on a clean clone of commit 1c83a1b, held to 2 cores with taskset and run with an empty HOME, took 7 min 28 s against CI's bound of 60 minutes. In that run the unit tests took 71 s, and the signoff run reported 119 s for spec and 187 s for faults.
+On this machine, `.ci/run` on a clean clone of commit c6b3864, held to 2 cores with taskset and run with an empty HOME, took 30 min 15 s against CI's bound of 60 minutes. In that run the unit tests took 168 s, and the signoff run reported 1,368 s for spec and 209 s for faults. Most of the spec time goes to the 43 runs of cref_dc, about 51 s each on one core, far over the plan's 3 s (`doc/cref.md`).
