@@ -5,7 +5,7 @@ SIZES := $(BUILD)/design/sizes.toml
 
 # Committed views and the built files that they must equal.
 VIEWS := design/sizes.toml doc/sizing.md xschem/scalers.sch xschem/scalers.sym cells/scalers.spice \
-	xschem/cref.sch xschem/cref.sym cells/cref.spice benches/cref_dc.sp benches/cref_startup.sp \
+	xschem/cref.sch xschem/cref.sym cells/cref.spice benches/cref_dc.sp benches/cref_startup.sp benches/cref_copy.sp \
 	benches/scaler_dc.sp benches/scaler_release.sp
 
 .PHONY: all size schematic bench layout rules views test signoff check clean fit

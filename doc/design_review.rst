@@ -8,7 +8,7 @@ so and names the open item in ``signoff/pending`` that holds it.
 
 Several rows are now covered at schematic level by the c1 reference cref, which holds the
 reference core, its bias and the trim. ``frast schematic`` draws it (``xschem/cref.sch``,
-``cells/cref.spice``), and the benches cref_dc and cref_startup run it. The project's rows for
+``cells/cref.spice``), and the benches cref_dc, cref_copy and cref_startup run it. The project's rows for
 cref are below. The cell has no layout yet, so these rows stay in ``signoff/pending`` as not laid
 out.
 
@@ -26,7 +26,7 @@ out.
      - cref_dc
      - tt, slow, fast
    * - cref_copy_error_mc
-     - cref_dc
+     - cref_copy
      - 40 draws
    * - cref_trim_margin
      - cref_dc

@@ -36,6 +36,7 @@ def command_bench(arguments):
     (out / "scaler_release.sp").write_text(scalers.bench_release(sizes))
     (out / "cref_dc.sp").write_text(cref.bench_dc(sizes))
     (out / "cref_startup.sp").write_text(cref.bench_startup(sizes))
+    (out / "cref_copy.sp").write_text(cref.bench_copy(sizes))
     print(f"frast: wrote the scaler and cref benches under {out}")
 
 

@@ -293,12 +293,16 @@ def pcell_boxes(nx_values, resistors=(), folder=RUNS / "pcells"):
                   f"print('{RESISTOR_DEVICE} {index} %.4f %.4f' % (box.width(), box.height()))"]
     script = folder / "boxes.py"
     script.write_text("\n".join(lines) + "\n")
-    environment = dict(os.environ, KLAYOUT_PATH=str(kit.tech_path("klayout")))
+    # klayout keeps its settings under HOME; a HOME of its own keeps parallel builds apart.
+    home = folder / "home"
+    home.mkdir(exist_ok=True)
+    environment = dict(os.environ, KLAYOUT_PATH=str(kit.tech_path("klayout")), HOME=str(home.resolve()))
     result = subprocess.run(["klayout", "-zz", "-r", script.name], cwd=folder, env=environment,
                             capture_output=True, text=True)
     (folder / "boxes.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
-        raise FrastError(f"klayout failed on {script}; see {folder / 'boxes.log'}")
+        said = (result.stderr or result.stdout).strip()[-400:]
+        raise FrastError(f"klayout failed on {script} with exit status {result.returncode}: {said}")
     npn, rppd = {}, {}
     for line in result.stdout.splitlines():
         match = BOX_LINE.match(line.strip())

@@ -76,14 +76,14 @@ The c1 reference, bias and trim, `cref`, is built at schematic level. The same k
 
 | figure | value | limit |
 |---|---|---|
-| cref_step_error, worst of tt, slow and fast | 0.025 steps | 0.1 steps |
+| cref_step_error, worst of tt, slow and fast | 0.015 steps | 0.1 steps |
 | cref_copy_error, worst of tt, slow and fast | 0.058 % | 0.5 % |
-| cref_copy_error_mc, worst over 40 draws | 0.515 %, 1 of 40 draws over, in `signoff/pending` | 0.5 % |
-| cref_trim_margin, least of tt, slow and fast | 1.112 % | at least 0 |
-| cref_startup, cref_release and cref_vce, worst of the three corners | 9.95 us, 4.89 us, 0.711 V | 20 us, at least 1 us, 1.2 V |
+| cref_copy_error_mc, worst over 40 draws | 0.253 % | 0.5 % |
+| cref_trim_margin, least of tt, slow and fast | 1.122 % | at least 0 |
+| cref_startup, cref_release and cref_vce, worst of the three corners | 12.67 us, 4.89 us, 0.712 V | 20 us, at least 1 us, 1.2 V |
 
 `doc/scalers.md` and `doc/cref.md` describe the two cells and their figures, and `doc/design_review.rst` lists the review findings and what covers each.
 
 `doc/sizing.md` is the sizing report that `frast size` writes beside the sizing table. It gives what the sizing chose for every block of the plan and every budget of the plan recomputed from the fitted matching. Its figures are predictions of the sizing, not signoff figures. In the report as committed, the error budget of md_error_mc and the area of the first floorplan do not close, and the report says by how much.
 
-On this machine, `.ci/run` on a clean clone of commit c6b3864, held to 2 cores with taskset and run with an empty HOME, took 30 min 15 s against CI's bound of 60 minutes. In that run the unit tests took 168 s, and the signoff run reported 1,368 s for spec and 209 s for faults. Most of the spec time goes to the 43 runs of cref_dc, about 51 s each on one core, far over the plan's 3 s (`doc/cref.md`).
+On this machine, `.ci/run` on a clean clone of commit c6b3864, held to 2 cores with taskset and run with an empty HOME, took 30 min 15 s against CI's bound of 60 minutes. In that run the unit tests took 168 s, and the signoff run reported 1,368 s for spec and 209 s for faults. Most of that spec time went to the 43 runs of cref_dc, about 51 s each on one core, far over the plan's 3 s. Since then the 40 draws run the shorter bench cref_copy, and `doc/cref.md` gives the time of each cref bench.

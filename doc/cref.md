@@ -28,7 +28,7 @@ A Banba core also rests where both diodes are off and R1A and R1B carry a small 
 
 One core unit feeds the reference of the DAC, 67 trim cells and one of half width, so that the reference holds base + 7.5 cells and the design centre lies half-way between codes 7 and 8. Each cell is a 1/2 um nMOS with its own 1/1 um cascode on a common cascode bias. The DAC is 60 base cells and 1, 2, 4 and 8 cells for T0 to T3. A cell that is off steers its current to VDD through a second switch, driven by an inverter of its T input, so that no node floats. The whole sum passes an enable switch on READY, and while READY is low the sum goes to VDD too.
 
-The sum flows out of a cascoded pMOS diode of the scaler unit's geometry with four chains. One copy of that unit is the source into Y. A second copy feeds an nMOS diode, and its copy is the sink at A. Node A sits at about 0.65 V, which leaves no room for a cascode under the sink, so the nMOS mirror is eight chains of eight 3/9 um segments in strong inversion, where its Vt spread weighs least. The diode side gets a cascode instead, two 10/1 um nMOS biased from the node between the VCN stack's nMOS and its two HBT diodes, so that the diode's drain sits near a Vbe, as node A does. A Monte Carlo of the copy path alone, run once with a deck that the repository does not keep (40 draws, seed 7), gave a sigma of the copy error of 0.36 % with the scaler unit's two chains over a cascoded sink of four 6 x 2 x 9 um chains, 0.19 % with the present devices without the diode's cascode (mean 0.12 %), and 0.18 % with it (mean -0.04 %, largest 0.37 %).
+The sum flows out of a cascoded pMOS diode of four chains, each of four 6/9 um segments under a 6/1 um cascode. One copy of that unit is the source into Y. A second copy feeds an nMOS diode, and its copy is the sink at A. Node A sits at about 0.65 V, which leaves no room for a cascode under the sink, so the nMOS mirror is eight chains of eight 3/9 um segments in strong inversion, where its Vt spread weighs least. The diode side gets a cascode instead, two 10/1 um nMOS biased from the node between the VCN stack's nMOS and its two HBT diodes, so that the diode's drain sits near a Vbe, as node A does.
 
 The bias and trim devices of the cell come from a rules table of the sizing, `CREF_RULES` in `frast/defuzz/sizing.py`, chosen from operating points at tt, and not from a search. `frast size` writes them into the `[cref]` table of `design/sizes.toml` with the follower outputs from the drivers' table.
 
@@ -44,12 +44,13 @@ The bias and trim devices of the cell come from a rules table of the sizing, `CR
 
 | bench | what it runs | figures |
 |---|---|---|
-| cref_dc | VDD ramp from 0 V in 10 us at code 0, code 0 read at 20 us, codes 1 to 15 stepped one each microsecond, code 15 held for 6 us more | step_pct, step_error_steps, range_low_pct, range_high_pct, correction_pct, need_pct, trim_margin_pct, copy_error_pct |
+| cref_dc | VDD ramp from 0 V in 10 us at code 0, code 0 read at 20 us, codes 1 to 15 stepped one each 3 us, code 15 held for 6 us more | step_pct, step_error_steps, range_low_pct, range_high_pct, correction_pct, need_pct, trim_margin_pct, copy_error_pct |
+| cref_copy | the same ramp at code 0, code 0 read at 20 us, then code 15 for 6 us | copy_error_pct |
 | cref_startup | VDD ramp from 0 V in 10 us at code 8 | settle_us, release_us, ready_vdd_v, vce_max_v |
 
 In both benches the outputs work into loads that follow VDD up and reach their working voltages from 3.0 V on: Y at 1.6 V, A at 0.65 V, the DY base at 1.3 V, the DW base at 0.65 V and the pMOS follower outputs 1 V below VDD.
 
-The step error is the largest difference of a step of the source into Y from the mean step, in mean steps. The sink at A settles more slowly than a code is held, so the copy error is read at code 0 and at code 15 at the end of its longer hold. The need is the larger of the correction of this corner's c1 shift and 3.5 times the gain sigma of the sizing, and the trim margin is the range left beyond it on either side. A DC sweep of the code needed gmin stepping at every switching point and took 44 s at tt, and an operating point at full supply did not converge in one of the 40 draws, so cref_dc powers the cell up and steps the code in a transient. The trapezoidal rule rang in the copies after each code step, and a reltol of 1e-3 or 1e-4 stopped the VDD ramp on a time step too small in the npn13G2 diodes of VCN at one corner or another, so both benches run gear with a reltol of 1e-5.
+The copies settle in about a microsecond, so each code is held for 3 us. The 40 draws of cref_copy_error_mc run cref_copy, which reads the copy alone at the two ends of the code and costs less than half a run of cref_dc. The step error is the largest difference of a step of the source into Y from the mean step, in mean steps. The sink at A settles more slowly than a code is held, so the copy error is read at code 0 and at code 15 at the end of its longer hold. The need is the larger of the correction of this corner's c1 shift and 3.5 times the gain sigma of the sizing, and the trim margin is the range left beyond it on either side. A DC sweep of the code needed gmin stepping at every switching point and took 44 s at tt, and an operating point at full supply did not converge in one of the 40 draws, so cref_dc powers the cell up and steps the code in a transient. The trapezoidal rule rang in the copies after each code step, and a reltol of 1e-3 or 1e-4 stopped the VDD ramp on a time step too small in the npn13G2 diodes of VCN at one corner or another, so both benches run gear with a reltol of 1e-5.
 
 ## Results
 
@@ -57,20 +58,21 @@ The figures come from one whole `signoff run signoff/defuzz.toml` on the schemat
 
 | row | tt | slow | fast | 40 draws | limit |
 |---|---|---|---|---|---|
-| cref_step_error, steps | 0.021 | 0.025 | 0.018 | | 0.1 |
+| cref_step_error, steps | 0.012 | 0.015 | 0.010 | | 0.1 |
 | cref_copy_error, % | 0.031 | 0.058 | 0.009 | | 0.5 |
-| cref_copy_error_mc, % | | | | 0.515 worst, 1 of 40 over, next 0.435 | 0.5 |
-| cref_trim_margin, % | 1.117 | 1.112 | 1.119 | | at least 0 |
-| cref_startup, us | 8.69 | 9.95 | 7.70 | | 20 |
-| cref_release, us | 5.44 | 6.02 | 4.89 | | at least 1 |
-| cref_vce, V | 0.708 | 0.711 | 0.705 | | 1.2 |
+| cref_copy_error_mc, % | | | | 0.253 worst, mean 0.105 | 0.5 |
+| cref_trim_margin, % | 1.124 | 1.122 | 1.125 | | at least 0 |
+| cref_startup, us | 11.30 | 12.67 | 10.23 | | 20 |
+| cref_release, us | 5.45 | 6.02 | 4.89 | | at least 1 |
+| cref_vce, V | 0.708 | 0.712 | 0.705 | | 1.2 |
 
-In the same runs the trim step was 1.480 % at every corner and the range 11.09 % down and 11.11 % up, against a need of 9.97 %, which is 3.5 sigma of the gain spread at tt and lies above the 9.53 % correction of the slow corner's c1 and the 9.71 % of the fast one. Bias ready rose with VDD at 2.34 V at tt, 2.48 V at slow and 2.19 V at fast. The corner shifts of c1 are held against the sizing's prediction in tests/test_cref.py.
+In the same runs the trim step was 1.480 % at every corner and the range 11.09 % down and 11.11 % up, against a need of 9.97 %, which is 3.5 sigma of the gain spread at tt and lies above the 9.53 % correction of the slow corner's c1 and the 9.69 % of the fast one. The corner shifts of c1 are held against the sizing's prediction in tests/test_cref.py.
 
-cref_copy_error_mc misses in one draw of 40 and stays in `signoff/pending` with its figure. These are the attempts so far, each with the sigma of the copy error that the Monte Carlo of the copy path alone gave:
+cref_copy_error_mc took four attempts. Each line gives what the whole cell reached in the 40 draws of a signoff run:
 
-1. The scaler unit's two chains for the pMOS copies over a cascoded nMOS sink of four 6 x 2 x 9 um chains, sigma 0.36 %. The whole cell missed in 12 of 40 draws, the worst at 1.18 %.
-2. The nMOS sink and its diode as eight chains of eight 3/9 um segments without cascode, and four chains for the pMOS copies, sigma 0.19 % with a mean of 0.12 %, from the diode's drain at 1.1 V against 0.65 V at A. The whole cell missed in 1 of 40 draws, at 0.617 %.
-3. The same with the diode's cascode on the VCN stack, mean -0.04 % and sigma 0.18 %. The whole cell misses in 1 of 40 draws, at 0.515 %, as in the table. More chains of the scaler unit's geometry or of the sink did not bring the sigma below about 0.15 %. pMOS chains of 3 x 4 x 9 um in strong inversion gave 0.13 %, but they settle too slowly for the trim steps of cref_dc, whose step error rose to 0.18 steps.
+1. The scaler unit's two chains of 6 x 2 x 9 um for the pMOS copies, over a cascoded nMOS sink of four such chains: 12 of 40 draws over 0.5 %, the worst at 1.18 %.
+2. The nMOS sink and its diode as eight chains of eight 3/9 um segments without cascode, with four pMOS chains: 1 of 40 over, at 0.617 %. The diode's drain sat at about 1.1 V against 0.65 V at A.
+3. The same with the diode's cascode on the VCN stack: 1 of 40 over, at 0.515 %. Monte Carlo runs of the copy path alone then showed that the pMOS pair stays near 0.13 % sigma with 9 um segments whatever the number of chains, and falls to 0.07 % with four segments.
+4. The pMOS copies as four chains of four 6/9 um segments: the worst of 40 at 0.253 %, as in the table. These copies settle more slowly, so cref_dc holds each code for 3 us.
 
-Run alone on one core of this machine with ngspice, cref_dc took 51 s and cref_startup 22 s at tt. The plan's budget is 3 s for cref_dc and 30 s for cref_startup a run. cref_dc is well over it, because it powers the cell up in a transient at a reltol of 1e-5, and its 43 runs of a signoff run cost about 37 core-minutes. Making it faster is still to do.
+Run alone on one core of this machine with ngspice at tt, cref_dc took 83 s, cref_copy 32 s and cref_startup 22 s. The plan's budget is 3 s for cref_dc and 30 s for cref_startup a run, and both cref_dc and cref_copy are well over it, because they power the cell up in a transient at a reltol of 1e-5. A signoff run spends about 28 core-minutes on the cref benches. Making them faster is still to do.
