@@ -95,15 +95,18 @@ def layer(name):
     return table[name]
 
 
+def json_table(path, key, what):
+    try:
+        return json.loads(path.read_text())[key]
+    except (ValueError, KeyError) as error:
+        raise FrastError(f"cannot read {what} {path}: {error}") from None
+
+
 @lru_cache(maxsize=None)
 def rules():
     """Rule name (such as 'Cnt_a') to value in um, from the kit's technology parameters."""
     path = tech_path("klayout", "python", "sg13g2_pycell_lib", "sg13g2_tech.json")
-    try:
-        params = json.loads(path.read_text())["techParams"]
-    except (ValueError, KeyError) as error:
-        raise FrastError(f"cannot read the kit's rule table {path}: {error}") from None
-    return params
+    return json_table(path, "techParams", "the kit's rule table")
 
 
 def rule(name):
@@ -117,11 +120,7 @@ def rule(name):
 def drc_rules():
     """Rule name (such as 'LU_b') to value in um, from the rule table of the kit's DRC deck."""
     path = tech_path("klayout", "tech", "drc", "rule_decks", "sg13g2_tech_default.json")
-    try:
-        table = json.loads(path.read_text())["drc_rules"]
-    except (ValueError, KeyError) as error:
-        raise FrastError(f"cannot read the DRC deck's rule table {path}: {error}") from None
-    return table
+    return json_table(path, "drc_rules", "the DRC deck's rule table")
 
 
 def drc_rule(name):

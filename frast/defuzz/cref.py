@@ -283,7 +283,7 @@ SYMBOLS = {PMOS: ("sg13_hv_pmos.sym", ("D", "G", "S", "B")), NMOS: ("sg13_hv_nmo
            NPN: ("npn13G2.sym", ("C", "B", "E", "S")), RPPD: ("rppd.sym", ("P", "M"))}
 
 # Nets that the benches probe keep their names in the netlist.
-PROBED = ("a", "b", "c", "pg", "vcn_q", "vcn_r", "ready_d")
+PROBED = ("a", "c", "vcn_q", "vcn_r")
 
 GROUP_SIZE = 16
 GROUP_GAP = 120
