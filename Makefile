@@ -6,6 +6,7 @@ SIZES := $(BUILD)/design/sizes.toml
 # Committed views and the built files that they must equal.
 VIEWS := design/sizes.toml doc/sizing.md xschem/scalers.sch xschem/scalers.sym cells/scalers.spice \
 	xschem/cref.sch xschem/cref.sym cells/cref.spice benches/cref_dc.sp benches/cref_startup.sp benches/cref_copy.sp \
+	xschem/md.sch xschem/md.sym cells/md.spice benches/md_dc.sp benches/md_step.sp benches/md_ratio_step.sp \
 	benches/scaler_dc.sp benches/scaler_release.sp
 
 .PHONY: all size schematic bench layout rules views test signoff check clean fit

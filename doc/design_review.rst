@@ -125,16 +125,20 @@ First review
      - Compensation at Y as well as W, with follower currents sized from stability at the
        fastest point.
      - ``frast size`` sizes both followers and the collector capacitances from the stability
-       rule at each loop's fastest point (sizing report, "Drivers and compensation"). Still to
-       come: md_settle, whose steps at Ix = 150 uA and Iw = 50 uA fail a ringing loop.
+       rule at each loop's fastest point (sizing report, "Drivers and compensation"). md_step
+       runs in every signoff run on the schematic of md. Its steps at Ix = 150 uA and
+       Iw = 50 uA settled in 52 and 43 ns at tt in a run outside signoff, and the row md_settle
+       is still open for its third step (``defuzz:spec:md_settle*``).
    * - 8
      - DW loop. Compensating with a 5 to 10 uA follower needs 18 to 40 pF at W, which gives a
        time constant of 60 to 125 ns at Iw = 8 uA and about 690 ns to settle the h3 step.
      - high
      - Followers raised (DW tail about 60 uA, DY about 20 uA) and C_W near 3 pF.
      - ``frast size`` picks the least follower current that keeps the lag of the DEN path over
-       the h3 step within 5 ns, with C_Y raised to match part of it (sizing report). Still to
-       come: settle_corners, settle_mc and md_settle at Iw = 5 uA.
+       the h3 step within 5 ns, with C_Y raised to match part of it (sizing report). md_step's
+       step at Iw = 5 uA lost the loop at tt and fast in runs outside signoff (the
+       multiplier-divider's design note, "Results"). Still to come: md_settle met,
+       settle_corners and settle_mc (``defuzz:spec:md_settle*``).
    * - 9
      - Area as a bounding box. A ring of 76 dummies around 320 HBTs adds about 3,600 um2, and the
        plan's own total became about 40,600 um2.
@@ -243,10 +247,11 @@ ngspice decks on the committed scaler netlist.
        NUM path must stay under about 5 ns at Iw = 8 to 18 uA, through a faster DW loop with
        C_W near 1.5 pF or a matched lag in the NUM path. The settling budget comes from the
        rising edge of the built scalers.
-     - Still to come: defuzz_step at tt, slow, fast and 40 draws (settle_corners, settle_mc),
-       judged on the worse edge, and md_ratio_step with the project's row md_ratio_settle
-       (``defuzz:spec:settle_corners*``, ``defuzz:spec:settle_mc*``, and ``todo:cell:md`` for
-       md_ratio_step).
+     - md_ratio_step runs in every signoff run, with the project's row md_ratio_settle. In runs
+       outside signoff on the schematic netlists Iout stayed within 1 % through both edges at
+       tt, slow and fast (the multiplier-divider's design note, "Results"). Still to come:
+       defuzz_step at tt, slow, fast and 40 draws (settle_corners, settle_mc), judged on the
+       worse edge (``defuzz:spec:settle_corners*``, ``defuzz:spec:settle_mc*``).
    * - T2
      - CI time. 49 runs of defuzz_dc at 244 points and 0.5 s a point cost about 6,000
        core-seconds, 50 minutes on 2 cores, before the transients, the wiring copy and the

@@ -17,18 +17,18 @@ def command_size(arguments):
 
 
 def command_schematic(arguments):
-    from frast.defuzz import cref, scalers, sizing
+    from frast.defuzz import cref, md, scalers, sizing
     sizes = sizing.read_sizes(arguments.sizes)
     out = Path(arguments.out)
-    for name, writer in (("scalers", scalers.write_views), ("cref", cref.write_views)):
+    for name, writer in (("scalers", scalers.write_views), ("cref", cref.write_views), ("md", md.write_views)):
         drawn = out / "xschem" / f"{name}.sch"
         writer(sizes, drawn, out / "xschem" / f"{name}.sym", out / "cells" / f"{name}.spice")
         xschem.render_svg(drawn, out / "svg" / f"{name}.svg")
-    print(f"frast: wrote the schematics, symbols, netlists and SVG drawings of scalers and cref under {out}")
+    print(f"frast: wrote the schematics, symbols, netlists and SVG drawings of scalers, cref and md under {out}")
 
 
 def command_bench(arguments):
-    from frast.defuzz import cref, scalers, sizing
+    from frast.defuzz import cref, md, scalers, sizing
     sizes = sizing.read_sizes(arguments.sizes)
     out = Path(arguments.out)
     out.mkdir(parents=True, exist_ok=True)
@@ -37,7 +37,10 @@ def command_bench(arguments):
     (out / "cref_dc.sp").write_text(cref.bench_dc(sizes))
     (out / "cref_startup.sp").write_text(cref.bench_startup(sizes))
     (out / "cref_copy.sp").write_text(cref.bench_copy(sizes))
-    print(f"frast: wrote the scaler and cref benches under {out}")
+    (out / "md_dc.sp").write_text(md.bench_dc(sizes))
+    (out / "md_step.sp").write_text(md.bench_step(sizes))
+    (out / "md_ratio_step.sp").write_text(md.bench_ratio_step(sizes))
+    print(f"frast: wrote the scaler, cref and md benches under {out}")
 
 
 def command_layout(arguments):

@@ -1,101 +1,22 @@
-from dataclasses import dataclass
-
 from frast import FrastError, xschem
+from frast.defuzz import devices
+from frast.defuzz.devices import NMOS, PMOS, Group, mos, nmos_unit, npn, pmos_unit, resistor
 
 PORTS = ["VDD", "VSS", "T0", "T1", "T2", "T3", "IY", "IA", "VCP_IN", "VCP_OUT", "VCPO", "VCN",
          "IDYN", "IDYP", "IDWN", "IDWP", "READY"]
-
-PMOS = "sg13_hv_pmos"
-NMOS = "sg13_hv_nmos"
-NPN = "npn13G2"
-RPPD = "rppd"
-
-
-@dataclass(frozen=True)
-class Device:
-    """One kit device: its nets in the kit model's pin order and its parameters."""
-
-    name: str
-    model: str
-    nets: tuple
-    parameters: dict
-
-    def line(self):
-        words = " ".join(f"{key}={value}" for key, value in self.parameters.items())
-        return f"X{self.name} {' '.join(self.nets)} {self.model} {words}"
-
-
-@dataclass
-class Group:
-    """Devices drawn together in the schematic, under a title."""
-
-    title: str
-    devices: list
-
-
-def um(value):
-    return f"{value:g}u"
-
-
-def mos(name, model, drain, gate, source, width, length, bulk=None):
-    if bulk is None:
-        bulk = "VDD" if model == PMOS else "VSS"
-    return Device(name, model, (drain, gate, source, bulk),
-                  {"w": um(width), "l": um(length), "ng": 1, "m": 1})
-
-
-def npn(name, collector, base, emitter, nx):
-    return Device(name, NPN, (collector, base, emitter, "VSS"), {"Nx": nx})
-
-
-def resistor(name, plus, minus, width, length, bends):
-    return Device(name, RPPD, (plus, minus, "VSS"), {"w": um(width), "l": um(length), "b": bends})
-
-
-# UNITS
-
-def pmos_unit(name, output, gate, cascode_gate, unit, width_scale=1.0, diode=False):
-    """A cascoded pMOS mirror unit: chains of series segments from VDD, each with its cascode.
-    A diode unit ties the mirror gate to its own output, the wide-swing way."""
-    devices = []
-    for chain in range(1, unit["chains"] + 1):
-        source = "VDD"
-        for segment in range(1, unit["segments"] + 1):
-            drain = f"{name}_{chain}_{segment}"
-            devices.append(mos(f"M{name}_{chain}_mirror{segment}", PMOS, drain, gate, source,
-                               unit["width_um"] * width_scale, unit["segment_length_um"]))
-            source = drain
-        devices.append(mos(f"M{name}_{chain}_cascode", PMOS, output, cascode_gate, source,
-                           unit["width_um"] * width_scale, unit["cascode_length_um"]))
-    if diode and gate != output:
-        raise FrastError(f"the diode unit {name} must have its gate on its output")
-    return devices
-
-
-def nmos_unit(name, output, gate, unit):
-    """An nMOS mirror unit from VSS: chains of series segments, the last segment's drain on the output."""
-    devices = []
-    for chain in range(1, unit["chains"] + 1):
-        source = "VSS"
-        for segment in range(1, unit["segments"] + 1):
-            drain = output if segment == unit["segments"] else f"{name}_{chain}_{segment}"
-            devices.append(mos(f"M{name}_{chain}_segment{segment}", NMOS, drain, gate, source,
-                               unit["width_um"], unit["segment_length_um"]))
-            source = drain
-    return devices
 
 
 def dac_cells(name, count, drain, gate, cascode_gate, cell, width_scale=1.0):
     """count trim cells in parallel: unit devices on gate, their cascodes joined at drain."""
     middle = f"{name}_x"
-    devices = []
+    cells = []
     for index in range(1, count + 1):
-        devices.append(mos(f"M{name}_{index}_unit", NMOS, middle, gate, "VSS",
+        cells.append(mos(f"M{name}_{index}_unit", NMOS, middle, gate, "VSS",
                            cell["unit_width_um"] * width_scale, cell["unit_length_um"]))
     for index in range(1, count + 1):
-        devices.append(mos(f"M{name}_{index}_cascode", NMOS, drain, cascode_gate, middle,
+        cells.append(mos(f"M{name}_{index}_cascode", NMOS, drain, cascode_gate, middle,
                            cell["cascode_width_um"] * width_scale, cell["cascode_length_um"]))
-    return devices
+    return cells
 
 
 # CIRCUIT
@@ -269,78 +190,22 @@ def groups(sizes):
 
 
 def spice_subcircuit(sizes, name="cref"):
-    lines = [f".subckt {name} {' '.join(PORTS)}"]
-    for group in groups(sizes):
-        lines.append(f"* {group.title}")
-        lines += [device.line() for device in group.devices]
-    lines.append(".ends")
-    return lines
+    return devices.subcircuit(name, PORTS, groups(sizes))
 
 
 # SCHEMATIC
 
-SYMBOLS = {PMOS: ("sg13_hv_pmos.sym", ("D", "G", "S", "B")), NMOS: ("sg13_hv_nmos.sym", ("D", "G", "S", "B")),
-           NPN: ("npn13G2.sym", ("C", "B", "E", "S")), RPPD: ("rppd.sym", ("P", "M"))}
-
 # Nets that the benches probe keep their names in the netlist.
 PROBED = ("a", "c", "vcn_q", "vcn_r")
 
-GROUP_SIZE = 16
-GROUP_GAP = 120
-PORT_X = -400
-
-
-def part(device):
-    if device.model not in SYMBOLS:
-        raise FrastError(f"{device.name}: no symbol for the model {device.model}")
-    file_name, pins = SYMBOLS[device.model]
-    attributes = {"name": device.name, **device.parameters, "model": device.model, "spiceprefix": "X"}
-    if device.model == RPPD:
-        attributes["body"] = device.nets[2]
-        attributes["value"] = resistance_label(device)
-    nets = dict(zip(pins, device.nets))
-    return f"sg13g2_pr/{file_name}", xschem.kit_symbol_folder() / file_name, attributes, nets
-
-
-def resistance_label(device):
-    width = float(device.parameters["w"].rstrip("u"))
-    length = float(device.parameters["l"].rstrip("u"))
-    squares = (device.parameters["b"] + 1) * length / width
-    return f"{squares:.0f}sq"
-
-
-def chunks(group):
-    devices = group.devices
-    count = (len(devices) + GROUP_SIZE - 1) // GROUP_SIZE
-    for index in range(count):
-        title = group.title if count == 1 else f"{group.title} ({index + 1} of {count})"
-        yield title, devices[index * GROUP_SIZE:(index + 1) * GROUP_SIZE]
-
 
 def schematic(sizes):
-    drawing = xschem.Schematic()
-    for number, port in enumerate(PORTS):
-        drawing.port(port, PORT_X, 40 * number)
-    pieces = [(title, devices) for group in groups(sizes) for title, devices in chunks(group)]
-    users = {}
-    for index, (_, devices) in enumerate(pieces):
-        for device in devices:
-            for net in device.nets:
-                users.setdefault(net, set()).add(index)
-    leaving = {net for net, found in users.items() if len(found) > 1} | set(PORTS) | set(PROBED)
-    top = 0
-    for title, devices in pieces:
-        top = drawing.group(title, 0, top, [part(device) for device in devices], leaving) + GROUP_GAP
-    return drawing
+    return devices.schematic(PORTS, groups(sizes), PROBED)
 
 
 def write_views(sizes, schematic_path, symbol_path, netlist_path):
-    drawn = schematic(sizes).write(schematic_path)
-    xschem.refuse_overlaps(drawn)
     left = ["VDD", "T0", "T1", "T2", "T3", "VSS"]
-    xschem.write_symbol(symbol_path, PORTS, left, "cref")
-    xschem.netlist(schematic_path, netlist_path,
-                   f"Generated by frast schematic (make) with xschem from {schematic_path.name}; do not edit.")
+    xschem.write_cell_views(schematic(sizes), "cref", PORTS, left, schematic_path, symbol_path, netlist_path)
 
 
 # BENCHES

@@ -188,6 +188,15 @@ CREF_SINK = {"copy_nmos_chains": 8, "copy_nmos_segments": 8, "copy_nmos_width_um
              "copy_nmos_segment_length_um": 9.0}
 
 
+# MULTIPLIER-DIVIDER
+# Devices of md that no search sizes. The clamp repeats VCN's nMOS diode once for each of its branch
+# currents up to the largest Iout, so that its Vgs at 25 uA is the diode's. The compensation capacitors
+# are whole 10/10 um units of the capacitor device, rounded up from the drivers' need.
+MD_RULES = {"capacitor_width_um": CAPACITOR_DEVICE.width_um, "capacitor_length_um": CAPACITOR_DEVICE.length_um,
+            "switch_width_um": 2.0, "switch_length_um": 0.5,
+            "inverter_pmos_width_um": 1.0, "inverter_nmos_width_um": 0.5, "inverter_length_um": 0.5}
+MD_UNITS = ("capacitor_y_units", "capacitor_w_units", "clamp_units")
+
 
 # FILE LAYOUT
 # Table to key and type. Every table is written by `frast size`; a reader needs those in REQUIRED.
@@ -281,6 +290,8 @@ TABLES = {
         + [(key, int) for key in ("startup_sense_units", "startup_pull_units", "amplifier_capacitors",
                                   "release_capacitors", "sink_cascodes", "dy_units", "dw_units")]
         + [(key, float) for key in CREF_RULES] + [("follower_pmos_scale", float)])},
+    "md": {**{key: float for key in MD_RULES}, **{key: int for key in MD_UNITS},
+           "clamp_width_um": float, "clamp_length_um": float},
     "defuzz_prediction": {
         "loop_gain_sigma_pct": float,
         "c1_sigma_pct": float,
@@ -692,6 +703,7 @@ def size_defuzzifier(table, limits, folder=RUNS):
     sizes.update(sizes_tables(counts, core, design_trim, design, capacitors, output, loop_sigma, gain_sigma,
                               shifts))
     sizes["cref"] = cref_table(sizes)
+    sizes["md"] = md_table(sizes, density)
     return Sizing(sizes, table, scaler, scaler_outline, floors, counts, core, shifts, output, gm_over_id,
                   gain_sigmas, design_trim, coverage, crossings, design, parasitic, density, instances,
                   reference_instances, model_range, nonlinearity, errors, stretch_rows, supply, area, floorplan)
@@ -784,6 +796,19 @@ def cref_table(sizes):
         raise FrastError("the pMOS follower currents of DY and DW differ; cref gives both the same")
     table["follower_pmos_scale"] = round(scale, 6)
     return table
+
+
+def md_table(sizes, density_f_um2):
+    """The [md] table: capacitor units from the drivers' need, the clamp from VCN's diode, the rest from MD_RULES."""
+    drive, table = sizes["drivers"], sizes["cref"]
+    unit_f = density_f_um2 * MD_RULES["capacitor_width_um"] * MD_RULES["capacitor_length_um"]
+    found = dict(MD_RULES)
+    found["capacitor_y_units"] = math.ceil(drive["capacitor_y_pf"] * 1e-12 / unit_f - 1e-9)
+    found["capacitor_w_units"] = math.ceil(drive["capacitor_w_pf"] * 1e-12 / unit_f - 1e-9)
+    found["clamp_units"] = math.ceil(LOOP_MAXIMUM_A["qo"] * 1e6 / sizes["reference"]["branch_current_ua"] - 1e-9)
+    found["clamp_width_um"] = table["vcn_nmos_width_um"]
+    found["clamp_length_um"] = table["vcn_nmos_length_um"]
+    return found
 
 
 def scaler_unit(sizes):

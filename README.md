@@ -53,7 +53,7 @@ The kit's DRC deck, run by `signoff`, is the sign-off for every rule. `frast rul
 
 ## Figures
 
-The figures below come from one whole `signoff run signoff/defuzz.toml`, as `make check` runs it, on the extracted netlist of the scalers with parasitics. The run ends SIGNOFF OPEN, because the multiplier-divider and the top are not built yet and the reference has no layout, and all of these stand in `signoff/pending`.
+The figures below come from one whole `signoff run signoff/defuzz.toml`, as `make check` runs it, on the extracted netlist of the scalers with parasitics. The run ends SIGNOFF OPEN, because the multiplier-divider does not meet its rows yet, the top is not built and neither the reference nor the multiplier-divider has a layout, and all of these stand in `signoff/pending`.
 
 | figure | value | limit |
 |---|---|---|
@@ -82,7 +82,9 @@ The c1 reference, bias and trim, `cref`, is built at schematic level. The same k
 | cref_trim_margin, least of tt, slow and fast | 1.122 % | at least 0 |
 | cref_startup, cref_release and cref_vce, worst of the three corners | 12.67 us, 4.89 us, 0.712 V | 20 us, at least 1 us, 1.2 V |
 
-`doc/scalers.md` and `doc/cref.md` describe the two cells and their figures, and `doc/design_review.rst` lists the review findings and what covers each.
+The multiplier-divider, `md`, is built at schematic level with its benches md_dc, md_step and md_ratio_step, and it does not meet its rows yet. md_step and md_ratio_step run in every signoff run. md_dc takes about 115 s a run and is not in CI yet, so md_error_corners, md_error_mc, md_vce and the two OUT rows stay pending with the figures of runs outside signoff. In those runs, on the schematic of the scalers, md_ratio_settle stayed at 0 ns at tt, slow and fast (with the extracted scalers signoff finds no operating point at the slow corner), and md_settle reached 990 ns at tt and fast, because the loop lost Iout after Iw 5 -> 6 uA at Ix = 5 uA.
+
+`doc/scalers.md`, `doc/cref.md` and `doc/md.md` describe the three cells and their figures, and `doc/design_review.rst` lists the review findings and what covers each.
 
 `doc/sizing.md` is the sizing report that `frast size` writes beside the sizing table. It gives what the sizing chose for every block of the plan and every budget of the plan recomputed from the fitted matching. Its figures are predictions of the sizing, not signoff figures. In the report as committed, the error budget of md_error_mc and the area of the first floorplan do not close, and the report says by how much.
 
