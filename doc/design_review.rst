@@ -126,19 +126,19 @@ First review
        fastest point.
      - ``frast size`` sizes both followers and the collector capacitances from the stability
        rule at each loop's fastest point (sizing report, "Drivers and compensation"). md_step
-       runs in every signoff run on the schematic of md. Its steps at Ix = 150 uA and
-       Iw = 50 uA settled in 52 and 43 ns at tt in a run outside signoff, and the row md_settle
-       is still open for its third step (``defuzz:spec:md_settle*``).
+       runs in every signoff run on the schematic of md. In runs outside signoff its worst step
+       settled in 131 ns at tt and 130 ns at fast, and at the slow corner it found no operating
+       point (``defuzz:spec:md_settle*``).
    * - 8
      - DW loop. Compensating with a 5 to 10 uA follower needs 18 to 40 pF at W, which gives a
        time constant of 60 to 125 ns at Iw = 8 uA and about 690 ns to settle the h3 step.
      - high
      - Followers raised (DW tail about 60 uA, DY about 20 uA) and C_W near 3 pF.
      - ``frast size`` picks the least follower current that keeps the lag of the DEN path over
-       the h3 step within 5 ns, with C_Y raised to match part of it (sizing report). md_step's
-       step at Iw = 5 uA lost the loop at tt and fast in runs outside signoff (the
-       multiplier-divider's design note, "Results"). Still to come: md_settle met,
-       settle_corners and settle_mc (``defuzz:spec:md_settle*``).
+       the h3 step within 5 ns, with C_Y raised to match part of it (sizing report). md_step,
+       whose third step is Iw 5 -> 6 uA, settled within 131 ns at tt and fast in runs outside
+       signoff (the multiplier-divider's design note, "Results"). Still to come: md_settle at
+       the slow corner, settle_corners and settle_mc (``defuzz:spec:md_settle*``).
    * - 9
      - Area as a bounding box. A ring of 76 dummies around 320 HBTs adds about 3,600 um2, and the
        plan's own total became about 40,600 um2.

@@ -167,6 +167,8 @@ def held_pwl(values):
     for index in range(1, len(values)):
         start = index * POINT_HOLD_NS * 1e-9
         points += [(start, values[index - 1]), (start + POINT_EDGE_NS * 1e-9, values[index])]
+    # The pwl of a B source carries its last slope on past its last point, so the last value is held.
+    points.append(((len(values) + 1) * POINT_HOLD_NS * 1e-9, values[-1]))
     return "pwl(time, " + ", ".join(f"{time:.6g}, {value:.6g}" for time, value in points) + ")"
 
 
@@ -260,6 +262,10 @@ def step_plan():
         iw += [iw_before, iw_after]
         edges.append(time)
         time += WINDOW_NS
+    # The pwl of a B source carries its last slope on past its last point, so the last value is held.
+    times.append(time + WINDOW_NS)
+    ix.append(ix[-1])
+    iw.append(iw[-1])
     return times, ix, iw, edges, time
 
 

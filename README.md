@@ -82,7 +82,7 @@ The c1 reference, bias and trim, `cref`, is built at schematic level. The same k
 | cref_trim_margin, least of tt, slow and fast | 1.122 % | at least 0 |
 | cref_startup, cref_release and cref_vce, worst of the three corners | 12.67 us, 4.89 us, 0.712 V | 20 us, at least 1 us, 1.2 V |
 
-The multiplier-divider, `md`, is built at schematic level with its benches md_dc, md_step and md_ratio_step, and it does not meet its rows yet. md_step and md_ratio_step run in every signoff run. md_dc takes about 115 s a run and is not in CI yet, so md_error_corners, md_error_mc, md_vce and the two OUT rows stay pending with the figures of runs outside signoff. In those runs, on the schematic of the scalers, md_ratio_settle stayed at 0 ns at tt, slow and fast (with the extracted scalers signoff finds no operating point at the slow corner), and md_settle reached 990 ns at tt and fast, because the loop lost Iout after Iw 5 -> 6 uA at Ix = 5 uA.
+The multiplier-divider, `md`, is built at schematic level with its benches md_dc, md_step and md_ratio_step, and it does not meet its rows yet. md_step and md_ratio_step run in every signoff run. md_dc takes about 115 s a run and is not in CI yet, so md_error_corners, md_error_mc, md_vce and the two OUT rows stay pending with the figures of runs outside signoff. In those runs, on the schematic of the scalers, md_ratio_settle stayed at 0 ns at tt, slow and fast (with the extracted scalers signoff finds no operating point at the slow corner), and md_settle reached 131 ns at tt and 130 ns at fast. At the slow corner md_dc and md_step find no operating point.
 
 `doc/scalers.md`, `doc/cref.md` and `doc/md.md` describe the three cells and their figures, and `doc/design_review.rst` lists the review findings and what covers each.
 

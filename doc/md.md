@@ -48,23 +48,22 @@ The figures come from single runs of the committed benches on the schematic netl
 | md_dc chosen code | 8 | 14 | 1 | |
 | md_dc error_pct, OUT at 1.2 V | 0.654 | no figure | 0.117 | 1 |
 | md_dc error_out_high_pct, OUT at VDD - 0.8 V | 0.427 | no figure | 0.196 | 1 |
-| md_dc error_out_low_pct, OUT at 0.5 V | 81.4 | no figure | 100.1 | 1 |
+| md_dc error_out_low_pct, OUT at 0.5 V | 0.582 | no figure | 0.373 | 1 |
 | md_dc vce_max_v | 0.955 | no figure | 0.939 | 1.2 |
-| md_step settle_ns | 990 | no figure | 990 | 500 |
-| md_step vce_max_v | 1.117 | no figure | 1.098 | 1.2 |
+| md_step settle_ns | 131 | no figure | 130 | 500 |
+| md_step vce_max_v | 0.984 | no figure | 0.966 | 1.2 |
 | md_ratio_step settle_ns | 0 | 0 | 0 | 500 |
 | md_ratio_step vce_max_v | 0.947 | 0.967 | 0.929 | 1.2 |
 
 - At the slow corner md_dc's second operating point, at code 14, did not converge, and neither did md_step's first, at Ix = 135 uA and Iw = 50 uA.
-- With OUT at 0.5 V, Iout at Ix = 50 uA rose to about 45 uA, the whole DW tail, while W fell to 0.16 V and QW saturated. The loop then holds in a second state: QO's emitter current equals the tail, DW's nMOS follower is off, and QO's emitter current flows into QW's base. The first four points at 0.5 V read within 0.5 %. We have not found what pushes Iout over the tail on that step.
-- md_step's first two steps settle in 52 and 43 ns at tt. After the third, Iw 5 -> 6 uA at Ix = 5 uA, Iout fell from 5.05 uA to about 0.2 uA and had not come back 1 us later.
 - md_ratio_step stays within 1 % through both edges at all three corners. With the drivers of the sizing the lag of the DEN path is small enough that T1 of the top-level review does not show at schematic level.
 - signoff runs md_ratio_step on the extracted scalers. With them `signoff sim signoff/defuzz.toml md_ratio_step` gave 0 ns at fast, and at the slow corner its operating point did not converge.
+- The pwl of an ngspice B source carries its last slope on past its last point. The first runs of md_dc and md_step ended on an edge, so Ix or Iw kept rising after the last point, and the figures of the last point came out far off (81 % with OUT at 0.5 V, and 990 ns for the third step). Both benches now hold the last value.
 
-Run alone on one core of this machine, md_dc took about 115 s a run, md_step about 75 s and md_ratio_step about 80 s, against the plan's 8 s and 20 s. md_dc is not listed in `signoff/defuzz.toml` yet, because its 43 runs would take about 80 core-minutes, beyond what CI holds. Its rows stay in `signoff/pending`.
+Run alone on one core of this machine, md_dc took about 105 to 115 s a run, md_step about 70 s and md_ratio_step about 80 s, against the plan's 8 s and 20 s. md_dc is not listed in `signoff/defuzz.toml` yet, because its 43 runs would take about 80 core-minutes, beyond what CI holds. Its rows stay in `signoff/pending`.
 
 ## Open
 
-- md_dc is over its budget by a factor of about 14, fails at the slow corner, and finds the second state of the loop at OUT = 0.5 V.
-- md_step finds the loop lost after Iw 5 -> 6 uA at Ix = 5 uA, and fails at the slow corner.
+- md_dc is over its budget by a factor of about 14, and fails at the slow corner.
+- md_step and md_ratio_step are over their budget by a factor of about 4, and fail at the slow corner.
 - Not built yet: the net current into node A (first review, row 1), the geometric-mean study with a test pair on node B, the sweep of OUT over its compliance, the planted fault iy_iw_swapped, and the 40 draws.
