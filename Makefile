@@ -9,7 +9,7 @@ VIEWS := design/sizes.toml doc/sizing.md xschem/scalers.sch xschem/scalers.sym c
 	xschem/md.sch xschem/md.sym cells/md.spice benches/md_dc.sp benches/md_step.sp benches/md_ratio_step.sp \
 	benches/scaler_dc.sp benches/scaler_release.sp
 
-.PHONY: all size schematic bench layout rules views test signoff check clean fit
+.PHONY: all size schematic bench layout rules views test signoff check clean fit studies
 
 all: size schematic bench layout
 
@@ -32,6 +32,10 @@ rules: layout
 # Not part of all: the fitted table is committed, and the fit runs again when the kit changes.
 fit:
 	$(FRAST) fit --out design/matching.toml
+
+# Not part of all or check: the studies of the design notes, run once outside CI.
+studies: schematic
+	$(FRAST) study --sizes $(SIZES) --cells $(BUILD)/cells --out $(BUILD)/studies
 
 views: all
 	for view in $(VIEWS); do cp $(BUILD)/$$view $$view; done

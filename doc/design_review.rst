@@ -7,10 +7,11 @@ changed and the test or signoff row that now covers it. A row whose test does no
 so and names the open item in ``signoff/pending`` that holds it.
 
 Several rows are now covered at schematic level by the c1 reference cref, which holds the
-reference core, its bias and the trim. ``frast schematic`` draws it (``xschem/cref.sch``,
-``cells/cref.spice``), and the benches cref_dc, cref_copy and cref_startup run it. The project's rows for
-cref are below. The cell has no layout yet, so these rows stay in ``signoff/pending`` as not laid
-out.
+reference core, its bias and the trim, and by the multiplier-divider md. ``frast schematic`` draws
+both (``xschem/cref.sch``, ``xschem/md.sch``, netlisted to ``cells/``). The benches cref_dc,
+cref_copy and cref_startup run cref, and md_dc, md_step and md_ratio_step run md with cref. The
+project's own rows for them are below. Neither cell has a layout yet, so their rows stay in
+``signoff/pending`` as not laid out, and md_error_mc stays there as missed.
 
 .. list-table::
    :header-rows: 1
@@ -40,6 +41,12 @@ out.
    * - cref_vce
      - cref_startup
      - tt, slow, fast
+   * - md_error_out_low, md_error_out_high
+     - md_dc
+     - tt, slow, fast
+   * - md_ratio_settle
+     - md_ratio_step
+     - tt, slow, fast
 
 First review
 ------------
@@ -60,9 +67,10 @@ First review
      - high
      - The source into Y and the sink at A are both mirrored from the one trim DAC output.
      - In cref the source into Y and the sink at A are both mirrored from the one trim DAC sum.
-       cref_copy_error and cref_copy_error_mc cover the copy between them. Still to come:
-       md_dc and defuzz_dc at slow and fast after calibration, which come with those benches
-       (``todo:cell:md``, ``todo:cell:defuzz``).
+       cref_copy_error and cref_copy_error_mc cover the copy between them. md_dc at tt, slow
+       and fast after calibration (md_error_corners) and ``tests/test_md.py``, which holds the
+       net current into node A besides Ix under 1 % of Iy at the three corners (0.086 to
+       0.222 %), cover it for md. Still to come: defuzz_dc (``todo:cell:defuzz``).
    * - 2
      - md_dc over 40 draws. Half a trim step (0.70 %) and the loop terms (0.30 %) already fill the
        1 % row, and the DAC, output mirror and wiring shares were not counted.
@@ -105,7 +113,9 @@ First review
        and the trim range covers loop and reference together. tests/test_reference.py holds the
        predicted sigma against 40 draws of a schematic core and the predicted corner shift
        against corner runs of it. cref draws its core at these sizes, and cref_copy_error_mc
-       runs it over 40 draws. Still to come: md_error_mc and defuzz_error_mc.
+       runs it over 40 draws. md_error_mc runs md_dc over 40 draws in every signoff run and
+       misses in 2 of them, at 1.343 % at worst, through the mismatch of the trim DAC's cells
+       (``defuzz:spec:md_error_mc*``). Still to come: defuzz_error_mc.
    * - 6
      - VDD ramp. DEN and Iy push current into W and Y before DW (about 1.5 V) and DY (about
        2.2 V) regulate, so Vce of QW reaches about 1.4 V and Vce of QY 1.26 to 1.4 V.
@@ -114,9 +124,10 @@ First review
        normal operation hold Y, W and the collector of QO within 1.2 V.
      - The bias ready signal of cref holds VCP_OUT at VDD and keeps Iy off until VDD is above
        the driver stack and the core runs. cref_startup, cref_release and cref_vce cover it.
-       Still to come: the clamps of the multiplier-divider and hbt_vce_startup, which come with
-       the multiplier-divider and the top (``todo:cell:md``, ``defuzz:spec:hbt_vce_startup*``).
-       The scalers side of the hold is built (second review, case 3).
+       md has the clamps, three switches on the inverse of bias ready. In md_dc's 2 us ramp bias
+       ready rose at about 1.6 V and Vce reached 1.47 V, so the 10 us ramp of hbt_vce_startup
+       still has to show them (``defuzz:spec:hbt_vce_startup*``, ``todo:cell:cref``). The
+       scalers side of the hold is built (second review, case 3).
    * - 7
      - DY loop at Ix = 150 uA. Y carries about 0.3 pF, node B about 0.8 pF of bases and the
        follower about 5 uA, so the crossover lies above the follower pole and the phase margin
@@ -126,9 +137,9 @@ First review
        fastest point.
      - ``frast size`` sizes both followers and the collector capacitances from the stability
        rule at each loop's fastest point (sizing report, "Drivers and compensation"). md_step
-       runs in every signoff run on the schematic of md. In runs outside signoff its worst step
-       settled in 131 ns at tt and 130 ns at fast, and at the slow corner it found no operating
-       point (``defuzz:spec:md_settle*``).
+       runs in every signoff run on the schematic of md, and md_settle is met there: the worst
+       step settled in 130 ns at tt and slow and 125 ns at fast. It waits for the layout
+       (``defuzz:spec:md_settle``).
    * - 8
      - DW loop. Compensating with a 5 to 10 uA follower needs 18 to 40 pF at W, which gives a
        time constant of 60 to 125 ns at Iw = 8 uA and about 690 ns to settle the h3 step.
@@ -136,9 +147,8 @@ First review
      - Followers raised (DW tail about 60 uA, DY about 20 uA) and C_W near 3 pF.
      - ``frast size`` picks the least follower current that keeps the lag of the DEN path over
        the h3 step within 5 ns, with C_Y raised to match part of it (sizing report). md_step,
-       whose third step is Iw 5 -> 6 uA, settled within 131 ns at tt and fast in runs outside
-       signoff (the multiplier-divider's design note, "Results"). Still to come: md_settle at
-       the slow corner, settle_corners and settle_mc (``defuzz:spec:md_settle*``).
+       whose third step is Iw 5 -> 6 uA at Ix = 5 uA, settled within 130 ns at every corner
+       (md_settle). Still to come: settle_corners and settle_mc.
    * - 9
      - Area as a bounding box. A ring of 76 dummies around 320 HBTs adds about 3,600 um2, and the
        plan's own total became about 40,600 um2.
@@ -183,7 +193,8 @@ First review
      - Output mirror. One unit at 25 uA would need about 2.1 V of headroom.
      - low
      - Output mirror sized in units for 25 uA with OUT up to VDD - 0.8 V.
-     - Still to come, widened by the second review, case 2 (``todo:cell:md``).
+     - md_dc with OUT held at 1.2 V, and the project's rows md_error_out_low and
+       md_error_out_high (second review, case 2).
 
 Second review
 -------------
@@ -215,10 +226,13 @@ ngspice decks on the committed scaler netlist.
      - OUT cannot reach its compliance of VDD - 0.8 V when the output mirror uses the scaler
        unit and the shared cascode bias. At VDD = 3.0 V with OUT at 2.2 V the mirror device
        leaves saturation, while every bench holds OUT at 1.2 V and passes.
-     - not built yet
+     - fixed
      - The output mirror gets its own cascode bias and is sized for 0.8 V of headroom at 25 uA,
        and the error is also run with OUT at 0.5 V and at VDD - 0.8 V.
-     - ``todo:cell:md`` carries the rule.
+     - md's output mirror runs on VCPO from cref. md_dc holds the error with OUT at 0.5 V and
+       at VDD - 0.8 V in the project's rows md_error_out_low and md_error_out_high, met on the
+       schematic at tt, slow and fast, and md_compliance (``make studies``) sweeps OUT over the
+       compliance.
    * - 3
      - One cascode line held at VDD during power-up turns the input cascodes off too. The
        external sinks then pull the H pins and mirror gates to VSS, and on release the outputs
@@ -247,9 +261,10 @@ ngspice decks on the committed scaler netlist.
        NUM path must stay under about 5 ns at Iw = 8 to 18 uA, through a faster DW loop with
        C_W near 1.5 pF or a matched lag in the NUM path. The settling budget comes from the
        rising edge of the built scalers.
-     - md_ratio_step runs in every signoff run, with the project's row md_ratio_settle. In runs
-       outside signoff on the schematic netlists Iout stayed within 1 % through both edges at
-       tt, slow and fast (the multiplier-divider's design note, "Results"). Still to come:
+     - md_ratio_step runs in every signoff run, with the project's row md_ratio_settle: the
+       extracted scalers drive cref and md through the h3 step. Iout settled within 100 ns
+       on the worse edge at tt, slow and fast (the multiplier-divider's design note, "Results"),
+       so the lag of the DEN path is small enough at schematic level. Still to come:
        defuzz_step at tt, slow, fast and 40 draws (settle_corners, settle_mc), judged on the
        worse edge (``defuzz:spec:settle_corners*``, ``defuzz:spec:settle_mc*``).
    * - T2

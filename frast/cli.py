@@ -43,6 +43,20 @@ def command_bench(arguments):
     print(f"frast: wrote the scaler, cref and md benches under {out}")
 
 
+def command_study(arguments):
+    from concurrent.futures import ThreadPoolExecutor
+
+    from frast.defuzz import sizing, studies
+    sizes = sizing.read_sizes(arguments.sizes)
+    jobs = [(name, corner) for name in studies.STUDIES for corner in studies.CORNERS]
+    with ThreadPoolExecutor(arguments.jobs) as pool:
+        found = list(pool.map(lambda job: (job, studies.run(job[0], sizes, arguments.cells, arguments.out, job[1])),
+                              jobs))
+    for (name, corner), (figure, log) in found:
+        print(f"== {name} at {corner}: {studies.STUDIES[name][2]} = {figure:.4g}")
+        print("\n".join(line for line in log.splitlines() if line[:1].isdigit() or line.startswith("Index")))
+
+
 def command_layout(arguments):
     from frast.defuzz import scalers_layout, sizing
     sizes = sizing.read_sizes(arguments.sizes)
@@ -94,6 +108,13 @@ def parser():
     fit.add_argument("--out", default=str(matching.DEFAULT))
     fit.add_argument("--jobs", type=int, default=None, help="runs at a time (default: the number of cores)")
     fit.set_defaults(run=command_fit)
+
+    study = commands.add_parser("study", help="run the studies outside signoff at tt, slow and fast")
+    study.add_argument("--sizes", default="build/design/sizes.toml")
+    study.add_argument("--cells", default="build/cells", help="the folder of the cell netlists")
+    study.add_argument("--out", default="build/studies")
+    study.add_argument("--jobs", type=int, default=6, help="runs at a time")
+    study.set_defaults(run=command_study)
 
     rules = commands.add_parser("rules", help="measure the margins of LU.b and the wide-line spacing rules")
     rules.add_argument("layouts", nargs="+", metavar="LAYOUT.gds")

@@ -13,7 +13,7 @@ def run_on_stub(deck, expect, num2=2.0, den4=1.0, den_offset=0.0, num_bump=0.0, 
     text = deck.replace(".include ../cells/scalers.spice", f".include {stub}")
     parameters = (f".param num2={num2} den4={den4} den_offset={den_offset} "
                   f"num_bump={num_bump} den_bump={den_bump}\n")
-    text = text.replace(".param vdd=3.3\n", ".param vdd=3.3\n" + parameters)
+    text = text.replace(f".include {stub}\n", f".include {stub}\n.param vdd=3.3\n" + parameters)
     with tempfile.TemporaryDirectory() as folder:
         return ngspice.run(text, folder, "bench", expect=expect)
 

@@ -36,7 +36,7 @@ def run_bench(deck, corner, folder):
     """The figures and the log of a cref bench at one of the three corners."""
     process, hbt, res, vdd = CORNERS[corner]
     text = (deck.replace("mos_tt", process).replace("hbt_typ", hbt).replace("res_typ", res)
-            .replace(".param vdd=3.3", f".param vdd={vdd:g}"))
+            .replace(".include ../cells/cref.spice", f".include ../cells/cref.spice\n.param vdd={vdd:g}"))
     work = Path(folder) / corner
     (work / "cells").mkdir(parents=True)
     shutil.copy(ROOT / "cells" / "cref.spice", work / "cells" / "cref.spice")

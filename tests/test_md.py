@@ -1,10 +1,12 @@
+import shutil
 import tempfile
 import unittest
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from frast import FrastError, kit, ngspice, xschem
 from frast.defuzz import md, sizing
-from tests.test_cref import devices_and_joins
+from tests.test_cref import CORNERS, devices_and_joins
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -64,6 +66,48 @@ class LoopLawTest(unittest.TestCase):
             figures = ngspice.run("\n".join(lines), folder, "law", expect=["iout"])
         # 1 % holds the kit's loop far tighter than a factor of 2 or a swap of Iy and Iw.
         self.assertAlmostEqual(figures["iout"] / expected, 1.0, delta=0.01)
+
+
+
+def node_a_deck(sizes, corner):
+    """md_dc at a corner, with the emitter currents of QY saved and the net current into node A, less Ix,
+    printed in % of Iy at the last point. Device currents need the schematic's device names."""
+    process, hbt, res, vdd = CORNERS[corner]
+    count = sizes["hbt_loop"]["qy"]
+    emitters = [f"@q.xdut.xqy{index}.qnpn13g2[ie]" for index in range(1, count + 1)]
+    text = (md.bench_dc(sizes).replace("mos_tt", process).replace("hbt_typ", hbt).replace("res_typ", res)
+            .replace(".include ../cells/md.spice", f".include ../cells/md.spice\n.param vdd={vdd:g}"))
+    saves = [".save all"] + [".save " + " ".join(emitters[first:first + 8]) for first in range(0, count, 8)]
+    text = text.replace("\n.control\n", "\n" + "\n".join(saves) + "\n.control\n", 1)
+    fragment = ["let qy_emitters = " + " + ".join(emitters),
+                "let last = length(time) - 1",
+                "let into_a = -qy_emitters[last] - i(va)[last]",
+                "let node_a = 100 * abs(into_a) / i(vy)[last]",
+                'echo "node_a_pct = $&node_a"']
+    return text.replace("\n.endc\n", "\n" + "\n".join(fragment) + "\n.endc\n")
+
+
+class NodeATest(unittest.TestCase):
+
+    def test_net_current_into_node_a_after_calibration(self):
+        sizes = sizing.read_sizes(ROOT / "design" / "sizes.toml")
+
+        def run(corner):
+            with tempfile.TemporaryDirectory() as folder:
+                work = Path(folder)
+                (work / "cells").mkdir()
+                for cell in ("cref", "md"):
+                    shutil.copy(ROOT / "cells" / f"{cell}.spice", work / "cells" / f"{cell}.spice")
+                return corner, ngspice.run(node_a_deck(sizes, corner), work / "benches", "node_a",
+                                           expect=["node_a_pct", "error_pct"])
+
+        with ThreadPoolExecutor(len(CORNERS)) as pool:
+            found = dict(pool.map(run, CORNERS))
+        # First review, row 1: what reaches node A beyond Ix is QY's emitter current less the sink.
+        for corner, figures in found.items():
+            with self.subTest(corner=corner):
+                self.assertLess(figures["node_a_pct"], 1.0)
+                self.assertGreater(figures["node_a_pct"], 0.0)
 
 
 if __name__ == "__main__":

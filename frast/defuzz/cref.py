@@ -231,8 +231,7 @@ HEAD = """.lib cornerMOShv.lib mos_tt
 * copies ring after each code step. With reltol 1e-3 or 1e-4, the VDD ramp stopped on a time step too
 * small in the npn13G2 diodes of VCN at one corner or another.
 .option klu method=gear reltol=1e-5
-.include ../cells/cref.spice
-.param vdd=3.3"""
+.include ../cells/cref.spice"""
 
 INSTANCE = "xdut VDD 0 T0 T1 T2 T3 IY IA VCP_IN VCP_OUT VCPO VCN IDYN IDYP IDWN IDWP READY cref"
 

@@ -97,7 +97,7 @@ SETTLE_BAND = 0.01
 HEAD = """.lib cornerMOShv.lib mos_tt
 .lib cornerHBT.lib hbt_typ
 .lib cornerRES.lib res_typ
-.option klu noinit"""
+.option klu noinit method=gear"""
 
 REFERENCE = "xref VDD 0 T0 T1 T2 T3 ry ra VCP_IN VCP_OUT VCPO VCN B YF E WF READY cref"
 DUT = "xdut VDD 0 NUM DEN Y B E YF WF OUT VCPO VCN READY md"
@@ -116,7 +116,7 @@ def vce_expression(nodes=HBT_NODES):
 
 
 def head(cells):
-    return [HEAD] + [f".include ../cells/{cell}.spice" for cell in cells] + [".param vdd=3.3"]
+    return [HEAD] + [f".include ../cells/{cell}.spice" for cell in cells]
 
 
 def reference_lines(code):
@@ -142,18 +142,30 @@ def code_lines(bits, code, supply):
     return lines
 
 
-# Points of md_dc, each held for POINT_HOLD_NS in a transient from the operating point and read
+# Points of md_dc, each held for POINT_HOLD_NS in one transient from the operating point and read
 # READ_BEFORE_NS before the next. A DC sweep of cref and md together needed gmin stepping at every
 # point, even for 1 uA of Ix, at about 5 s a point, with KLU or with the default solver and with the
-# options that we tried. The calibration points run in one transient, and the points at the chosen
-# code in a second one from its own operating point.
+# options that we tried. The calibration stops the transient after its five points, sets the code and
+# goes on, and the copies of Iy get CODE_SETTLE_NS to settle at the new code, as in cref_copy.
 POINT_HOLD_NS = 400
 POINT_EDGE_NS = 20
 READ_BEFORE_NS = 10
-STEP_NS = 2
+CODE_SETTLE_NS = 4000
+STEP_NS = 20
+
+# The supply ramps up in POWER_RAMP_NS, and the inputs follow once bias ready is up. The operating point
+# at full supply did not converge in 4 of 40 draws, even with starting guesses. With a reltol of 1e-3 the
+# ramp stopped on a time step too small in QX, so the ramp runs at POWER_RELTOL and the points at the
+# default.
+POWER_RAMP_NS = 2000
+INPUTS_NS = 5000
+INPUTS_RAMP_NS = 500
+POWERED_NS = 7500
+FIRST_POINT_NS = 8000
+POWER_RELTOL = 1e-5
 
 # Starting guesses of the operating point for the loop's nodes, from the typical corner. Without them
-# the operating point at the slow corner did not converge, and at tt it took about 1,300 iterations.
+# the operating point at the slow corner did not converge.
 NODESET = {"NUM": 0.6, "Y": 1.45, "B": 1.2, "E": 0.6, "DEN": 0.95, "xdut.oc": 1.45, "YF": 1.8, "WF": 1.3}
 
 
@@ -161,24 +173,49 @@ def nodeset_line():
     return ".nodeset " + " ".join(f"v({node})={value:g}" for node, value in NODESET.items())
 
 
-def held_pwl(values):
-    """pwl of time that holds each value for POINT_HOLD_NS and moves to the next in POINT_EDGE_NS."""
-    points = [(0.0, values[0])]
-    for index in range(1, len(values)):
-        start = index * POINT_HOLD_NS * 1e-9
-        points += [(start, values[index - 1]), (start + POINT_EDGE_NS * 1e-9, values[index])]
-    # The pwl of a B source carries its last slope on past its last point, so the last value is held.
-    points.append(((len(values) + 1) * POINT_HOLD_NS * 1e-9, values[-1]))
-    return "pwl(time, " + ", ".join(f"{time:.6g}, {value:.6g}" for time, value in points) + ")"
+def source_pwl(points):
+    """PWL of an independent source from (time in s, value) pairs; a value may be a brace expression.
+    The simulator steps onto its corners, and it holds its last value."""
+    return "pwl(" + " ".join(f"{time:.6g} {value if isinstance(value, str) else format(value, '.6g')}"
+                             for time, value in points) + ")"
 
 
-def reading_lines(name, first, count):
-    """A vector of iout at `count` points from point `first`, each the last sample before its read time."""
-    lines = [f"let {name} = vector({count})", "let sample = vector(length(time))"]
+def point_starts(count, settled, first=0):
+    """Start of each point in ns from `first`; the point `settled` is held CODE_SETTLE_NS longer."""
+    starts, time = [], first
     for index in range(count):
-        read = ((first + index + 1) * POINT_HOLD_NS - READ_BEFORE_NS) * 1e-9
-        lines.append(f"let {name}[{index}] = i(vout)[vecmax(sample * (time le {read!r}))]")
+        starts.append(time)
+        time += POINT_HOLD_NS + (CODE_SETTLE_NS if index == settled else 0)
+    return starts, time
+
+
+def held_pwl(starts, values, powered=False):
+    """PWL that holds each value from its start and moves to the next in POINT_EDGE_NS. A powered PWL
+    is zero until INPUTS_NS and rises to its first value in INPUTS_RAMP_NS."""
+    points = [(0.0, values[0])]
+    if powered:
+        points = [(0.0, 0), (INPUTS_NS * 1e-9, 0), ((INPUTS_NS + INPUTS_RAMP_NS) * 1e-9, values[0])]
+    for index in range(1, len(values)):
+        start = starts[index] * 1e-9
+        points += [(start, values[index - 1]), (start + POINT_EDGE_NS * 1e-9, values[index])]
+    return source_pwl(points)
+
+
+def reading_lines(name, read_ns, signal="i(vout)"):
+    """A vector of the signal read at the given times, each the last sample before its time."""
+    lines = [f"let {name} = vector({len(read_ns)})", "let sample = vector(length(time))"]
+    for index, read in enumerate(read_ns):
+        lines.append(f"let {name}[{index}] = {signal}[vecmax(sample * (time le {read * 1e-9:.6g}))]")
     return lines
+
+
+def reached_lines(time_ns, name):
+    """Lines that set `name` to 1 if the transient ran past time_ns, and else say where it stopped."""
+    return [f"let {name} = time[length(time) - 1] ge {time_ns * 1e-9:.6g}",
+            f"if {name} = 0",
+            "  let stopped = time[length(time) - 1]",
+            f'  echo "the transient stopped at $&stopped s, before {time_ns:g} ns"',
+            "end"]
 
 
 def bench_dc(sizes):
@@ -187,45 +224,64 @@ def bench_dc(sizes):
     bits = sizes["trim"]["bits"]
     middle = calibrate.MIDDLE_CODE
     count = len(IX_A)
-    # OUT at 1.2 V, then at VDD - 0.8 V with Ix falling, then at 0.5 V, so that one input moves from
-    # one point to the next. The calibration runs the first five.
-    currents = list(IX_A) + list(IX_A[::-1]) + list(IX_A)
-    fixed = [OUT_V] * count + [0.0] * count + [OUT_LOW_V] * count
-    high = [0] * count + [1] * count + [0] * count
+    # The calibration's five points, then OUT at 1.2 V, at VDD - 0.8 V with Ix falling, and at 0.5 V,
+    # so that one input moves from one point to the next.
+    currents = list(IX_A) * 2 + list(IX_A[::-1]) + list(IX_A)
+    outputs = [OUT_V] * 2 * count + [f"{{vdd-{OUT_HEADROOM_V:g}}}"] * count + [OUT_LOW_V] * count
+    starts, stop = point_starts(len(currents), count, FIRST_POINT_NS)
+    read = [end - READ_BEFORE_NS for end in starts[1:] + [stop]]
     ideal = [value * C1_A / IW_A for value in IX_A]
     lines = ["md_dc: cref and md, calibrated at Ix = 10 and 50 uA, then Ix = 10 to 50 uA at Iw = 10 uA",
              "* Generated by frast bench (make); do not edit."]
-    lines += head(["cref", "md"]) + [nodeset_line(), ""]
-    lines += [DUT, "vsupply VDD 0 {vdd}"] + reference_lines(middle)
-    lines += [f"bix VDD NUM i = {held_pwl(currents)}",
-              f"iw VDD DEN {IW_A:g}",
-              "vout OUT held 0",
-              f"bout held 0 v = {held_pwl(fixed)} + {held_pwl(high)}*(v(VDD) - {OUT_HEADROOM_V:g})",
+    lines += head(["cref", "md"]) + [""]
+    lines += [DUT, f"vsupply VDD 0 pwl(0 0 {POWER_RAMP_NS}n {{vdd}})"] + reference_lines(middle)
+    lines += [f"ix VDD NUM {held_pwl(starts, currents, powered=True)}",
+              f"iw VDD DEN {held_pwl(starts, [IW_A] * len(currents), powered=True)}",
+              f"vout OUT 0 {held_pwl(starts, outputs, powered=True)}",
               "",
               ".control",
-              "* CALIBRATION AT THE MIDDLE CODE",
-              f"tran {STEP_NS}n {count * POINT_HOLD_NS}n",
-              "compose ideal values " + " ".join(f"{value!r}" for value in ideal)]
-    lines += reading_lines("middle", 0, count)
-    lines += ["let calibration_first = middle[0]",
-              f"let calibration_second = middle[{count - 1}]",
-              f"let untrimmed = 100 * vecmax(abs(middle - ideal)) / {FULL_SCALE_A!r}",
-              f"let vce_middle = vecmax({vce_expression()})",
-              "let supply = v(VDD)[0]",
-              'echo "untrimmed_error_pct = $&untrimmed"']
+              "compose ideal values " + " ".join(f"{value!r}" for value in ideal),
+              "compose ideal_falling values " + " ".join(f"{value!r}" for value in ideal[::-1]),
+              "* POWER-UP, THEN CALIBRATION AT THE MIDDLE CODE",
+              f"stop when time > {POWERED_NS}n",
+              f"option reltol={POWER_RELTOL:g}",
+              f"tran {STEP_NS}n {stop}n",
+              "option reltol=1e-3",
+              "delete all",
+              f"stop when time > {starts[count] - READ_BEFORE_NS // 2}n",
+              "resume"]
+    lines += reached_lines(starts[count] - READ_BEFORE_NS, "calibration_reached")
+    lines += ["if calibration_reached > 0"]
+    lines += ["  " + line for line in reading_lines("middle", read[:count])]
+    lines += ["  let calibration_first = middle[0]",
+              f"  let calibration_second = middle[{count - 1}]",
+              f"  let untrimmed = 100 * vecmax(abs(middle - ideal)) / {FULL_SCALE_A!r}",
+              "  let supply = v(VDD)[length(time) - 1]",
+              '  echo "untrimmed_error_pct = $&untrimmed"',
+              "end"]
+    lines += ["let calibration_out_of_range = 0"]
     lines += calibrate.control_lines(design_trim(sizes), middle, (ideal[0], ideal[-1]), FULL_SCALE_A)
-    lines += ["* THE POINTS AT THE CHOSEN CODE",
-              "if calibration_code >= 0"]
-    lines += ["  " + line for line in code_lines(bits, "calibration_code", "supply")]
-    lines += ["  set vce_middle = \"$&vce_middle\"",
-              f"  tran {STEP_NS}n {3 * count * POINT_HOLD_NS}n",
-              "  compose ideal values " + " ".join(f"{value!r}" for value in ideal),
-              "  compose ideal_falling values " + " ".join(f"{value!r}" for value in ideal[::-1])]
-    for name, first, reference in (("trimmed", 0, "ideal"), ("high", count, "ideal_falling"),
-                                   ("low", 2 * count, "ideal")):
-        lines += ["  " + line for line in reading_lines(name, first, count)]
+    # A need beyond the trim's range sets the end code on that side, as on a chip, and its error is
+    # measured there. Only a reading that is no measurement leaves the bench without an error.
+    lines += ["let trim_code = calibration_code",
+              "if calibration_out_of_range > 0",
+              f"  let trim_code = {2 ** bits - 1} * (calibration_out_of_range gt 1)",
+              '  echo "the trim is set to its end code $&trim_code"',
+              "end",
+              "* THE POINTS AT THE CHOSEN CODE",
+              "if trim_code >= 0"]
+    lines += ["  " + line for line in code_lines(bits, "trim_code", "supply")]
+    lines += ["  delete all",
+              "  resume"]
+    lines += ["  " + line for line in reached_lines(stop - READ_BEFORE_NS, "points_reached")]
+    lines += ["end",
+              "if trim_code >= 0 & points_reached > 0"]
+    for name, first, reference in (("trimmed", count, "ideal"), ("high", 2 * count, "ideal_falling"),
+                                   ("low", 3 * count, "ideal")):
+        lines += ["  " + line for line in reading_lines(name, read[first:first + count])]
         lines += [f"  let {name}_error = 100 * vecmax(abs({name} - {reference})) / {FULL_SCALE_A!r}"]
-    lines += [f"  let vce_max = max($vce_middle, vecmax({vce_expression()}))",
+    # The DC points only: the power-up belongs to the startup rows of the top.
+    lines += [f"  let vce_max = vecmax(({vce_expression()}) * (time ge {FIRST_POINT_NS * 1e-9:.6g}))",
               '  echo "error_pct = $&trimmed_error"',
               '  echo "error_out_high_pct = $&high_error"',
               '  echo "error_out_low_pct = $&low_error"',
@@ -240,37 +296,35 @@ def bench_dc(sizes):
 
 STEP_EDGE_NS = 1
 PREPARE_NS = 200
+# Largest time step of the step benches, and so the resolution of their settling times.
+SETTLE_STEP_NS = 5
 WINDOW_NS = 1000
 
-# md_step: (Ix before, Ix after, Iw before, Iw after) of each step of the md_settle row, in A.
+# md_step: (Ix before, Ix after, Iw before, Iw after) of each step of the md_settle row, in A. The
+# transient starts from md_dc's first point, whose operating point converges at every corner.
 STEPS = ((135e-6, 150e-6, 50e-6, 50e-6), (150e-6, 150e-6, 45e-6, 50e-6), (5e-6, 5e-6, 5e-6, 6e-6))
 
 
 def step_plan():
-    """Times in ns and values of Ix and Iw: each step's edge, then a window, then a slow move in
-    PREPARE_NS to the next step's starting point and a hold of the rest of a window."""
-    times, ix, iw, edges = [0.0], [STEPS[0][0]], [STEPS[0][2]], []
+    """Times in ns and values of Ix and Iw. From md_dc's first point, each step's starting point is
+    reached in PREPARE_NS and held for the rest of a window, then the step's edge starts a window."""
+    times, ix, iw, edges = [0.0], [IX_A[0]], [IW_A], []
     time = 100.0
-    for index, (ix_before, ix_after, iw_before, iw_after) in enumerate(STEPS):
-        if index:
-            times += [time, time + PREPARE_NS]
-            ix += [ix[-1], ix_before]
-            iw += [iw[-1], iw_before]
-            time += WINDOW_NS
+    for ix_before, ix_after, iw_before, iw_after in STEPS:
+        times += [time, time + PREPARE_NS]
+        ix += [ix[-1], ix_before]
+        iw += [iw[-1], iw_before]
+        time += WINDOW_NS
         times += [time, time + STEP_EDGE_NS]
         ix += [ix_before, ix_after]
         iw += [iw_before, iw_after]
         edges.append(time)
         time += WINDOW_NS
-    # The pwl of a B source carries its last slope on past its last point, so the last value is held.
-    times.append(time + WINDOW_NS)
-    ix.append(ix[-1])
-    iw.append(iw[-1])
     return times, ix, iw, edges, time
 
 
 def time_pwl(times_ns, values):
-    return "pwl(time, " + ", ".join(f"{time * 1e-9:.6g}, {value:.6g}" for time, value in zip(times_ns, values)) + ")"
+    return source_pwl([(time * 1e-9, value) for time, value in zip(times_ns, values)])
 
 
 def bench_step(sizes):
@@ -279,12 +333,12 @@ def bench_step(sizes):
              "* Generated by frast bench (make); do not edit."]
     lines += head(["cref", "md"]) + [nodeset_line(), ""]
     lines += [DUT, "vsupply VDD 0 {vdd}"] + reference_lines(calibrate.MIDDLE_CODE)
-    lines += [f"bix VDD NUM i = {time_pwl(times, ix)}",
-              f"biw VDD DEN i = {time_pwl(times, iw)}",
+    lines += [f"ix VDD NUM {time_pwl(times, ix)}",
+              f"iw VDD DEN {time_pwl(times, iw)}",
               f"vout OUT 0 {OUT_V:g}",
               "",
               ".control",
-              f"tran 1n {stop:g}n",
+              f"tran {SETTLE_STEP_NS}n {stop:g}n",
               f"let vce_max = vecmax({vce_expression()})",
               'echo "vce_max_v = $&vce_max"',
               "linearize i(vout)"]
@@ -308,34 +362,118 @@ def bench_step(sizes):
 RATIO_OTHER_A = 2e-6
 RATIO_STEP_A = 10e-6
 RATIO_WINDOW_NS = 2000
-RATIO_FIRST_EDGE_NS = 100
+# The scalers' outputs come up once VCP_OUT is released after bias ready, about 6 us into the ramp.
+RATIO_FIRST_EDGE_NS = 14000
+RATIO_LARGEST_STEP_NS = 20
 SCALERS = "xscale VDD 0 H1 H2 H3 H4 H5 NUM DEN VCP_IN VCP_OUT scalers"
 
 
 def bench_ratio_step(sizes):
+    """The scalers, cref and md powered up as in md_dc, then h3 0 -> 10 -> 0 uA. With the extracted
+    scalers the operating point at full supply did not converge at the slow corner."""
     rise = RATIO_FIRST_EDGE_NS
     fall = rise + RATIO_WINDOW_NS
     stop = fall + RATIO_WINDOW_NS
+    inputs = [(0, 0), (INPUTS_NS, 0), (INPUTS_NS + INPUTS_RAMP_NS, 1)]
     times = [0, rise, rise + STEP_EDGE_NS, fall, fall + STEP_EDGE_NS]
     values = [0, 0, RATIO_STEP_A, RATIO_STEP_A, 0]
     lines = ["md_ratio_step: the scalers drive cref and md through the h3 step",
              "* Generated by frast bench (make); do not edit."]
-    lines += head(["scalers", "cref", "md"]) + [nodeset_line(), ""]
-    lines += [DUT, SCALERS, "vsupply VDD 0 {vdd}"] + reference_lines(calibrate.MIDDLE_CODE)
-    lines += [f"ih{height} H{height} 0 {RATIO_OTHER_A:g}" for height in (1, 2, 4, 5)]
-    lines += ["ih3 H3 0 pwl(" + " ".join(f"{time * 1e-9:.6g} {value:.6g}" for time, value in zip(times, values)) + ")",
-              f"vout OUT 0 {OUT_V:g}",
+    lines += head(["scalers", "cref", "md"]) + [""]
+    lines += [DUT, SCALERS, f"vsupply VDD 0 pwl(0 0 {POWER_RAMP_NS}n {{vdd}})"] + reference_lines(calibrate.MIDDLE_CODE)
+    lines += [f"ih{height} H{height} 0 {time_pwl([time for time, _ in inputs], [RATIO_OTHER_A * on for _, on in inputs])}"
+              for height in (1, 2, 4, 5)]
+    lines += [f"ih3 H3 0 {time_pwl(times, values)}",
+              f"vout OUT 0 {time_pwl([time for time, _ in inputs], [OUT_V * on for _, on in inputs])}",
               "",
               ".control",
-              f"tran 1n {stop}n",
-              f"let vce_max = vecmax({vce_expression()})",
-              'echo "vce_max_v = $&vce_max"',
-              "linearize i(vout)"]
-    lines += settle.control_lines("i(vout)", rise * 1e-9, (fall - 1) * 1e-9, SETTLE_BAND, "settle_rise")
-    lines += settle.control_lines("i(vout)", fall * 1e-9, (stop - 1) * 1e-9, SETTLE_BAND, "settle_fall")
-    lines += ['echo "rising edge settles in $&settle_rise ns, falling edge in $&settle_fall ns"',
-              "let settle_worst = max(settle_rise, settle_fall)",
-              'echo "settle_ns = $&settle_worst"',
+              f"stop when time > {POWERED_NS}n",
+              f"option reltol={POWER_RELTOL:g}",
+              f"tran {SETTLE_STEP_NS}n {stop}n 0 {RATIO_LARGEST_STEP_NS}n",
+              "option reltol=1e-3",
+              "delete all",
+              "resume"]
+    lines += reached_lines(stop - SETTLE_STEP_NS, "steps_reached")
+    lines += ["if steps_reached > 0",
+              f"  let vce_max = vecmax(({vce_expression()}) * (time ge {rise * 1e-9:.6g}))",
+              '  echo "vce_max_v = $&vce_max"',
+              "  linearize i(vout)"]
+    lines += ["  " + line for line in
+              settle.control_lines("i(vout)", rise * 1e-9, (fall - 1) * 1e-9, SETTLE_BAND, "settle_rise")
+              + settle.control_lines("i(vout)", fall * 1e-9, (stop - 1) * 1e-9, SETTLE_BAND, "settle_fall")]
+    lines += ['  echo "rising edge settles in $&settle_rise ns, falling edge in $&settle_fall ns"',
+              "  let settle_worst = max(settle_rise, settle_fall)",
+              '  echo "settle_ns = $&settle_worst"',
+              "end",
               ".endc",
               ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# STUDIES
+
+MEAN_IX_A = (5e-6, 10e-6, 20e-6, 50e-6, 100e-6, 150e-6)
+MEAN_IW_A = 50e-6
+MEAN_COLLECTOR_V = 1.6
+COMPLIANCE_IX_A = (10e-6, 50e-6)
+# The first point is md_dc's, whose operating point converges at every corner.
+COMPLIANCE_OUT_V = (1.2, 1.0, 0.5, 1.5, 2.0)
+
+
+def study_mean(sizes):
+    """The geometric mean on node B: a test pair of K_QW and K_QO instances, the upper one with its
+    collector held at MEAN_COLLECTOR_V, carries Iz = sqrt(Ix Iy) when K_QW K_QO = K_QX K_QY."""
+    loop = sizes["hbt_loop"]
+    upper, lower = loop["qw"], loop["qo"]
+    # The transient starts at md_dc's first point, whose operating point converges at every corner.
+    currents, widths = [IX_A[0]] + list(MEAN_IX_A), [IW_A] + [MEAN_IW_A] * len(MEAN_IX_A)
+    starts, stop = point_starts(len(currents), None)
+    read = [end - READ_BEFORE_NS for end in starts[2:] + [stop]]
+    scale = (upper * lower / (loop["qx"] * loop["qy"])) ** 0.5
+    lines = ["md_mean: the geometric mean of Ix and Iy read by a test pair on node B",
+             "* Generated by frast study; do not edit."]
+    lines += head(["cref", "md"]) + [nodeset_line() + f" v(zm)={NODESET['NUM']:g}", ""]
+    lines += [DUT, "vsupply VDD 0 {vdd}"] + reference_lines(calibrate.MIDDLE_CODE)
+    lines += [f"ix VDD NUM {held_pwl(starts, currents)}", f"iw VDD DEN {held_pwl(starts, widths)}",
+              f"vout OUT 0 {OUT_V:g}",
+              f"vz zc 0 {MEAN_COLLECTOR_V:g}"]
+    lines += [f"xqz{index} zc B zm 0 npn13G2 Nx={loop['nx']}" for index in range(1, upper + 1)]
+    lines += [f"xqm{index} zm zm 0 0 npn13G2 Nx={loop['nx']}" for index in range(1, lower + 1)]
+    lines += ["", ".control", f"tran {STEP_NS}n {stop}n"]
+    lines += reading_lines("iz", read, "i(vz)") + reading_lines("iy", read, "i(vy)")
+    lines += ["compose ix values " + " ".join(f"{value!r}" for value in MEAN_IX_A),
+              "let iz = -iz",
+              f"let mean = sqrt(ix * iy) * {scale!r}",
+              f"let full = sqrt({max(MEAN_IX_A)!r} * {C1_A!r})",
+              "let error = 100 * (iz - mean) / full",
+              "print ix iy iz mean error",
+              "let worst = vecmax(abs(error))",
+              'echo "mean_error_pct = $&worst"',
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def study_compliance(sizes):
+    """Iout against OUT over its compliance at code 8, at Ix = 10 and 50 uA with Iw = 10 uA."""
+    outputs = [f"{value:g}" for value in COMPLIANCE_OUT_V] + [f"{{vdd-{OUT_HEADROOM_V:g}}}"]
+    currents = [ix for ix in COMPLIANCE_IX_A for _ in outputs]
+    levels = outputs + outputs[::-1]
+    starts, stop = point_starts(len(currents), None)
+    read = [end - READ_BEFORE_NS for end in starts[1:] + [stop]]
+    count = len(outputs)
+    reference = COMPLIANCE_OUT_V.index(OUT_V)
+    lines = ["md_compliance: Iout against OUT from 0.5 V to VDD - 0.8 V",
+             "* Generated by frast study; do not edit."]
+    lines += head(["cref", "md"]) + [nodeset_line(), ""]
+    lines += [DUT, "vsupply VDD 0 {vdd}"] + reference_lines(calibrate.MIDDLE_CODE)
+    lines += [f"ix VDD NUM {held_pwl(starts, currents)}", f"iw VDD DEN {IW_A:g}",
+              f"vout OUT 0 {held_pwl(starts, levels)}", "", ".control", f"tran {STEP_NS}n {stop}n"]
+    lines += reading_lines("low", read[:count]) + reading_lines("out_low", read[:count], "v(OUT)")
+    lines += reading_lines("high", read[count:][::-1]) + reading_lines("out_high", read[count:][::-1], "v(OUT)")
+    lines += [f"let low_shift = 100 * (low - low[{reference}]) / {FULL_SCALE_A!r}",
+              f"let high_shift = 100 * (high - high[{reference}]) / {FULL_SCALE_A!r}",
+              "print out_low low low_shift high high_shift",
+              "let worst = max(vecmax(abs(low_shift)), vecmax(abs(high_shift)))",
+              'echo "compliance_shift_pct = $&worst"',
+              ".endc", ".end"]
     return "\n".join(lines) + "\n"

@@ -14,6 +14,7 @@ built from pMOS cascode scalers, wired adders and an npn13G2 translinear multipl
 | `make rules` | runs `frast rules` on every layout in `build/gds/` and prints the margins of LU.b and the wide-line spacing rules |
 | `make check` | runs `make`, the unit tests, `make rules` and `signoff run signoff/defuzz.toml` whole, and fails when any of them fails |
 | `make fit` | runs the kit's mismatch models through ngspice and fits `design/matching.toml`; not part of `make`, and run again when the kit changes |
+| `make studies` | runs the design notes' studies (`frast study`) at tt, slow and fast outside signoff; not part of `make` or `make check` |
 
 `make views` copies the built sizing table, sizing report, schematics, netlists and benches over the committed ones after a design change. The signoff run compares them through its `[[rebuilt]]` entries, so a stale committed view fails CI.
 
@@ -53,7 +54,7 @@ The kit's DRC deck, run by `signoff`, is the sign-off for every rule. `frast rul
 
 ## Figures
 
-The figures below come from one whole `signoff run signoff/defuzz.toml`, as `make check` runs it, on the extracted netlist of the scalers with parasitics. The run ends SIGNOFF OPEN, because the multiplier-divider does not meet its rows yet, the top is not built and neither the reference nor the multiplier-divider has a layout, and all of these stand in `signoff/pending`.
+The figures below come from one whole `signoff run signoff/defuzz.toml`, as `make check` runs it, on the extracted netlist of the scalers with parasitics. The run ends SIGNOFF OPEN, because the top is not built, neither the reference nor the multiplier-divider has a layout, and md_error_mc is missed, and all of these stand in `signoff/pending`.
 
 | figure | value | limit |
 |---|---|---|
@@ -61,7 +62,7 @@ The figures below come from one whole `signoff run signoff/defuzz.toml`, as `mak
 | scaler_ratio_mc (stretch), worst over 40 draws | 0.65 %, 4 of 40 draws over | 0.5 % |
 | scaler_release, worst surge over the settled output | 1.250 (fast) | 1.5, the project's own row |
 | area of the scalers cell (scalers.area_um2) | 9,344 um2 | none for the cell |
-| planted faults caught | ratio4_three_units_drawn (lvs), ratio4_three_units (scaler_ratio_tt), shared_cascode_bias (scaler_release) | all |
+| planted faults caught | ratio4_three_units_drawn (lvs), ratio4_three_units (scaler_ratio_tt), shared_cascode_bias (scaler_release), iy_iw_swapped (md_error_corners) | all |
 
 The rule margins come from `frast rules build/gds/scalers.gds`, as `make rules` runs it in CI. A margin is the measured distance against the kit's value, positive inside the rule.
 
@@ -82,7 +83,19 @@ The c1 reference, bias and trim, `cref`, is built at schematic level. The same k
 | cref_trim_margin, least of tt, slow and fast | 1.122 % | at least 0 |
 | cref_startup, cref_release and cref_vce, worst of the three corners | 12.67 us, 4.89 us, 0.712 V | 20 us, at least 1 us, 1.2 V |
 
-The multiplier-divider, `md`, is built at schematic level with its benches md_dc, md_step and md_ratio_step, and it does not meet its rows yet. md_step and md_ratio_step run in every signoff run. md_dc takes about 115 s a run and is not in CI yet, so md_error_corners, md_error_mc, md_vce and the two OUT rows stay pending with the figures of runs outside signoff. In those runs, on the schematic of the scalers, md_ratio_settle stayed at 0 ns at tt, slow and fast (with the extracted scalers signoff finds no operating point at the slow corner), and md_settle reached 131 ns at tt and 130 ns at fast. At the slow corner md_dc and md_step find no operating point.
+The multiplier-divider, `md`, is built at schematic level, and md_dc, md_step and md_ratio_step hold it, driven by cref, to its rows on the schematic netlists:
+
+| figure | value | limit |
+|---|---|---|
+| md_error_corners, worst of tt, slow and fast | 0.655 % | 1 % |
+| md_error_mc, worst over 40 draws | 1.343 %, 2 of 40 draws over | 1 % |
+| md_error_out_low and md_error_out_high, worst of the three corners | 0.656 % and 0.654 % | 1 % |
+| md_vce, worst of the three corners | 0.975 V | 1.2 V |
+| md_settle, worst of the three corners | 130 ns | 500 ns |
+| md_ratio_settle, worst of the three corners | 100 ns | 500 ns |
+| planted fault iy_iw_swapped | caught by md_error_corners | |
+
+md_error_mc is missed, and `doc/md.md` traces it to the mismatch of the trim DAC's cells.
 
 `doc/scalers.md`, `doc/cref.md` and `doc/md.md` describe the three cells and their figures, and `doc/design_review.rst` lists the review findings and what covers each.
 
