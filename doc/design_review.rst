@@ -11,7 +11,7 @@ reference core, its bias and the trim, and by the multiplier-divider md. ``frast
 both (``xschem/cref.sch``, ``xschem/md.sch``, netlisted to ``cells/``). The benches cref_dc,
 cref_copy and cref_startup run cref, and md_dc, md_step and md_ratio_step run md with cref. The
 project's own rows for them are below. Neither cell has a layout yet, so their rows stay in
-``signoff/pending`` as not laid out, and md_error_mc stays there as missed.
+``signoff/pending`` as not laid out.
 
 .. list-table::
    :header-rows: 1
@@ -78,8 +78,8 @@ First review
      - A budget per row, 1.00 % exactly for the multiplier-divider, stated as the tightest row
        with its levers and the rule for a row out of reach.
      - The sizing report (``doc/sizing.md``, written by ``frast size``) prints each row's
-       budget from the fitted numbers, and says that md_error_mc's does not close. Still to
-       come: md_error_mc in every signoff run (``defuzz:spec:md_error_mc*``).
+       budget from the fitted numbers, and says that md_error_mc's does not close. md_error_mc
+       runs in every signoff run, met on the schematic at 0.819 % at worst over 40 draws.
    * - 3
      - The calibration was held only to within one code of an exhaustive search. One code off
        leaves up to 1.5 steps, 2.1 % of full scale, which fails both error rows while the test
@@ -113,9 +113,10 @@ First review
        and the trim range covers loop and reference together. tests/test_reference.py holds the
        predicted sigma against 40 draws of a schematic core and the predicted corner shift
        against corner runs of it. cref draws its core at these sizes, and cref_copy_error_mc
-       runs it over 40 draws. md_error_mc runs md_dc over 40 draws in every signoff run and
-       misses in 2 of them, at 1.343 % at worst, through the mismatch of the trim DAC's cells
-       (``defuzz:spec:md_error_mc*``). Still to come: defuzz_error_mc.
+       runs it over 40 draws. md_error_mc runs md_dc over 40 draws in every signoff run. With
+       the trim cells of 0.3/30 um it is met on the schematic at 0.819 % at worst, after a
+       first attempt with 1/2 um cells missed in 2 draws (the multiplier-divider's design
+       note). Still to come: defuzz_error_mc.
    * - 6
      - VDD ramp. DEN and Iy push current into W and Y before DW (about 1.5 V) and DY (about
        2.2 V) regulate, so Vce of QW reaches about 1.4 V and Vce of QY 1.26 to 1.4 V.

@@ -6,16 +6,19 @@ PORTS = ["VDD", "VSS", "T0", "T1", "T2", "T3", "IY", "IA", "VCP_IN", "VCP_OUT", 
          "IDYN", "IDYP", "IDWN", "IDWP", "READY"]
 
 
-def dac_cells(name, count, drain, gate, cascode_gate, cell, width_scale=1.0):
-    """count trim cells in parallel: unit devices on gate, their cascodes joined at drain."""
+def dac_cells(name, count, drain, gate, cascode_gate, cell, half=False):
+    """count trim cells in parallel: unit devices on gate, their cascodes joined at drain. A half cell
+    has a unit of twice the length, since the unit is already of the narrowest width, and a cascode of
+    half the width."""
     middle = f"{name}_x"
+    length = cell["unit_length_um"] * (2 if half else 1)
+    cascode_width = cell["cascode_width_um"] * (0.5 if half else 1)
     cells = []
     for index in range(1, count + 1):
-        cells.append(mos(f"M{name}_{index}_unit", NMOS, middle, gate, "VSS",
-                           cell["unit_width_um"] * width_scale, cell["unit_length_um"]))
+        cells.append(mos(f"M{name}_{index}_unit", NMOS, middle, gate, "VSS", cell["unit_width_um"], length))
     for index in range(1, count + 1):
-        cells.append(mos(f"M{name}_{index}_cascode", NMOS, drain, cascode_gate, middle,
-                           cell["cascode_width_um"] * width_scale, cell["cascode_length_um"]))
+        cells.append(mos(f"M{name}_{index}_cascode", NMOS, drain, cascode_gate, middle, cascode_width,
+                         cell["cascode_length_um"]))
     return cells
 
 
@@ -157,7 +160,7 @@ def groups(sizes):
     whole = trim["base_units"] + 2 ** (trim["bits"] - 1) - 1
     dac = pmos_unit("PR", "ndac", "pg", "VCP_IN", core_unit)
     dac += dac_cells("DR", whole, "ndac", "ndac", "vbcn", cell)
-    dac += dac_cells("DH", 1, "ndac", "ndac", "vbcn", cell, width_scale=0.5)
+    dac += dac_cells("DH", 1, "ndac", "ndac", "vbcn", cell, half=True)
     found.append(Group("trim reference: one core unit into base + 7.5 cells", dac))
 
     # A cell that is off steers its current to VDD, so that no cell leaves its node floating.

@@ -149,10 +149,11 @@ AREA_TARGET_UM2 = 36000.0
 
 # BIAS, TRIM AND COPIES OF THE REFERENCE
 # Devices of the c1 reference's bias, trim and copies that no search sizes: chosen from operating points
-# at tt (VCP lines about 2.1 V below VDD, VCPO about 1.5 V below, trim cells in weak inversion with
-# cascodes, the amplifier's pole set by its capacitor) and held by the cref benches.
+# at tt (VCP lines about 2.1 V below VDD, VCPO about 1.5 V below, trim cells of 0.3/30 um nMOS in moderate
+# inversion with cascodes, the amplifier's pole set by its capacitor) and held by the cref benches. The trim
+# cells were 1/2 um in weak inversion first, and their mismatch against the step table missed md_error_mc.
 CREF_RULES = {
-    "cell_unit_width_um": 1.0, "cell_unit_length_um": 2.0,
+    "cell_unit_width_um": 0.3, "cell_unit_length_um": 30.0,
     "cell_cascode_width_um": 1.0, "cell_cascode_length_um": 1.0,
     "bias_nmos_width_um": 6.0, "bias_nmos_length_um": 9.0,
     "amplifier_capacitor_width_um": 10.0, "amplifier_capacitor_length_um": 10.0,

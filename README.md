@@ -54,7 +54,7 @@ The kit's DRC deck, run by `signoff`, is the sign-off for every rule. `frast rul
 
 ## Figures
 
-The figures below come from one whole `signoff run signoff/defuzz.toml`, as `make check` runs it, on the extracted netlist of the scalers with parasitics. The run ends SIGNOFF OPEN, because the top is not built, neither the reference nor the multiplier-divider has a layout, and md_error_mc is missed, and all of these stand in `signoff/pending`.
+The figures below come from one whole `signoff run signoff/defuzz.toml`, as `make check` runs it, on the extracted netlist of the scalers with parasitics. The run ends SIGNOFF OPEN, because the top is not built and neither the reference nor the multiplier-divider has a layout, and all of these stand in `signoff/pending`.
 
 | figure | value | limit |
 |---|---|---|
@@ -80,22 +80,22 @@ The c1 reference, bias and trim, `cref`, is built at schematic level. The same k
 | cref_step_error, worst of tt, slow and fast | 0.015 steps | 0.1 steps |
 | cref_copy_error, worst of tt, slow and fast | 0.058 % | 0.5 % |
 | cref_copy_error_mc, worst over 40 draws | 0.253 % | 0.5 % |
-| cref_trim_margin, least of tt, slow and fast | 1.122 % | at least 0 |
-| cref_startup, cref_release and cref_vce, worst of the three corners | 12.67 us, 4.89 us, 0.712 V | 20 us, at least 1 us, 1.2 V |
+| cref_trim_margin, least of tt, slow and fast | 1.123 % | at least 0 |
+| cref_startup, cref_release and cref_vce, worst of the three corners | 12.67 us, 4.91 us, 0.712 V | 20 us, at least 1 us, 1.2 V |
 
 The multiplier-divider, `md`, is built at schematic level, and md_dc, md_step and md_ratio_step hold it, driven by cref, to its rows on the schematic netlists:
 
 | figure | value | limit |
 |---|---|---|
-| md_error_corners, worst of tt, slow and fast | 0.655 % | 1 % |
-| md_error_mc, worst over 40 draws | 1.343 %, 2 of 40 draws over | 1 % |
-| md_error_out_low and md_error_out_high, worst of the three corners | 0.656 % and 0.654 % | 1 % |
+| md_error_corners, worst of tt, slow and fast | 0.740 % | 1 % |
+| md_error_mc, worst over 40 draws | 0.819 % | 1 % |
+| md_error_out_low and md_error_out_high, worst of the three corners | 0.741 % and 0.738 % | 1 % |
 | md_vce, worst of the three corners | 0.975 V | 1.2 V |
 | md_settle, worst of the three corners | 130 ns | 500 ns |
 | md_ratio_settle, worst of the three corners | 100 ns | 500 ns |
 | planted fault iy_iw_swapped | caught by md_error_corners | |
 
-md_error_mc is missed, and `doc/md.md` traces it to the mismatch of the trim DAC's cells.
+md_error_mc took a second attempt, with larger trim cells in cref, and `doc/md.md` gives both.
 
 `doc/scalers.md`, `doc/cref.md` and `doc/md.md` describe the three cells and their figures, and `doc/design_review.rst` lists the review findings and what covers each.
 

@@ -26,7 +26,7 @@ A Banba core also rests where both diodes are off and R1A and R1B carry a small 
 
 ## Trim
 
-One core unit feeds the reference of the DAC, 67 trim cells and one of half width, so that the reference holds base + 7.5 cells and the design centre lies half-way between codes 7 and 8. Each cell is a 1/2 um nMOS with its own 1/1 um cascode on a common cascode bias. The DAC is 60 base cells and 1, 2, 4 and 8 cells for T0 to T3. A cell that is off steers its current to VDD through a second switch, driven by an inverter of its T input, so that no node floats. The whole sum passes an enable switch on READY, and while READY is low the sum goes to VDD too.
+One core unit feeds the reference of the DAC, 67 trim cells and one of half the width to length, so that the reference holds base + 7.5 cells and the design centre lies half-way between codes 7 and 8. Each cell is a 0.3/30 um nMOS in moderate inversion at 74 nA with its own 1/1 um cascode on a common cascode bias, and the half cell is 0.3/60 um under a 0.5/1 um cascode. Cells of 1/2 um in weak inversion came first. Their mismatch, about 10 % of a cell's current by a hand estimate from A_VT and gm/ID, moved each code's step away from the designed table and missed md_error_mc (the multiplier-divider's design note). A 0.3/30 um cell spreads by about 1.1 % by the same estimate. The DAC is 60 base cells and 1, 2, 4 and 8 cells for T0 to T3. A cell that is off steers its current to VDD through a second switch, driven by an inverter of its T input, so that no node floats. The whole sum passes an enable switch on READY, and while READY is low the sum goes to VDD too.
 
 The sum flows out of a cascoded pMOS diode of four chains, each of four 6/9 um segments under a 6/1 um cascode. One copy of that unit is the source into Y. A second copy feeds an nMOS diode, and its copy is the sink at A. Node A sits at about 0.65 V, which leaves no room for a cascode under the sink, so the nMOS mirror is eight chains of eight 3/9 um segments in strong inversion, where its Vt spread weighs least. The diode side gets a cascode instead, two 10/1 um nMOS biased from the node between the VCN stack's nMOS and its two HBT diodes, so that the diode's drain sits near a Vbe, as node A does.
 
@@ -60,10 +60,10 @@ The figures come from one whole `signoff run signoff/defuzz.toml` on the schemat
 |---|---|---|---|---|---|
 | cref_step_error, steps | 0.012 | 0.015 | 0.010 | | 0.1 |
 | cref_copy_error, % | 0.031 | 0.058 | 0.009 | | 0.5 |
-| cref_copy_error_mc, % | | | | 0.253 worst, mean 0.105 | 0.5 |
-| cref_trim_margin, % | 1.124 | 1.122 | 1.125 | | at least 0 |
-| cref_startup, us | 11.30 | 12.67 | 10.23 | | 20 |
-| cref_release, us | 5.45 | 6.02 | 4.89 | | at least 1 |
+| cref_copy_error_mc, % | | | | 0.253 worst, mean 0.104 | 0.5 |
+| cref_trim_margin, % | 1.126 | 1.123 | 1.127 | | at least 0 |
+| cref_startup, us | 11.31 | 12.67 | 10.29 | | 20 |
+| cref_release, us | 5.44 | 6.01 | 4.91 | | at least 1 |
 | cref_vce, V | 0.708 | 0.712 | 0.705 | | 1.2 |
 
 In the same runs the trim step was 1.480 % at every corner and the range 11.09 % down and 11.11 % up, against a need of 9.97 %, which is 3.5 sigma of the gain spread at tt and lies above the 9.53 % correction of the slow corner's c1 and the 9.69 % of the fast one. The corner shifts of c1 are held against the sizing's prediction in tests/test_cref.py.

@@ -55,19 +55,21 @@ The rows come from one whole `signoff run signoff/defuzz.toml` on the schematic 
 
 | row | tt | slow | fast | 40 draws | limit |
 |---|---|---|---|---|---|
-| md_error_corners, error_pct | 0.655 | 0.064 | 0.118 | | 1 % of 25 uA |
-| md_error_mc, error_pct | | | | 1.343 worst, 2 of 40 over, mean 0.461 | 1 % of 25 uA |
-| md_error_out_low, OUT at 0.5 V | 0.656 | 0.063 | 0.120 | | 1 % of 25 uA |
-| md_error_out_high, OUT at VDD - 0.8 V | 0.654 | 0.064 | 0.116 | | 1 % of 25 uA |
-| md_error_untrimmed (stretch), code 8 | 0.655 | 8.152 | 11.587 | | 1 % of 25 uA |
+| md_error_corners, error_pct | 0.740 | 0.047 | 0.177 | | 1 % of 25 uA |
+| md_error_mc, error_pct | | | | 0.819 worst, mean 0.419 | 1 % of 25 uA |
+| md_error_out_low, OUT at 0.5 V | 0.741 | 0.047 | 0.179 | | 1 % of 25 uA |
+| md_error_out_high, OUT at VDD - 0.8 V | 0.738 | 0.047 | 0.175 | | 1 % of 25 uA |
+| md_error_untrimmed (stretch), code 8 | 0.740 | 8.059 | 11.656 | | 1 % of 25 uA |
 | md_vce, vce_max_v | 0.955 | 0.975 | 0.939 | | 1.2 V |
 | md_settle, settle_ns | 130 | 130 | 125 | | 500 ns |
 | md_ratio_settle, settle_ns | 0 | 100 | 0 | | 500 ns |
 
-- The calibration chose code 8 at tt, 14 at slow and 1 at fast, so one code is left to each end at the extreme corners. cref_dc gives a range of 11.09 % down and 11.11 % up against a need of 9.97 %, 3.5 sigma of the sizing's gain spread. At slow and fast the untrimmed error of 8.2 and 11.6 % of full scale is the corner shift of c1, which the trim takes to 0.064 and 0.118 %.
+- The calibration chose code 8 at tt, 14 at slow and 1 at fast, so one code is left to each end at the extreme corners. cref_dc gives a range of 11.09 % down and 11.11 % up against a need of 9.97 %, 3.5 sigma of the sizing's gain spread. At slow and fast the untrimmed error of 8.1 and 11.7 % of full scale is the corner shift of c1, which the trim takes to 0.047 and 0.177 %.
 - In md_step the three steps settled in 50, 40 and 130 ns at tt. The third, Iw 5 -> 6 uA at Ix = 5 uA, is the slowest, since QW's transconductance is least there.
 - md_ratio_step stays within 1 % on the rising edge at every corner. With the drivers of the sizing the lag of the DEN path is small enough that T1 of the top-level review does not show at schematic level.
-- In the 40 draws the error at the chosen code exceeds the calibration's prediction, which uses the designed step table, by more as the code lies further from 8: by 0.00 % at code 8, by 0.13 % on average two codes away and by 0.31 % four codes away, up to 0.91 %. A gain trim takes out everything that scales the output, so this excess is the mismatch of the trim DAC's bit cells against the table. The cells are 1/2 um nMOS in weak inversion at 74 nA, where a hand estimate (A_VT of 7 mV um over the root of 2 um2, times a gm/ID near 30 /V) puts the spread of one cell's current near 15 %. Larger cells in strong inversion are the lever, and they come with a new attempt at md_error_mc.
+- md_error_mc took two attempts, each with the 40 draws of a whole signoff run:
+  1. Trim cells of 1/2 um nMOS in weak inversion at 74 nA: 2 of 40 draws over 1 %, the worst at 1.343 % (draw 2, code 5). The error at the chosen code exceeded the calibration's prediction, which uses the designed step table, by more as the code lay further from 8: by 0.00 % at code 8, by 0.13 % on average two codes away and by 0.31 % four codes away, up to 0.91 %. A gain trim takes out everything that scales the output, so the excess was the mismatch of the DAC's bit cells against the table. A hand estimate (A_VT of 7 mV um over the root of 2 um2, times a gm/ID near 21 /V from an operating point) puts the spread of one cell's current near 10 %.
+  2. Trim cells of 0.3/30 um in moderate inversion, about 1.1 % by the same estimate: the worst of 40 at 0.819 %, as in the table. The step error and the trim margin of cref stayed as they were (cref's design note).
 
 The net current into node A besides Ix, QY's emitter current less the sink, is 0.135 % of Iy at tt, 0.222 % at slow and 0.086 % at fast at md_dc's last point after calibration (`tests/test_md.py`, which reads the emitter currents of the schematic's QY instances). About 0.14 % of it is QY's base current at a current gain near 730.
 
