@@ -139,7 +139,7 @@ First review
      - ``frast size`` sizes both followers and the collector capacitances from the stability
        rule at each loop's fastest point (sizing report, "Drivers and compensation"). md_step
        runs in every signoff run on the schematic of md, and md_settle is met there: the worst
-       step settled in 130 ns at tt and slow and 125 ns at fast. It waits for the layout
+       step settled within 125 ns at every corner. It waits for the layout
        (``defuzz:spec:md_settle``).
    * - 8
      - DW loop. Compensating with a 5 to 10 uA follower needs 18 to 40 pF at W, which gives a
@@ -148,7 +148,7 @@ First review
      - Followers raised (DW tail about 60 uA, DY about 20 uA) and C_W near 3 pF.
      - ``frast size`` picks the least follower current that keeps the lag of the DEN path over
        the h3 step within 5 ns, with C_Y raised to match part of it (sizing report). md_step,
-       whose third step is Iw 5 -> 6 uA at Ix = 5 uA, settled within 130 ns at every corner
+       whose third step is Iw 5 -> 6 uA at Ix = 5 uA, settled within 125 ns at every corner
        (md_settle). Still to come: settle_corners and settle_mc.
    * - 9
      - Area as a bounding box. A ring of 76 dummies around 320 HBTs adds about 3,600 um2, and the

@@ -7,14 +7,11 @@ from pathlib import Path
 
 from frast import FrastError, ngspice, xschem
 from frast.defuzz import cref, sizing
+from frast.defuzz.studies import CORNERS, at_corner
 
 ROOT = Path(__file__).resolve().parents[1]
 CODE_LINE = re.compile(r"^code (\d+) source (\S+) A sink (\S+) A$")
 MODELS = ("sg13_hv_pmos", "sg13_hv_nmos", "npn13G2", "rppd")
-
-# Corner sections and supply of the specification's three binding corners.
-CORNERS = {"tt": ("mos_tt", "hbt_typ", "res_typ", 3.3), "slow": ("mos_ss", "hbt_wcs", "res_wcs", 3.0),
-           "fast": ("mos_ff", "hbt_bcs", "res_bcs", 3.6)}
 
 
 def devices_and_joins(lines):
@@ -34,9 +31,7 @@ def devices_and_joins(lines):
 
 def run_bench(deck, corner, folder):
     """The figures and the log of a cref bench at one of the three corners."""
-    process, hbt, res, vdd = CORNERS[corner]
-    text = (deck.replace("mos_tt", process).replace("hbt_typ", hbt).replace("res_typ", res)
-            .replace(".include ../cells/cref.spice", f".include ../cells/cref.spice\n.param vdd={vdd:g}"))
+    text = at_corner(deck, ("cref",), corner)
     work = Path(folder) / corner
     (work / "cells").mkdir(parents=True)
     shutil.copy(ROOT / "cells" / "cref.spice", work / "cells" / "cref.spice")

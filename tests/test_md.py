@@ -6,7 +6,8 @@ from pathlib import Path
 
 from frast import FrastError, kit, ngspice, xschem
 from frast.defuzz import md, sizing
-from tests.test_cref import CORNERS, devices_and_joins
+from frast.defuzz.studies import CORNERS, at_corner
+from tests.test_cref import devices_and_joins
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -72,11 +73,9 @@ class LoopLawTest(unittest.TestCase):
 def node_a_deck(sizes, corner):
     """md_dc at a corner, with the emitter currents of QY saved and the net current into node A, less Ix,
     printed in % of Iy at the last point. Device currents need the schematic's device names."""
-    process, hbt, res, vdd = CORNERS[corner]
     count = sizes["hbt_loop"]["qy"]
     emitters = [f"@q.xdut.xqy{index}.qnpn13g2[ie]" for index in range(1, count + 1)]
-    text = (md.bench_dc(sizes).replace("mos_tt", process).replace("hbt_typ", hbt).replace("res_typ", res)
-            .replace(".include ../cells/md.spice", f".include ../cells/md.spice\n.param vdd={vdd:g}"))
+    text = at_corner(md.bench_dc(sizes), ("cref", "md"), corner)
     saves = [".save all"] + [".save " + " ".join(emitters[first:first + 8]) for first in range(0, count, 8)]
     text = text.replace("\n.control\n", "\n" + "\n".join(saves) + "\n.control\n", 1)
     fragment = ["let qy_emitters = " + " + ".join(emitters),

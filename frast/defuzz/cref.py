@@ -8,8 +8,7 @@ PORTS = ["VDD", "VSS", "T0", "T1", "T2", "T3", "IY", "IA", "VCP_IN", "VCP_OUT", 
 
 def dac_cells(name, count, drain, gate, cascode_gate, cell, half=False):
     """count trim cells in parallel: unit devices on gate, their cascodes joined at drain. A half cell
-    has a unit of twice the length, since the unit is already of the narrowest width, and a cascode of
-    half the width."""
+    has a unit of twice the length, which keeps the unit's width, and a cascode of half the width."""
     middle = f"{name}_x"
     length = cell["unit_length_um"] * (2 if half else 1)
     cascode_width = cell["cascode_width_um"] * (0.5 if half else 1)

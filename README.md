@@ -91,7 +91,7 @@ The multiplier-divider, `md`, is built at schematic level, and md_dc, md_step an
 | md_error_mc, worst over 40 draws | 0.819 % | 1 % |
 | md_error_out_low and md_error_out_high, worst of the three corners | 0.741 % and 0.738 % | 1 % |
 | md_vce, worst of the three corners | 0.975 V | 1.2 V |
-| md_settle, worst of the three corners | 130 ns | 500 ns |
+| md_settle, worst of the three corners | 125 ns | 500 ns |
 | md_ratio_settle, worst of the three corners | 100 ns | 500 ns |
 | planted fault iy_iw_swapped | caught by md_error_corners | |
 

@@ -37,9 +37,9 @@ The `md` cell is the npn13G2 translinear loop of the plan. It takes Ix at node A
 - Every bench prints the largest Vce of any npn13G2 of md and cref.
 - The calibration is the routine of `frast/calibrate.py`, as control-script lines. A need beyond the trim's range sets the end code on that side, and the error is measured there. A reading that is no measurement leaves the bench without an error figure.
 - The settling time comes from `frast/settle.py`. `tests/test_settle.py` holds it to 4.6 time constants of a known single pole, on a rising and a falling edge of different time constants.
-- md_step starts at md_dc's first point, from its operating point, and reaches each step's starting point in 200 ns, 1 us before the step.
+- md_step powers up as md_dc does, starts at md_dc's first point and reaches each step's starting point in 200 ns, 1 us before the step.
 
-A DC sweep of cref and md together needed gmin stepping at every point, even for a step of 1 uA in Ix, at about 5 s a point. We tried KLU and the default solver, pivtol, pivrel, rshunt, itl1, itl2, gminsteps and srcsteps. md alone with ideal biases swept with pivtol = 1e-20, and cref alone swept without stepping. The operating point at full supply converged only with starting guesses (`.nodeset`) for the eight nodes of the loop, and even then not in 4 of 40 draws of md_dc, nor at the slow corner for md_ratio_step with the extracted scalers. md_dc and md_ratio_step therefore power the cells up:
+A DC sweep of cref and md together needed gmin stepping at every point, even for a step of 1 uA in Ix, at about 5 s a point. We tried KLU and the default solver, pivtol, pivrel, rshunt, itl1, itl2, gminsteps and srcsteps. md alone with ideal biases swept with pivtol = 1e-20, and cref alone swept without stepping. The operating point at full supply converged only with starting guesses (`.nodeset`) for the eight nodes of the loop, and even then not in 4 of 40 draws of md_dc, nor at the slow corner for md_ratio_step with the extracted scalers and for md_step once the trim cells were enlarged. All three benches therefore power the cells up:
 
 - VDD ramps from 0 V in 2 us, at a reltol of 1e-5, because at 1e-4 the ramp stopped on a time step too small in QX at the fast corner and in one draw. The benches set reltol back to 1e-3 at 7.5 us.
 - The inputs rise from 5 us on, once bias ready is up, and md_dc's first point starts at 8 us. md_ratio_step's first edge comes at 14 us, after cref has released VCP_OUT and the scalers' outputs have settled.
@@ -51,7 +51,7 @@ The pwl of an ngspice B source carries its last slope on past its last point. A 
 
 ## Results
 
-The rows come from one whole `signoff run signoff/defuzz.toml` on the schematic netlists of md and cref and the extracted scalers, and md_ratio_settle from `signoff sim signoff/defuzz.toml md_ratio_step` at each corner, after md_ratio_step was changed to power up. The 40 draws run at tt.
+The rows come from one whole `signoff run signoff/defuzz.toml` on the schematic netlists of md and cref and the extracted scalers, except md_settle, which comes from runs of the committed md_step outside signoff after it was changed to power up, and md_ratio_settle, from `signoff sim signoff/defuzz.toml md_ratio_step` at each corner. The 40 draws run at tt.
 
 | row | tt | slow | fast | 40 draws | limit |
 |---|---|---|---|---|---|
@@ -61,11 +61,11 @@ The rows come from one whole `signoff run signoff/defuzz.toml` on the schematic 
 | md_error_out_high, OUT at VDD - 0.8 V | 0.738 | 0.047 | 0.175 | | 1 % of 25 uA |
 | md_error_untrimmed (stretch), code 8 | 0.740 | 8.059 | 11.656 | | 1 % of 25 uA |
 | md_vce, vce_max_v | 0.955 | 0.975 | 0.939 | | 1.2 V |
-| md_settle, settle_ns | 130 | 130 | 125 | | 500 ns |
+| md_settle, settle_ns | 120 | 125 | 120 | | 500 ns |
 | md_ratio_settle, settle_ns | 0 | 100 | 0 | | 500 ns |
 
 - The calibration chose code 8 at tt, 14 at slow and 1 at fast, so one code is left to each end at the extreme corners. cref_dc gives a range of 11.09 % down and 11.11 % up against a need of 9.97 %, 3.5 sigma of the sizing's gain spread. At slow and fast the untrimmed error of 8.1 and 11.7 % of full scale is the corner shift of c1, which the trim takes to 0.047 and 0.177 %.
-- In md_step the three steps settled in 50, 40 and 130 ns at tt. The third, Iw 5 -> 6 uA at Ix = 5 uA, is the slowest, since QW's transconductance is least there.
+- In md_step the three steps settled in 50, 40 and 130 ns at tt in the signoff run of d1c4346, before md_step powered up; the third set the figure. The third, Iw 5 -> 6 uA at Ix = 5 uA, is the slowest, since QW's transconductance is least there.
 - md_ratio_step stays within 1 % on the rising edge at every corner. With the drivers of the sizing the lag of the DEN path is small enough that T1 of the top-level review does not show at schematic level.
 - md_error_mc took two attempts, each with the 40 draws of a whole signoff run:
   1. Trim cells of 1/2 um nMOS in weak inversion at 74 nA: 2 of 40 draws over 1 %, the worst at 1.343 % (draw 2, code 5). The error at the chosen code exceeded the calibration's prediction, which uses the designed step table, by more as the code lay further from 8: by 0.00 % at code 8, by 0.13 % on average two codes away and by 0.31 % four codes away, up to 0.91 %. A gain trim takes out everything that scales the output, so the excess was the mismatch of the DAC's bit cells against the table. A hand estimate (A_VT of 7 mV um over the root of 2 um2, times a gm/ID near 21 /V from an operating point) puts the spread of one cell's current near 10 %.
@@ -94,7 +94,7 @@ One run at tt on one core of this machine (taskset), with ngspice outside signof
 | bench | time of one run | plan's budget |
 |---|---|---|
 | md_dc | 46 s | 8 s |
-| md_step | 26 s | 20 s |
+| md_step | 26 s, before it powered up; about 50 s since, in three runs side by side | 20 s |
 | md_ratio_step | 59 s | 20 s |
 
 All three are over the plan's budget ("Verification cost"), md_dc by a factor of about 6. md_dc simulates 8 us of power-up, 2 us of calibration points, the 4 us wait after the code change and 6 us of points, and md_ratio_step 14 us of power-up before 4 us of steps. We have not timed the parts apart. A signoff run spends about 40 core-minutes on the md benches (43 runs of md_dc, 3 each of md_step and md_ratio_step, and the fault iy_iw_swapped). The plan asks for benches within budget before the next block; the faster bench is still to come.
