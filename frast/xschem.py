@@ -69,14 +69,16 @@ class Schematic:
                 raise FrastError(f"wire from ({x1:g}, {y1:g}) to ({x2:g}, {y2:g}) is neither horizontal nor vertical")
             self.lines.append(f"N {x1:g} {y1:g} {x2:g} {y2:g} {{}}")
 
-    def label(self, net, x, y, side="left"):
-        """A net label at a wire's end, its text on the given side."""
+    def label(self, net, x, y, side="left", hidden=False):
+        """A net label at a wire's end, its text on the given side. A hidden label only names the net in
+        the netlist, since xschem takes no net name from a wire's own lab attribute."""
         if side not in ("left", "right"):
             raise FrastError(f"label {net}: side '{side}' is neither left nor right")
         self.labels += 1
         flip = 1 if side == "right" else 0
+        hide = " hide_texts=true" if hidden else ""
         self.lines.append(f"C {{lab_pin.sym}} {x:g} {y:g} 0 {flip} "
-                          f"{{name=l{self.labels} sig_type=std_logic lab={net}}}")
+                          f"{{name=l{self.labels} sig_type=std_logic lab={net}{hide}}}")
 
     def port(self, name, x, y):
         self.ports.append(name)
@@ -113,8 +115,8 @@ class Schematic:
 
         Every pin leads straight up or down to a track of its net, a pin on the symbol's middle line
         after a short step to the right (clear of the symbol's texts), a gate or base pin down.
-        A net with pins on both sides joins its two tracks at the left of the row. A net in outside
-        carries one label at the left end of its track."""
+        A net with pins on both sides joins its two tracks at the left of the row. Every net carries one
+        label at the left end of its track, visible only for a net in outside."""
         upper = set()
         for symbol, symbol_file, _, nets in parts:
             for pin, (_, pin_y) in symbol_pins(symbol_file).items():
@@ -168,10 +170,9 @@ class Schematic:
                     self.wire((left, level), (max(xs), level))
             if net in joint_x:
                 self.wire((joint_x[net], track_y[(net, "up")]), (joint_x[net], track_y[(net, "down")]))
-            if net in outside:
-                side = "down" if (net, "down") in track_y else "up"
-                left = joint_x.get(net, min(lefts[side]))
-                self.label(net, left, track_y[(net, side)])
+            side = "down" if (net, "down") in track_y else "up"
+            left = joint_x.get(net, min(lefts[side]))
+            self.label(net, left, track_y[(net, side)], hidden=net not in outside)
         for net, ends in stubs.items():
             if net not in outside and len(ends) < 2:
                 raise FrastError(f"net {net} has one pin in the group '{title}' and does not leave it")
@@ -573,7 +574,7 @@ def instance_parts(placement, symbol):
     pins = {name: placed(box) for name, box in symbol.pins.items()}
     texts = []
     for text in symbol.texts:
-        if text.properties.get("hide") == "true":
+        if text.properties.get("hide") == "true" or placement.attributes.get("hide_texts") == "true":
             continue
         words = _substitute(text.words, placement, symbol)
         anchor_x, anchor_y = _turn(placement.rotation, placement.flip, text.x, text.y)

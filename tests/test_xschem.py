@@ -171,10 +171,13 @@ class DrawingTest(unittest.TestCase):
         self.assertEqual(new[2], old[2])
         labels = [placement for placement in xschem.read_schematic(out / "scalers.sch").instances
                   if placement.symbol == "lab_pin.sym"]
+        visible = [label for label in labels if label.attributes.get("hide_texts") != "true"]
         # Per scaler, a label for VDD and H, and two for each output unit: its cascode gate and its output.
-        # The input unit's cascode gate takes one more.
+        # The input unit's cascode gate takes one more. Each chain's inner nets carry hidden labels.
         units = sum(ratio + 1 for ratio in sizes["scalers"]["ratios"])
-        self.assertEqual(len(labels), 5 * 3 + 2 * units)
+        self.assertEqual(len(visible), 5 * 3 + 2 * units)
+        inner = 2 * sizes["scaler_unit"]["mirror_segments"] * (units + 5)
+        self.assertEqual(len(labels) - len(visible), inner)
 
     def test_row_of_parallel_devices_on_buses(self):
         symbol_file = xschem.kit_symbol_folder() / "npn13G2.sym"

@@ -121,6 +121,18 @@ N 1240 305 1500 305 {}
 C {lab_pin.sym} 1240 305 0 0 {name=l6 sig_type=std_logic lab=VCP_OUT}
 N 1280 335 1540 335 {}
 C {lab_pin.sym} 1280 335 0 0 {name=l7 sig_type=std_logic lab=DEN}
+C {lab_pin.sym} 240 90 0 0 {name=l8 sig_type=std_logic lab=scaler1_in_left_mirror1 hide_texts=true}
+C {lab_pin.sym} 240 190 0 0 {name=l9 sig_type=std_logic lab=scaler1_in_left_mirror2 hide_texts=true}
+C {lab_pin.sym} 500 90 0 0 {name=l10 sig_type=std_logic lab=scaler1_in_right_mirror1 hide_texts=true}
+C {lab_pin.sym} 500 190 0 0 {name=l11 sig_type=std_logic lab=scaler1_in_right_mirror2 hide_texts=true}
+C {lab_pin.sym} 760 90 0 0 {name=l12 sig_type=std_logic lab=scaler1_num1_left_mirror1 hide_texts=true}
+C {lab_pin.sym} 760 190 0 0 {name=l13 sig_type=std_logic lab=scaler1_num1_left_mirror2 hide_texts=true}
+C {lab_pin.sym} 1020 90 0 0 {name=l14 sig_type=std_logic lab=scaler1_num1_right_mirror1 hide_texts=true}
+C {lab_pin.sym} 1020 190 0 0 {name=l15 sig_type=std_logic lab=scaler1_num1_right_mirror2 hide_texts=true}
+C {lab_pin.sym} 1280 90 0 0 {name=l16 sig_type=std_logic lab=scaler1_den1_left_mirror1 hide_texts=true}
+C {lab_pin.sym} 1280 190 0 0 {name=l17 sig_type=std_logic lab=scaler1_den1_left_mirror2 hide_texts=true}
+C {lab_pin.sym} 1540 90 0 0 {name=l18 sig_type=std_logic lab=scaler1_den1_right_mirror1 hide_texts=true}
+C {lab_pin.sym} 1540 190 0 0 {name=l19 sig_type=std_logic lab=scaler1_den1_right_mirror2 hide_texts=true}
 T {scaler 2: input unit, 2 to NUM, one to DEN} 0 405 0 0 0.4 0.4 {}
 T {input unit} 160 442 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 220 540 0 0 {name=M2_in_left_mirror1 l=9u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -226,40 +238,56 @@ N 2020 640 2020 685 {}
 N 0 685 2020 685 {}
 N 0 585 0 815 {}
 N 0 585 -40 585 {}
-C {lab_pin.sym} -40 585 0 0 {name=l8 sig_type=std_logic lab=H2}
+C {lab_pin.sym} -40 585 0 0 {name=l20 sig_type=std_logic lab=H2}
 N 0 480 2066 480 {}
-C {lab_pin.sym} 0 480 0 0 {name=l9 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 0 480 0 0 {name=l21 sig_type=std_logic lab=VDD}
 N 200 740 200 785 {}
 N 240 770 240 815 {}
 N 460 740 460 785 {}
 N 500 770 500 815 {}
 N 200 785 460 785 {}
-C {lab_pin.sym} 200 785 0 0 {name=l10 sig_type=std_logic lab=VCP_IN}
+C {lab_pin.sym} 200 785 0 0 {name=l22 sig_type=std_logic lab=VCP_IN}
 N 0 815 500 815 {}
 N 720 740 720 785 {}
 N 760 770 760 815 {}
 N 980 740 980 785 {}
 N 1020 770 1020 815 {}
 N 720 785 980 785 {}
-C {lab_pin.sym} 720 785 0 0 {name=l11 sig_type=std_logic lab=VCP_OUT}
+C {lab_pin.sym} 720 785 0 0 {name=l23 sig_type=std_logic lab=VCP_OUT}
 N 760 815 1020 815 {}
-C {lab_pin.sym} 760 815 0 0 {name=l12 sig_type=std_logic lab=NUM}
+C {lab_pin.sym} 760 815 0 0 {name=l24 sig_type=std_logic lab=NUM}
 N 1240 740 1240 785 {}
 N 1280 770 1280 815 {}
 N 1500 740 1500 785 {}
 N 1540 770 1540 815 {}
 N 1240 785 1500 785 {}
-C {lab_pin.sym} 1240 785 0 0 {name=l13 sig_type=std_logic lab=VCP_OUT}
+C {lab_pin.sym} 1240 785 0 0 {name=l25 sig_type=std_logic lab=VCP_OUT}
 N 1280 815 1540 815 {}
-C {lab_pin.sym} 1280 815 0 0 {name=l14 sig_type=std_logic lab=NUM}
+C {lab_pin.sym} 1280 815 0 0 {name=l26 sig_type=std_logic lab=NUM}
 N 1760 740 1760 785 {}
 N 1800 770 1800 815 {}
 N 2020 740 2020 785 {}
 N 2060 770 2060 815 {}
 N 1760 785 2020 785 {}
-C {lab_pin.sym} 1760 785 0 0 {name=l15 sig_type=std_logic lab=VCP_OUT}
+C {lab_pin.sym} 1760 785 0 0 {name=l27 sig_type=std_logic lab=VCP_OUT}
 N 1800 815 2060 815 {}
-C {lab_pin.sym} 1800 815 0 0 {name=l16 sig_type=std_logic lab=DEN}
+C {lab_pin.sym} 1800 815 0 0 {name=l28 sig_type=std_logic lab=DEN}
+C {lab_pin.sym} 240 570 0 0 {name=l29 sig_type=std_logic lab=scaler2_in_left_mirror1 hide_texts=true}
+C {lab_pin.sym} 240 670 0 0 {name=l30 sig_type=std_logic lab=scaler2_in_left_mirror2 hide_texts=true}
+C {lab_pin.sym} 500 570 0 0 {name=l31 sig_type=std_logic lab=scaler2_in_right_mirror1 hide_texts=true}
+C {lab_pin.sym} 500 670 0 0 {name=l32 sig_type=std_logic lab=scaler2_in_right_mirror2 hide_texts=true}
+C {lab_pin.sym} 760 570 0 0 {name=l33 sig_type=std_logic lab=scaler2_num1_left_mirror1 hide_texts=true}
+C {lab_pin.sym} 760 670 0 0 {name=l34 sig_type=std_logic lab=scaler2_num1_left_mirror2 hide_texts=true}
+C {lab_pin.sym} 1020 570 0 0 {name=l35 sig_type=std_logic lab=scaler2_num1_right_mirror1 hide_texts=true}
+C {lab_pin.sym} 1020 670 0 0 {name=l36 sig_type=std_logic lab=scaler2_num1_right_mirror2 hide_texts=true}
+C {lab_pin.sym} 1280 570 0 0 {name=l37 sig_type=std_logic lab=scaler2_num2_left_mirror1 hide_texts=true}
+C {lab_pin.sym} 1280 670 0 0 {name=l38 sig_type=std_logic lab=scaler2_num2_left_mirror2 hide_texts=true}
+C {lab_pin.sym} 1540 570 0 0 {name=l39 sig_type=std_logic lab=scaler2_num2_right_mirror1 hide_texts=true}
+C {lab_pin.sym} 1540 670 0 0 {name=l40 sig_type=std_logic lab=scaler2_num2_right_mirror2 hide_texts=true}
+C {lab_pin.sym} 1800 570 0 0 {name=l41 sig_type=std_logic lab=scaler2_den1_left_mirror1 hide_texts=true}
+C {lab_pin.sym} 1800 670 0 0 {name=l42 sig_type=std_logic lab=scaler2_den1_left_mirror2 hide_texts=true}
+C {lab_pin.sym} 2060 570 0 0 {name=l43 sig_type=std_logic lab=scaler2_den1_right_mirror1 hide_texts=true}
+C {lab_pin.sym} 2060 670 0 0 {name=l44 sig_type=std_logic lab=scaler2_den1_right_mirror2 hide_texts=true}
 T {scaler 3: input unit, 3 to NUM, one to DEN} 0 885 0 0 0.4 0.4 {}
 T {input unit} 160 922 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 220 1020 0 0 {name=M3_in_left_mirror1 l=9u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -390,48 +418,68 @@ N 2540 1120 2540 1165 {}
 N 0 1165 2540 1165 {}
 N 0 1065 0 1295 {}
 N 0 1065 -40 1065 {}
-C {lab_pin.sym} -40 1065 0 0 {name=l17 sig_type=std_logic lab=H3}
+C {lab_pin.sym} -40 1065 0 0 {name=l45 sig_type=std_logic lab=H3}
 N 0 960 2586 960 {}
-C {lab_pin.sym} 0 960 0 0 {name=l18 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 0 960 0 0 {name=l46 sig_type=std_logic lab=VDD}
 N 200 1220 200 1265 {}
 N 240 1250 240 1295 {}
 N 460 1220 460 1265 {}
 N 500 1250 500 1295 {}
 N 200 1265 460 1265 {}
-C {lab_pin.sym} 200 1265 0 0 {name=l19 sig_type=std_logic lab=VCP_IN}
+C {lab_pin.sym} 200 1265 0 0 {name=l47 sig_type=std_logic lab=VCP_IN}
 N 0 1295 500 1295 {}
 N 720 1220 720 1265 {}
 N 760 1250 760 1295 {}
 N 980 1220 980 1265 {}
 N 1020 1250 1020 1295 {}
 N 720 1265 980 1265 {}
-C {lab_pin.sym} 720 1265 0 0 {name=l20 sig_type=std_logic lab=VCP_OUT}
+C {lab_pin.sym} 720 1265 0 0 {name=l48 sig_type=std_logic lab=VCP_OUT}
 N 760 1295 1020 1295 {}
-C {lab_pin.sym} 760 1295 0 0 {name=l21 sig_type=std_logic lab=NUM}
+C {lab_pin.sym} 760 1295 0 0 {name=l49 sig_type=std_logic lab=NUM}
 N 1240 1220 1240 1265 {}
 N 1280 1250 1280 1295 {}
 N 1500 1220 1500 1265 {}
 N 1540 1250 1540 1295 {}
 N 1240 1265 1500 1265 {}
-C {lab_pin.sym} 1240 1265 0 0 {name=l22 sig_type=std_logic lab=VCP_OUT}
+C {lab_pin.sym} 1240 1265 0 0 {name=l50 sig_type=std_logic lab=VCP_OUT}
 N 1280 1295 1540 1295 {}
-C {lab_pin.sym} 1280 1295 0 0 {name=l23 sig_type=std_logic lab=NUM}
+C {lab_pin.sym} 1280 1295 0 0 {name=l51 sig_type=std_logic lab=NUM}
 N 1760 1220 1760 1265 {}
 N 1800 1250 1800 1295 {}
 N 2020 1220 2020 1265 {}
 N 2060 1250 2060 1295 {}
 N 1760 1265 2020 1265 {}
-C {lab_pin.sym} 1760 1265 0 0 {name=l24 sig_type=std_logic lab=VCP_OUT}
+C {lab_pin.sym} 1760 1265 0 0 {name=l52 sig_type=std_logic lab=VCP_OUT}
 N 1800 1295 2060 1295 {}
-C {lab_pin.sym} 1800 1295 0 0 {name=l25 sig_type=std_logic lab=NUM}
+C {lab_pin.sym} 1800 1295 0 0 {name=l53 sig_type=std_logic lab=NUM}
 N 2280 1220 2280 1265 {}
 N 2320 1250 2320 1295 {}
 N 2540 1220 2540 1265 {}
 N 2580 1250 2580 1295 {}
 N 2280 1265 2540 1265 {}
-C {lab_pin.sym} 2280 1265 0 0 {name=l26 sig_type=std_logic lab=VCP_OUT}
+C {lab_pin.sym} 2280 1265 0 0 {name=l54 sig_type=std_logic lab=VCP_OUT}
 N 2320 1295 2580 1295 {}
-C {lab_pin.sym} 2320 1295 0 0 {name=l27 sig_type=std_logic lab=DEN}
+C {lab_pin.sym} 2320 1295 0 0 {name=l55 sig_type=std_logic lab=DEN}
+C {lab_pin.sym} 240 1050 0 0 {name=l56 sig_type=std_logic lab=scaler3_in_left_mirror1 hide_texts=true}
+C {lab_pin.sym} 240 1150 0 0 {name=l57 sig_type=std_logic lab=scaler3_in_left_mirror2 hide_texts=true}
+C {lab_pin.sym} 500 1050 0 0 {name=l58 sig_type=std_logic lab=scaler3_in_right_mirror1 hide_texts=true}
+C {lab_pin.sym} 500 1150 0 0 {name=l59 sig_type=std_logic lab=scaler3_in_right_mirror2 hide_texts=true}
+C {lab_pin.sym} 760 1050 0 0 {name=l60 sig_type=std_logic lab=scaler3_num1_left_mirror1 hide_texts=true}
+C {lab_pin.sym} 760 1150 0 0 {name=l61 sig_type=std_logic lab=scaler3_num1_left_mirror2 hide_texts=true}
+C {lab_pin.sym} 1020 1050 0 0 {name=l62 sig_type=std_logic lab=scaler3_num1_right_mirror1 hide_texts=true}
+C {lab_pin.sym} 1020 1150 0 0 {name=l63 sig_type=std_logic lab=scaler3_num1_right_mirror2 hide_texts=true}
+C {lab_pin.sym} 1280 1050 0 0 {name=l64 sig_type=std_logic lab=scaler3_num2_left_mirror1 hide_texts=true}
+C {lab_pin.sym} 1280 1150 0 0 {name=l65 sig_type=std_logic lab=scaler3_num2_left_mirror2 hide_texts=true}
+C {lab_pin.sym} 1540 1050 0 0 {name=l66 sig_type=std_logic lab=scaler3_num2_right_mirror1 hide_texts=true}
+C {lab_pin.sym} 1540 1150 0 0 {name=l67 sig_type=std_logic lab=scaler3_num2_right_mirror2 hide_texts=true}
+C {lab_pin.sym} 1800 1050 0 0 {name=l68 sig_type=std_logic lab=scaler3_num3_left_mirror1 hide_texts=true}
+C {lab_pin.sym} 1800 1150 0 0 {name=l69 sig_type=std_logic lab=scaler3_num3_left_mirror2 hide_texts=true}
+C {lab_pin.sym} 2060 1050 0 0 {name=l70 sig_type=std_logic lab=scaler3_num3_right_mirror1 hide_texts=true}
+C {lab_pin.sym} 2060 1150 0 0 {name=l71 sig_type=std_logic lab=scaler3_num3_right_mirror2 hide_texts=true}
+C {lab_pin.sym} 2320 1050 0 0 {name=l72 sig_type=std_logic lab=scaler3_den1_left_mirror1 hide_texts=true}
+C {lab_pin.sym} 2320 1150 0 0 {name=l73 sig_type=std_logic lab=scaler3_den1_left_mirror2 hide_texts=true}
+C {lab_pin.sym} 2580 1050 0 0 {name=l74 sig_type=std_logic lab=scaler3_den1_right_mirror1 hide_texts=true}
+C {lab_pin.sym} 2580 1150 0 0 {name=l75 sig_type=std_logic lab=scaler3_den1_right_mirror2 hide_texts=true}
 T {scaler 4: input unit, 4 to NUM, one to DEN} 0 1365 0 0 0.4 0.4 {}
 T {input unit} 160 1402 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 220 1500 0 0 {name=M4_in_left_mirror1 l=9u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -587,56 +635,80 @@ N 3060 1600 3060 1645 {}
 N 0 1645 3060 1645 {}
 N 0 1545 0 1775 {}
 N 0 1545 -40 1545 {}
-C {lab_pin.sym} -40 1545 0 0 {name=l28 sig_type=std_logic lab=H4}
+C {lab_pin.sym} -40 1545 0 0 {name=l76 sig_type=std_logic lab=H4}
 N 0 1440 3106 1440 {}
-C {lab_pin.sym} 0 1440 0 0 {name=l29 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 0 1440 0 0 {name=l77 sig_type=std_logic lab=VDD}
 N 200 1700 200 1745 {}
 N 240 1730 240 1775 {}
 N 460 1700 460 1745 {}
 N 500 1730 500 1775 {}
 N 200 1745 460 1745 {}
-C {lab_pin.sym} 200 1745 0 0 {name=l30 sig_type=std_logic lab=VCP_IN}
+C {lab_pin.sym} 200 1745 0 0 {name=l78 sig_type=std_logic lab=VCP_IN}
 N 0 1775 500 1775 {}
 N 720 1700 720 1745 {}
 N 760 1730 760 1775 {}
 N 980 1700 980 1745 {}
 N 1020 1730 1020 1775 {}
 N 720 1745 980 1745 {}
-C {lab_pin.sym} 720 1745 0 0 {name=l31 sig_type=std_logic lab=VCP_OUT}
+C {lab_pin.sym} 720 1745 0 0 {name=l79 sig_type=std_logic lab=VCP_OUT}
 N 760 1775 1020 1775 {}
-C {lab_pin.sym} 760 1775 0 0 {name=l32 sig_type=std_logic lab=NUM}
+C {lab_pin.sym} 760 1775 0 0 {name=l80 sig_type=std_logic lab=NUM}
 N 1240 1700 1240 1745 {}
 N 1280 1730 1280 1775 {}
 N 1500 1700 1500 1745 {}
 N 1540 1730 1540 1775 {}
 N 1240 1745 1500 1745 {}
-C {lab_pin.sym} 1240 1745 0 0 {name=l33 sig_type=std_logic lab=VCP_OUT}
+C {lab_pin.sym} 1240 1745 0 0 {name=l81 sig_type=std_logic lab=VCP_OUT}
 N 1280 1775 1540 1775 {}
-C {lab_pin.sym} 1280 1775 0 0 {name=l34 sig_type=std_logic lab=NUM}
+C {lab_pin.sym} 1280 1775 0 0 {name=l82 sig_type=std_logic lab=NUM}
 N 1760 1700 1760 1745 {}
 N 1800 1730 1800 1775 {}
 N 2020 1700 2020 1745 {}
 N 2060 1730 2060 1775 {}
 N 1760 1745 2020 1745 {}
-C {lab_pin.sym} 1760 1745 0 0 {name=l35 sig_type=std_logic lab=VCP_OUT}
+C {lab_pin.sym} 1760 1745 0 0 {name=l83 sig_type=std_logic lab=VCP_OUT}
 N 1800 1775 2060 1775 {}
-C {lab_pin.sym} 1800 1775 0 0 {name=l36 sig_type=std_logic lab=NUM}
+C {lab_pin.sym} 1800 1775 0 0 {name=l84 sig_type=std_logic lab=NUM}
 N 2280 1700 2280 1745 {}
 N 2320 1730 2320 1775 {}
 N 2540 1700 2540 1745 {}
 N 2580 1730 2580 1775 {}
 N 2280 1745 2540 1745 {}
-C {lab_pin.sym} 2280 1745 0 0 {name=l37 sig_type=std_logic lab=VCP_OUT}
+C {lab_pin.sym} 2280 1745 0 0 {name=l85 sig_type=std_logic lab=VCP_OUT}
 N 2320 1775 2580 1775 {}
-C {lab_pin.sym} 2320 1775 0 0 {name=l38 sig_type=std_logic lab=NUM}
+C {lab_pin.sym} 2320 1775 0 0 {name=l86 sig_type=std_logic lab=NUM}
 N 2800 1700 2800 1745 {}
 N 2840 1730 2840 1775 {}
 N 3060 1700 3060 1745 {}
 N 3100 1730 3100 1775 {}
 N 2800 1745 3060 1745 {}
-C {lab_pin.sym} 2800 1745 0 0 {name=l39 sig_type=std_logic lab=VCP_OUT}
+C {lab_pin.sym} 2800 1745 0 0 {name=l87 sig_type=std_logic lab=VCP_OUT}
 N 2840 1775 3100 1775 {}
-C {lab_pin.sym} 2840 1775 0 0 {name=l40 sig_type=std_logic lab=DEN}
+C {lab_pin.sym} 2840 1775 0 0 {name=l88 sig_type=std_logic lab=DEN}
+C {lab_pin.sym} 240 1530 0 0 {name=l89 sig_type=std_logic lab=scaler4_in_left_mirror1 hide_texts=true}
+C {lab_pin.sym} 240 1630 0 0 {name=l90 sig_type=std_logic lab=scaler4_in_left_mirror2 hide_texts=true}
+C {lab_pin.sym} 500 1530 0 0 {name=l91 sig_type=std_logic lab=scaler4_in_right_mirror1 hide_texts=true}
+C {lab_pin.sym} 500 1630 0 0 {name=l92 sig_type=std_logic lab=scaler4_in_right_mirror2 hide_texts=true}
+C {lab_pin.sym} 760 1530 0 0 {name=l93 sig_type=std_logic lab=scaler4_num1_left_mirror1 hide_texts=true}
+C {lab_pin.sym} 760 1630 0 0 {name=l94 sig_type=std_logic lab=scaler4_num1_left_mirror2 hide_texts=true}
+C {lab_pin.sym} 1020 1530 0 0 {name=l95 sig_type=std_logic lab=scaler4_num1_right_mirror1 hide_texts=true}
+C {lab_pin.sym} 1020 1630 0 0 {name=l96 sig_type=std_logic lab=scaler4_num1_right_mirror2 hide_texts=true}
+C {lab_pin.sym} 1280 1530 0 0 {name=l97 sig_type=std_logic lab=scaler4_num2_left_mirror1 hide_texts=true}
+C {lab_pin.sym} 1280 1630 0 0 {name=l98 sig_type=std_logic lab=scaler4_num2_left_mirror2 hide_texts=true}
+C {lab_pin.sym} 1540 1530 0 0 {name=l99 sig_type=std_logic lab=scaler4_num2_right_mirror1 hide_texts=true}
+C {lab_pin.sym} 1540 1630 0 0 {name=l100 sig_type=std_logic lab=scaler4_num2_right_mirror2 hide_texts=true}
+C {lab_pin.sym} 1800 1530 0 0 {name=l101 sig_type=std_logic lab=scaler4_num3_left_mirror1 hide_texts=true}
+C {lab_pin.sym} 1800 1630 0 0 {name=l102 sig_type=std_logic lab=scaler4_num3_left_mirror2 hide_texts=true}
+C {lab_pin.sym} 2060 1530 0 0 {name=l103 sig_type=std_logic lab=scaler4_num3_right_mirror1 hide_texts=true}
+C {lab_pin.sym} 2060 1630 0 0 {name=l104 sig_type=std_logic lab=scaler4_num3_right_mirror2 hide_texts=true}
+C {lab_pin.sym} 2320 1530 0 0 {name=l105 sig_type=std_logic lab=scaler4_num4_left_mirror1 hide_texts=true}
+C {lab_pin.sym} 2320 1630 0 0 {name=l106 sig_type=std_logic lab=scaler4_num4_left_mirror2 hide_texts=true}
+C {lab_pin.sym} 2580 1530 0 0 {name=l107 sig_type=std_logic lab=scaler4_num4_right_mirror1 hide_texts=true}
+C {lab_pin.sym} 2580 1630 0 0 {name=l108 sig_type=std_logic lab=scaler4_num4_right_mirror2 hide_texts=true}
+C {lab_pin.sym} 2840 1530 0 0 {name=l109 sig_type=std_logic lab=scaler4_den1_left_mirror1 hide_texts=true}
+C {lab_pin.sym} 2840 1630 0 0 {name=l110 sig_type=std_logic lab=scaler4_den1_left_mirror2 hide_texts=true}
+C {lab_pin.sym} 3100 1530 0 0 {name=l111 sig_type=std_logic lab=scaler4_den1_right_mirror1 hide_texts=true}
+C {lab_pin.sym} 3100 1630 0 0 {name=l112 sig_type=std_logic lab=scaler4_den1_right_mirror2 hide_texts=true}
 T {scaler 5: input unit, 5 to NUM, one to DEN} 0 1845 0 0 0.4 0.4 {}
 T {input unit} 160 1882 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 220 1980 0 0 {name=M5_in_left_mirror1 l=9u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -817,61 +889,89 @@ N 3580 2080 3580 2125 {}
 N 0 2125 3580 2125 {}
 N 0 2025 0 2255 {}
 N 0 2025 -40 2025 {}
-C {lab_pin.sym} -40 2025 0 0 {name=l41 sig_type=std_logic lab=H5}
+C {lab_pin.sym} -40 2025 0 0 {name=l113 sig_type=std_logic lab=H5}
 N 0 1920 3626 1920 {}
-C {lab_pin.sym} 0 1920 0 0 {name=l42 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 0 1920 0 0 {name=l114 sig_type=std_logic lab=VDD}
 N 200 2180 200 2225 {}
 N 240 2210 240 2255 {}
 N 460 2180 460 2225 {}
 N 500 2210 500 2255 {}
 N 200 2225 460 2225 {}
-C {lab_pin.sym} 200 2225 0 0 {name=l43 sig_type=std_logic lab=VCP_IN}
+C {lab_pin.sym} 200 2225 0 0 {name=l115 sig_type=std_logic lab=VCP_IN}
 N 0 2255 500 2255 {}
 N 720 2180 720 2225 {}
 N 760 2210 760 2255 {}
 N 980 2180 980 2225 {}
 N 1020 2210 1020 2255 {}
 N 720 2225 980 2225 {}
-C {lab_pin.sym} 720 2225 0 0 {name=l44 sig_type=std_logic lab=VCP_OUT}
+C {lab_pin.sym} 720 2225 0 0 {name=l116 sig_type=std_logic lab=VCP_OUT}
 N 760 2255 1020 2255 {}
-C {lab_pin.sym} 760 2255 0 0 {name=l45 sig_type=std_logic lab=NUM}
+C {lab_pin.sym} 760 2255 0 0 {name=l117 sig_type=std_logic lab=NUM}
 N 1240 2180 1240 2225 {}
 N 1280 2210 1280 2255 {}
 N 1500 2180 1500 2225 {}
 N 1540 2210 1540 2255 {}
 N 1240 2225 1500 2225 {}
-C {lab_pin.sym} 1240 2225 0 0 {name=l46 sig_type=std_logic lab=VCP_OUT}
+C {lab_pin.sym} 1240 2225 0 0 {name=l118 sig_type=std_logic lab=VCP_OUT}
 N 1280 2255 1540 2255 {}
-C {lab_pin.sym} 1280 2255 0 0 {name=l47 sig_type=std_logic lab=NUM}
+C {lab_pin.sym} 1280 2255 0 0 {name=l119 sig_type=std_logic lab=NUM}
 N 1760 2180 1760 2225 {}
 N 1800 2210 1800 2255 {}
 N 2020 2180 2020 2225 {}
 N 2060 2210 2060 2255 {}
 N 1760 2225 2020 2225 {}
-C {lab_pin.sym} 1760 2225 0 0 {name=l48 sig_type=std_logic lab=VCP_OUT}
+C {lab_pin.sym} 1760 2225 0 0 {name=l120 sig_type=std_logic lab=VCP_OUT}
 N 1800 2255 2060 2255 {}
-C {lab_pin.sym} 1800 2255 0 0 {name=l49 sig_type=std_logic lab=NUM}
+C {lab_pin.sym} 1800 2255 0 0 {name=l121 sig_type=std_logic lab=NUM}
 N 2280 2180 2280 2225 {}
 N 2320 2210 2320 2255 {}
 N 2540 2180 2540 2225 {}
 N 2580 2210 2580 2255 {}
 N 2280 2225 2540 2225 {}
-C {lab_pin.sym} 2280 2225 0 0 {name=l50 sig_type=std_logic lab=VCP_OUT}
+C {lab_pin.sym} 2280 2225 0 0 {name=l122 sig_type=std_logic lab=VCP_OUT}
 N 2320 2255 2580 2255 {}
-C {lab_pin.sym} 2320 2255 0 0 {name=l51 sig_type=std_logic lab=NUM}
+C {lab_pin.sym} 2320 2255 0 0 {name=l123 sig_type=std_logic lab=NUM}
 N 2800 2180 2800 2225 {}
 N 2840 2210 2840 2255 {}
 N 3060 2180 3060 2225 {}
 N 3100 2210 3100 2255 {}
 N 2800 2225 3060 2225 {}
-C {lab_pin.sym} 2800 2225 0 0 {name=l52 sig_type=std_logic lab=VCP_OUT}
+C {lab_pin.sym} 2800 2225 0 0 {name=l124 sig_type=std_logic lab=VCP_OUT}
 N 2840 2255 3100 2255 {}
-C {lab_pin.sym} 2840 2255 0 0 {name=l53 sig_type=std_logic lab=NUM}
+C {lab_pin.sym} 2840 2255 0 0 {name=l125 sig_type=std_logic lab=NUM}
 N 3320 2180 3320 2225 {}
 N 3360 2210 3360 2255 {}
 N 3580 2180 3580 2225 {}
 N 3620 2210 3620 2255 {}
 N 3320 2225 3580 2225 {}
-C {lab_pin.sym} 3320 2225 0 0 {name=l54 sig_type=std_logic lab=VCP_OUT}
+C {lab_pin.sym} 3320 2225 0 0 {name=l126 sig_type=std_logic lab=VCP_OUT}
 N 3360 2255 3620 2255 {}
-C {lab_pin.sym} 3360 2255 0 0 {name=l55 sig_type=std_logic lab=DEN}
+C {lab_pin.sym} 3360 2255 0 0 {name=l127 sig_type=std_logic lab=DEN}
+C {lab_pin.sym} 240 2010 0 0 {name=l128 sig_type=std_logic lab=scaler5_in_left_mirror1 hide_texts=true}
+C {lab_pin.sym} 240 2110 0 0 {name=l129 sig_type=std_logic lab=scaler5_in_left_mirror2 hide_texts=true}
+C {lab_pin.sym} 500 2010 0 0 {name=l130 sig_type=std_logic lab=scaler5_in_right_mirror1 hide_texts=true}
+C {lab_pin.sym} 500 2110 0 0 {name=l131 sig_type=std_logic lab=scaler5_in_right_mirror2 hide_texts=true}
+C {lab_pin.sym} 760 2010 0 0 {name=l132 sig_type=std_logic lab=scaler5_num1_left_mirror1 hide_texts=true}
+C {lab_pin.sym} 760 2110 0 0 {name=l133 sig_type=std_logic lab=scaler5_num1_left_mirror2 hide_texts=true}
+C {lab_pin.sym} 1020 2010 0 0 {name=l134 sig_type=std_logic lab=scaler5_num1_right_mirror1 hide_texts=true}
+C {lab_pin.sym} 1020 2110 0 0 {name=l135 sig_type=std_logic lab=scaler5_num1_right_mirror2 hide_texts=true}
+C {lab_pin.sym} 1280 2010 0 0 {name=l136 sig_type=std_logic lab=scaler5_num2_left_mirror1 hide_texts=true}
+C {lab_pin.sym} 1280 2110 0 0 {name=l137 sig_type=std_logic lab=scaler5_num2_left_mirror2 hide_texts=true}
+C {lab_pin.sym} 1540 2010 0 0 {name=l138 sig_type=std_logic lab=scaler5_num2_right_mirror1 hide_texts=true}
+C {lab_pin.sym} 1540 2110 0 0 {name=l139 sig_type=std_logic lab=scaler5_num2_right_mirror2 hide_texts=true}
+C {lab_pin.sym} 1800 2010 0 0 {name=l140 sig_type=std_logic lab=scaler5_num3_left_mirror1 hide_texts=true}
+C {lab_pin.sym} 1800 2110 0 0 {name=l141 sig_type=std_logic lab=scaler5_num3_left_mirror2 hide_texts=true}
+C {lab_pin.sym} 2060 2010 0 0 {name=l142 sig_type=std_logic lab=scaler5_num3_right_mirror1 hide_texts=true}
+C {lab_pin.sym} 2060 2110 0 0 {name=l143 sig_type=std_logic lab=scaler5_num3_right_mirror2 hide_texts=true}
+C {lab_pin.sym} 2320 2010 0 0 {name=l144 sig_type=std_logic lab=scaler5_num4_left_mirror1 hide_texts=true}
+C {lab_pin.sym} 2320 2110 0 0 {name=l145 sig_type=std_logic lab=scaler5_num4_left_mirror2 hide_texts=true}
+C {lab_pin.sym} 2580 2010 0 0 {name=l146 sig_type=std_logic lab=scaler5_num4_right_mirror1 hide_texts=true}
+C {lab_pin.sym} 2580 2110 0 0 {name=l147 sig_type=std_logic lab=scaler5_num4_right_mirror2 hide_texts=true}
+C {lab_pin.sym} 2840 2010 0 0 {name=l148 sig_type=std_logic lab=scaler5_num5_left_mirror1 hide_texts=true}
+C {lab_pin.sym} 2840 2110 0 0 {name=l149 sig_type=std_logic lab=scaler5_num5_left_mirror2 hide_texts=true}
+C {lab_pin.sym} 3100 2010 0 0 {name=l150 sig_type=std_logic lab=scaler5_num5_right_mirror1 hide_texts=true}
+C {lab_pin.sym} 3100 2110 0 0 {name=l151 sig_type=std_logic lab=scaler5_num5_right_mirror2 hide_texts=true}
+C {lab_pin.sym} 3360 2010 0 0 {name=l152 sig_type=std_logic lab=scaler5_den1_left_mirror1 hide_texts=true}
+C {lab_pin.sym} 3360 2110 0 0 {name=l153 sig_type=std_logic lab=scaler5_den1_left_mirror2 hide_texts=true}
+C {lab_pin.sym} 3620 2010 0 0 {name=l154 sig_type=std_logic lab=scaler5_den1_right_mirror1 hide_texts=true}
+C {lab_pin.sym} 3620 2110 0 0 {name=l155 sig_type=std_logic lab=scaler5_den1_right_mirror2 hide_texts=true}

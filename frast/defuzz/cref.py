@@ -197,12 +197,8 @@ def spice_subcircuit(sizes, name="cref"):
 
 # SCHEMATIC
 
-# Nets that the benches probe keep their names in the netlist.
-PROBED = ("a", "c", "vcn_q", "vcn_r")
-
-
 def schematic(sizes):
-    return devices.schematic(PORTS, groups(sizes), PROBED)
+    return devices.schematic(PORTS, groups(sizes))
 
 
 def write_views(sizes, schematic_path, symbol_path, netlist_path):

@@ -128,9 +128,9 @@ def chunks(group):
         yield title, devices[index * GROUP_SIZE:(index + 1) * GROUP_SIZE]
 
 
-def schematic(ports, groups, probed):
-    """Groups drawn one under another, with labels on the ports, on nets that leave a group and on the
-    nets that the benches probe, which keep their names in the netlist."""
+def schematic(ports, groups):
+    """Groups drawn one under another, with visible labels on the ports and on nets that leave a group.
+    Every other net carries a hidden label, so that each net keeps its name in the netlist."""
     drawing = xschem.Schematic()
     for number, port in enumerate(ports):
         drawing.port(port, PORT_X, 40 * number)
@@ -140,7 +140,7 @@ def schematic(ports, groups, probed):
         for device in devices:
             for net in device.nets:
                 users.setdefault(net, set()).add(index)
-    leaving = {net for net, found in users.items() if len(found) > 1} | set(ports) | set(probed)
+    leaving = {net for net, found in users.items() if len(found) > 1} | set(ports)
     top = 0
     for title, devices in pieces:
         top = drawing.group(title, 0, top, [part(device) for device in devices], leaving) + GROUP_GAP

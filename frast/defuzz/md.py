@@ -6,9 +6,6 @@ from frast.defuzz.devices import NMOS, PMOS, Group, mos, npn, pmos_unit
 PORTS = ["VDD", "VSS", "NUM", "DEN", "Y", "B", "E", "YF", "WF", "OUT", "VCPO", "VCN", "READY"]
 SYMBOL_LEFT = ["VDD", "NUM", "DEN", "Y", "READY", "VSS"]
 
-# Nets that the benches probe keep their names in the netlist.
-PROBED = ("oc",)
-
 
 # CIRCUIT
 
@@ -76,7 +73,7 @@ def spice_subcircuit(sizes, name="md"):
 
 
 def schematic(sizes):
-    return devices.schematic(PORTS, groups(sizes), PROBED)
+    return devices.schematic(PORTS, groups(sizes))
 
 
 def write_views(sizes, schematic_path, symbol_path, netlist_path):

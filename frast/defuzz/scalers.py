@@ -31,6 +31,13 @@ def chain_devices(sizes, scaler, unit, side):
     return devices
 
 
+def chain_nets(sizes, scaler, unit, side):
+    """Inner nets of one chain from VDD, each named after the mirror segment whose drain it is. The last
+    one joins the last segment to the cascode."""
+    segments = sizes["scaler_unit"]["mirror_segments"]
+    return [f"scaler{scaler}_{unit}_{side}_mirror{segment}" for segment in range(1, segments + 1)]
+
+
 # SCHEMATIC
 
 # Drawing grid of the schematic, in xschem units. A column is one chain, so a unit takes two.
@@ -53,6 +60,8 @@ def unit_caption(unit):
 
 def schematic(sizes):
     geometry = sizes["scaler_unit"]
+    if geometry["chains"] > len(SIDES):
+        raise FrastError(f"a scaler unit is drawn with a left and a right chain, not {geometry['chains']} chains")
     symbol = "sg13g2_pr/sg13_hv_pmos.sym"
     symbol_file = xschem.kit_symbol_folder() / "sg13_hv_pmos.sym"
     drawing = xschem.Schematic()
@@ -90,11 +99,11 @@ def draw_scaler(drawing, sizes, symbol, symbol_file, scaler, scaler_units, top, 
                               "model": "sg13_hv_pmos", "spiceprefix": "X"}
                 placed.append(drawing.instance(symbol, symbol_file, x, rows[row], attributes))
             draw_chain(drawing, placed, top)
-            pins.append(placed)
+            pins.append((side, placed))
         columns.append((unit, output, cascode_gate, pins))
 
     # GATE LINE
-    every_chain = [chain for *_, unit_pins in columns for chain in unit_pins]
+    every_chain = [chain for *_, unit_pins in columns for _, chain in unit_pins]
     last_gate = every_chain[-1][0]["G"][0]
     for row in range(len(rows) - 1):
         for chain in every_chain:
@@ -113,7 +122,7 @@ def draw_scaler(drawing, sizes, symbol, symbol_file, scaler, scaler_units, top, 
 
     # CASCODE GATES AND OUTPUTS
     for unit, output, cascode_gate, unit_pins in columns:
-        cascodes = [chain[-1] for chain in unit_pins]
+        cascodes = [chain[-1] for _, chain in unit_pins]
         gates = [(pins["G"][0], pins["G"][1] + GATE_DROP) for pins in cascodes]
         drains = [(pins["D"][0], bottom) for pins in cascodes]
         for pins, gate, drain in zip(cascodes, gates, drains):
@@ -126,6 +135,12 @@ def draw_scaler(drawing, sizes, symbol, symbol_file, scaler, scaler_units, top, 
         else:
             drawing.wire(drains[0], drains[-1])
             drawing.label(output, *drains[0])
+
+    # INNER NETS
+    for unit, _, _, unit_pins in columns:
+        for side, chain in unit_pins:
+            for net, pins in zip(chain_nets(sizes, scaler, unit, side), chain):
+                drawing.label(net, *pins["D"], hidden=True)
 
 
 def draw_chain(drawing, placed, top):

@@ -1,6 +1,6 @@
 # c1 reference, bias and trim
 
-The `cref` cell makes c1 and every bias of the defuzzifier from one self-biased npn13G2 core. It trims c1 with a 4-bit binary-weighted current DAC and hands the trimmed Iy to the multiplier-divider twice, as a source into Y and as a sink at node A, both from the one DAC sum. `frast schematic` draws it (`xschem/cref.sch`, netlisted to `cells/cref.spice`, and `build/svg/cref.svg`). The cell has no layout yet.
+The `cref` cell makes c1 and every bias of the defuzzifier from one self-biased npn13G2 core. It trims c1 with a 4-bit binary-weighted current DAC and hands the trimmed Iy to the multiplier-divider twice, as a source into Y and as a sink at node A, both from the one DAC sum. `frast schematic` draws it (`xschem/cref.sch`, netlisted to `cells/cref.spice`, and `build/svg/cref.svg`). The cell has no layout yet. Every net of the netlist keeps the name that the device list of `frast/defuzz/cref.py` gives it. The schematic labels a net where it leaves its group of devices and gives it a hidden label inside the group.
 
 ## Ports
 

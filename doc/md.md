@@ -1,6 +1,6 @@
 # Multiplier-divider
 
-The `md` cell is the npn13G2 translinear loop of the plan. It takes Ix at node A (NUM), Iw at node W (DEN) and the trimmed Iy from `cref`, and sources Iout = Ix Iy / Iw at OUT. `frast schematic` draws it (`xschem/md.sch`, netlisted to `cells/md.spice`, and `build/svg/md.svg`). The cell has no layout yet, so its rows run on the schematic netlist.
+The `md` cell is the npn13G2 translinear loop of the plan. It takes Ix at node A (NUM), Iw at node W (DEN) and the trimmed Iy from `cref`, and sources Iout = Ix Iy / Iw at OUT. `frast schematic` draws it (`xschem/md.sch`, netlisted to `cells/md.spice`, and `build/svg/md.svg`). The cell has no layout yet, so its rows run on the schematic netlist. Every net of the netlist keeps the name that the device list of `frast/defuzz/md.py` gives it. The schematic labels a net where it leaves its group of devices and gives it a hidden label inside the group.
 
 ## Ports
 

@@ -32,7 +32,16 @@ At 1 uA the input cascode leaves saturation at VCP = VDD - 2.1 V, because no sin
 
 ## Schematic
 
-`frast schematic` draws `xschem/scalers.sch` with one group for each scaler, stacked from scaler 1 at the top to scaler 5. A group has a title and a VDD rail on top. Below the rail the input unit, the k NUM units and the DEN unit stand side by side, each as two columns of chains, with each chain's mirror segments and cascode joined drain to source and its bulks on one line beside it. The gate line runs down the left of the group from the H pin label through both mirror rows and ends at the input unit's output. Each unit's two cascode gates and its two outputs are joined under it, with one label for VCP_IN or VCP_OUT and one for NUM or DEN. Internal nets carry no label, so xschem names them netN in `cells/scalers.spice`.
+`frast schematic` draws `xschem/scalers.sch` with one group for each scaler, stacked from scaler 1 at the top to scaler 5. A group has a title and a VDD rail on top. Below the rail the input unit, the k NUM units and the DEN unit stand side by side, each as two columns of chains, with each chain's mirror segments and cascode joined drain to source and its bulks on one line beside it. The gate line runs down the left of the group from the H pin label through both mirror rows and ends at the input unit's output. Each unit's two cascode gates and its two outputs are joined under it, with one label for VCP_IN or VCP_OUT and one for NUM or DEN.
+
+Every net keeps its name in `cells/scalers.spice`, so that stored operating points can name each node. The inner nets of a chain carry hidden labels, which xschem netlists but does not draw, since xschem takes no net name from a wire's own `lab` attribute. Each inner net is named after the mirror segment whose drain it is:
+
+| net | joins |
+|---|---|
+| scalerK_UNIT_SIDE_mirror1 | the drain of mirror segment 1 and the source of segment 2 |
+| scalerK_UNIT_SIDE_mirror2 | the drain of mirror segment 2 and the source of the cascode |
+
+K is the scaler, UNIT is in, num1 to numK or den1, and SIDE is left or right, as in the device names such as M3_num2_left_mirror1.
 
 The writer refuses a schematic in which two symbols or texts overlap. It computes the boxes from the symbols and the texts, with text widths rounded up from xschem's own font, and tests/test_xschem.py holds them against xschem's `instance_bbox` for one instance of each symbol. `make` renders the schematic to `build/svg/scalers.svg` with xschem.
 
