@@ -3,12 +3,13 @@ import math
 import random
 import sys
 import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import klayout.db as db
 
 from frast import FrastError
+from frast.defuzz import scalers
 from frast.layout import primitives as p
 from frast.layout.primitives import dbu, rule
 
@@ -201,6 +202,9 @@ class Unit:
         if table["chains"] < 2 or table["chains"] % 2:
             raise FrastError(f"a scaler unit mirrors its chains in pairs about OUT, "
                              f"so {table['chains']} chains cannot be drawn")
+        if table["chains"] > len(scalers.SIDES):
+            raise FrastError(f"the schematic names a left and a right chain of a unit, "
+                             f"so {table['chains']} chains cannot be drawn")
         if table["mirror_segments"] < 1:
             raise FrastError("a scaler chain needs at least one mirror segment")
         return cls(dbu(table["chain_width_um"]), dbu(table["mirror_segment_length_um"]),
@@ -214,7 +218,8 @@ class Unit:
 
 @dataclass
 class Placed:
-    """Where one unit or dummy of a row went: gate and region indices of the row's chain."""
+    """Where one unit or dummy of a row went: gate and region indices of the row's chain. inner holds,
+    for each chain of the unit, the open regions between its gates from VDD."""
     slot: Slot
     mirrors: list
     cascodes: list
@@ -222,6 +227,8 @@ class Placed:
     supplies: list
     first_region: int
     last_region: int
+    unit: str = ""
+    inner: list = field(default_factory=list)
 
 
 class RowBuilder:
@@ -248,22 +255,47 @@ class RowBuilder:
             self.add(length, head, "contact")
         self.placed.append(Placed(DUMMY, [], [], [], [], start, len(self.regions) - 1))
 
-    def unit_slot(self, slot):
+    def unit_slot(self, slot, name):
         unit = self.unit
         gap = "contact" if slot.dummy else "open"
         start = len(self.regions) - 1
-        placed = Placed(slot, [], [], [], [start], start, 0)
+        placed = Placed(slot, [], [], [], [start], start, 0, name)
         for _ in range(unit.pairs):
+            inward = []
             for _ in range(unit.segments):
                 placed.mirrors.append(self.add(unit.mirror, "top", gap))
+                inward.append(len(self.regions) - 1)
             placed.cascodes.append(self.add(unit.cascode, "bottom", "contact"))
             placed.outputs.append(len(self.regions) - 1)
+            outward = []
             placed.cascodes.append(self.add(unit.cascode, "bottom", gap))
             for segment in range(unit.segments):
+                outward.append(len(self.regions) - 1)
                 placed.mirrors.append(self.add(unit.mirror, "top", "contact" if segment == unit.segments - 1 else gap))
             placed.supplies.append(len(self.regions) - 1)
+            placed.inner += [inward, outward[::-1]]
         placed.last_region = len(self.regions) - 1
         self.placed.append(placed)
+
+
+def unit_names(grid):
+    """The schematic's name of each unit of the grid, the NUM and DEN units of a scaler numbered in row
+    order from the bottom left. Parallel units are alike, so any order matches."""
+    counts = {}
+    names = []
+    for slots in grid:
+        row = []
+        for slot in slots:
+            if slot.dummy:
+                row.append("")
+            elif slot.role == "input":
+                row.append("in")
+            else:
+                key = (slot.scaler, slot.role)
+                counts[key] = counts.get(key, 0) + 1
+                row.append(f"{slot.role}{counts[key]}")
+        names.append(row)
+    return names
 
 
 def output_net(slot):
@@ -278,6 +310,7 @@ def cascode_net(slot):
 
 class Drawing:
     def __init__(self, sizes):
+        self.sizes = sizes
         self.unit = Unit.from_sizes(sizes)
         self.layout = p.new_layout()
         self.cell = self.layout.create_cell(CELL)
@@ -318,7 +351,8 @@ class Drawing:
         grid = pattern.grid()
         self.tracks = self.track_centres()
         self.uses = {}
-        rows = [self.draw_row(index, slots) for index, slots in enumerate(grid)]
+        names = unit_names(grid)
+        rows = [self.draw_row(index, slots, names[index]) for index, slots in enumerate(grid)]
         left = min(chain.activ.left for chain, _ in rows)
         right = max(chain.activ.right for chain, _ in rows)
         self.rails = [self.draw_tie_strip(index, left, right) for index in range(len(grid) + 1)]
@@ -337,11 +371,11 @@ class Drawing:
 
     # ROWS
 
-    def draw_row(self, index, slots):
+    def draw_row(self, index, slots, names):
         builder = RowBuilder(self.unit)
         builder.dummy_chain(outward=False)
-        for slot in slots:
-            builder.unit_slot(slot)
+        for slot, name in zip(slots, names):
+            builder.unit_slot(slot, name)
         builder.dummy_chain(outward=True)
         chain = p.hv_pmos_chain(self.cell, 0, index * self.pitch, self.unit.width, builder.gates, builder.regions,
                                 column_width=self.column_width, well=False)
@@ -402,6 +436,13 @@ class Drawing:
         for region in part.outputs:
             column = chain.columns[region]
             self.via1(column.center().x, base + self.tracks[net], net, base)
+
+        # INNER NETS
+        middle = p.snap_down(chain.activ.center().y)
+        for side, regions in zip(scalers.SIDES, part.inner):
+            for net, region in zip(scalers.chain_nets(self.sizes, slot.scaler, part.unit, side), regions):
+                left, right = chain.regions[region]
+                p.net_label(self.cell, "Activ.drawing", net, p.snap_down((left + right) // 2), middle)
 
     def finger(self, x, base, end, net):
         """Metal1 from a gate rail ending at end to a via onto the net's track."""

@@ -61,6 +61,12 @@ def port(cell, level, text, box):
     cell.shapes(layer(cell, name)).insert(db.Text(text, db.Trans(centre.x, centre.y)))
 
 
+def net_label(cell, name, text, x, y):
+    """A label that names the node under it and makes no port. On Activ.drawing it names diffusion
+    between gates, which has no contact to carry a metal label."""
+    cell.shapes(layer(cell, name)).insert(db.Text(text, db.Trans(x, y)))
+
+
 # CUTS
 
 def cut_positions(start, stop, size, space):

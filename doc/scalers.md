@@ -51,6 +51,15 @@ The redraw left the netlist equal in devices and connections to the earlier one,
 
 The units sit in one common-centroid array of five rows of five, with a dummy chain at each row end. For every scaler, the centroid of all its units, of its NUM units and of its input unit with its DEN unit lies at the array centre. NWell ties run between the rows, a P+ ring on VSS surrounds the NWell, and the signals run in Metal2 over the devices to Metal3 trunks at the centre of the top edge.
 
+Every net of the schematic has a label of its name in the layout, so that Magic's extraction names each node as the schematic does.
+
+- The ports have pins on Metal3 at the top edge, and VSS on Metal1 at the ring.
+- The inner nets of a chain are bare diffusion between two gates, with no contact to carry a metal label. Each takes a text on Activ.drawing (GDS 1/0) at the middle of its diffusion. The kit's Magic rules read a text on that layer onto the diffusion under it, and it makes no port. The kit's DRC deck reads only the shapes of that layer.
+- In a unit, the chain between the left supply column and the output column takes the left names and the other chain the right names. The NUM units of a scaler are numbered in row order from the bottom left, since parallel units are alike.
+- The dummy chains and dummy units are VDD throughout and carry no labels of their own.
+
+tests/test_names.py reads the labels of the drawn GDS with klayout.db and holds them against the nets of `cells/scalers.spice`.
+
 The cell is 241.8 x 38.6 um, 9,344 um2. The plan budgeted 8,500 um2 for it, and the 6.0 um by 2 x 9.0 um chains of the final sizing make it larger. The layout generator estimates the VDD drop at 250 uA as 0.58 mV with the worst-case sheet resistance (`python3 -m frast.defuzz.scalers_layout -v`).
 
 The kit's full DRC deck also reports the chip-level density rules on the bare cell. Run through run_drc.py on its default settings, outside signoff, it reports the minimum metal densities, which need fill, and AFil.g1, the 55 % maximum of Activ. Activ covers 83 % of the cell's bounding box (klayout.db on build/gds/scalers.gds). The signoff run leaves density to cells marked `density = true`, and this cell is not a finished tile. The Activ density of the top level has to be planned with the floorplan.
