@@ -289,3 +289,70 @@ ngspice decks on the committed scaler netlist.
        budget is 14,100 to 16,400 um2, and the target is 36,000 um2 with channels and rings.
      - Still to come: the budget table of the floorplan in the design note of the top, and the
        area row once the top is drawn (``defuzz:spec:area``).
+
+Review of the verification method
+---------------------------------
+
+The third review read the benches from stored operating points (plan, "Verification cost")
+against the specification and ran them on the schematic netlists of cref and md. Its five
+findings changed the plan, and the benches follow the changed plan. The runs named below are
+those of the multiplier-divider's design note ("Stored operating points", "Results").
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - Every ``op``, ``dc`` or ``tran`` without uic starts again from the nodesets, so an
+       operating point at another trim code than the stored one failed every fallback.
+     - high
+     - The states hold every net at every trim code, as a table on ``trim_code``. A code
+       change goes through ``alterparam`` and ``reset`` to a new operating point. Inputs move
+       inside one DC sweep, and no trim bit is swept.
+     - md_dc at slow and fast, where the calibration picks codes 14 and 1, in every signoff
+       run, and cref_dc at all 16 codes. The error of md_dc at tt and slow against the power-up
+       bench of e674fd7, once, in the multiplier-divider's design note.
+   * - V2
+     - States stored at 27 C failed at -40 C and needed gmin stepping at 125 C.
+     - medium
+     - One state for each set of conditions that runs, told apart by vdd and a temperature
+       parameter. A run whose conditions have no state stops and gives no figure.
+     - ``tests/test_states.py``, which evaluates a states file in ngspice at two conditions and
+       stops a run at a third. The temperature rows and the crossings are not built yet
+       (``todo:study:crossings``).
+   * - V3
+     - Nine power-ups of about 97 s in every ``make`` and in each fault build were missing
+       from the budget.
+     - medium
+     - The states are committed generated views with a digest of what made them, and
+       ``make`` powers a group up only when the digest changes. The faults of the scalers
+       build with ``make cell-views``, which makes no states.
+     - ``tests/test_states.py`` (a changed device changes the digest, a changed comment does
+       not). The times of the benches and of the power-ups in the design notes of cref and
+       md, and the CI time in the README.
+   * - V4
+     - The start-up comparison passed by construction, no group of cref and md had a
+       start-up bench, and 10 mV is a factor of 1.47 in a translinear current.
+     - medium
+     - Every bench prints its state figures (bias ready, start-up kick, power-up clamps),
+       held by the state_* rows. cref_startup and md_startup compare the end of a ramp from
+       0 V with the operating point of the stored state, on Iout and Iy to 0.05 % and on
+       every stored net to 1 mV, md_startup also in 3 draws.
+     - The op_match_* and state_* rows in every signoff run; ``tests/test_control.py``
+       against a hand calculation. The ramps now run before a state is chosen, since the
+       nodesets otherwise acted on the uic transient.
+   * - V5
+     - ngspice only warns on a nodeset for a missing net, and signoff judges neither that
+       warning nor gmin stepping, singular matrices or a transient operating point.
+     - medium
+     - The post script ``python3 -m frast.runlog`` counts those messages in each run log and
+       prints each count, held to 0 by the log_* rows. A log cut short fails it.
+     - ``tests/test_runlog.py``, with one log for each message, a clean log and a cut one;
+       ``tests/test_cref.py``, where a wrong net name in a copy of the states stops
+       cref_copy. The log rows in every signoff run, of which three rows of the scalers
+       still fail (``signoff/pending``).

@@ -28,19 +28,34 @@ def command_schematic(arguments):
 
 
 def command_bench(arguments):
-    from frast.defuzz import cref, md, scalers, sizing
+    from frast.defuzz import cref, groups, md, scalers, sizing
     sizes = sizing.read_sizes(arguments.sizes)
+    cref_nets = groups.group_nets(cref.STATES, arguments.cells)
+    md_nets = groups.group_nets(md.STATES, arguments.cells)
     out = Path(arguments.out)
     out.mkdir(parents=True, exist_ok=True)
     (out / "scaler_dc.sp").write_text(scalers.bench_dc(sizes))
     (out / "scaler_release.sp").write_text(scalers.bench_release(sizes))
     (out / "cref_dc.sp").write_text(cref.bench_dc(sizes))
-    (out / "cref_startup.sp").write_text(cref.bench_startup(sizes))
+    (out / "cref_startup.sp").write_text(cref.bench_startup(sizes, cref_nets))
     (out / "cref_copy.sp").write_text(cref.bench_copy(sizes))
     (out / "md_dc.sp").write_text(md.bench_dc(sizes))
     (out / "md_step.sp").write_text(md.bench_step(sizes))
     (out / "md_ratio_step.sp").write_text(md.bench_ratio_step(sizes))
+    (out / "md_startup.sp").write_text(md.bench_startup(sizes, md_nets))
     print(f"frast: wrote the scaler, cref and md benches under {out}")
+
+
+def command_states(arguments):
+    from frast.defuzz import groups, sizing
+    sizes = sizing.read_sizes(arguments.sizes)
+    if arguments.jobs is not None and arguments.jobs < 1:
+        raise FrastError(f"--jobs {arguments.jobs}: at least one worker is needed")
+    powered = groups.write_states(sizes, spec.read_limits(arguments.limits), arguments.cells, arguments.committed,
+                                  arguments.out, arguments.work, arguments.jobs)
+    kept = [group.name for group in groups.groups() if group.name not in powered]
+    print(f"frast: wrote the stored states under {arguments.out}; powered up: {', '.join(powered) or 'none'}; "
+          f"unchanged: {', '.join(kept) or 'none'}")
 
 
 def command_study(arguments):
@@ -50,7 +65,8 @@ def command_study(arguments):
     sizes = sizing.read_sizes(arguments.sizes)
     jobs = [(name, corner) for name in studies.STUDIES for corner in studies.CORNERS]
     with ThreadPoolExecutor(arguments.jobs) as pool:
-        found = list(pool.map(lambda job: (job, studies.run(job[0], sizes, arguments.cells, arguments.out, job[1])),
+        found = list(pool.map(lambda job: (job, studies.run(job[0], sizes, arguments.cells, arguments.states,
+                                                            arguments.out, job[1])),
                               jobs))
     for (name, corner), (figure, log) in found:
         print(f"== {name} at {corner}: {studies.STUDIES[name][2]} = {figure:.4g}")
@@ -109,9 +125,19 @@ def parser():
     fit.add_argument("--jobs", type=int, default=None, help="runs at a time (default: the number of cores)")
     fit.set_defaults(run=command_fit)
 
+    stored = commands.add_parser("states", help="power up each group of cells and store its operating points")
+    stored.add_argument("--sizes", default="build/design/sizes.toml")
+    stored.add_argument("--cells", default="build/cells", help="the folder of the cell netlists")
+    stored.add_argument("--committed", default="design/states", help="the committed states, kept where unchanged")
+    stored.add_argument("--out", default="build/design/states")
+    stored.add_argument("--work", default="build/states", help="the run folders of the power-ups")
+    stored.add_argument("--jobs", type=int, default=None, help="runs at a time (default: the number of cores)")
+    stored.set_defaults(run=command_states)
+
     study = commands.add_parser("study", help="run the studies outside signoff at tt, slow and fast")
     study.add_argument("--sizes", default="build/design/sizes.toml")
     study.add_argument("--cells", default="build/cells", help="the folder of the cell netlists")
+    study.add_argument("--states", default="build/design/states", help="the folder of the stored states")
     study.add_argument("--out", default="build/studies")
     study.add_argument("--jobs", type=int, default=6, help="runs at a time")
     study.set_defaults(run=command_study)
@@ -127,6 +153,8 @@ def parser():
         sub = commands.add_parser(name, help=words)
         sub.add_argument("--sizes", default="build/design/sizes.toml")
         sub.add_argument("--out", default=default)
+        if name == "bench":
+            sub.add_argument("--cells", default="build/cells", help="the folder of the cell netlists")
         sub.set_defaults(run=run)
     return top
 

@@ -10,8 +10,12 @@ from frast import FrastError, kit
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf|-inf)\s*$")
 
 
+# ngspice runs as signoff runs it, without a compatibility mode, on one thread.
+SETTINGS = ("set num_threads=1", "set noaskquit")
+
+
 def spiceinit_text():
-    lines = ["set ngbehavior=hsa", "set num_threads=1", "set noaskquit",
+    lines = list(SETTINGS) + [
              f"setcs sourcepath = ( $sourcepath {kit.models_dir()} )"]
     lines += [f"osdi '{path}'" for path in kit.osdi_files()]
     return "\n".join(lines) + "\n"

@@ -1,13 +1,12 @@
 import re
-import shutil
 import tempfile
 import unittest
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from frast import FrastError, ngspice, xschem
+from frast import FrastError, ngspice, runlog, xschem
 from frast.defuzz import cref, sizing
-from frast.defuzz.studies import CORNERS, at_corner
+from frast.defuzz.studies import CORNERS, at_corner, prepare
 
 ROOT = Path(__file__).resolve().parents[1]
 CODE_LINE = re.compile(r"^code (\d+) source (\S+) A sink (\S+) A$")
@@ -32,11 +31,9 @@ def devices_and_joins(lines):
 def run_bench(deck, corner, folder):
     """The figures and the log of a cref bench at one of the three corners."""
     text = at_corner(deck, ("cref",), corner)
-    work = Path(folder) / corner
-    (work / "cells").mkdir(parents=True)
-    shutil.copy(ROOT / "cells" / "cref.spice", work / "cells" / "cref.spice")
-    figures = ngspice.run(text, work / "benches", "cref_dc", expect=["step_error_steps", "correction_pct"])
-    return figures, (work / "benches" / "cref_dc.log").read_text()
+    run_folder = prepare(Path(folder) / corner, ROOT / "cells", ("cref",), ROOT / "design" / "states")
+    figures = ngspice.run(text, run_folder, "cref_dc", expect=["step_error_steps", "correction_pct"])
+    return figures, (run_folder / "cref_dc.log").read_text()
 
 
 class CrefViewsTest(unittest.TestCase):
@@ -106,6 +103,37 @@ class CrefBenchTest(unittest.TestCase):
         self.assertAlmostEqual(figures["step_error_steps"], worst, delta=1e-3)
         self.assertAlmostEqual(figures["step_pct"], 100 * mean / ((currents[7] + currents[8]) / 2), delta=1e-3)
 
+
+class StoredStateNamesTest(unittest.TestCase):
+
+    def test_wrong_net_name_in_the_states_fails_the_run(self):
+        deck = at_corner((ROOT / "benches" / "cref_copy.sp").read_text(), ("cref",), "tt")
+
+        def run(wrong):
+            with tempfile.TemporaryDirectory() as folder:
+                run_folder = prepare(Path(folder) / "work", ROOT / "cells", ("cref",), ROOT / "design" / "states")
+                if wrong:
+                    stored = run_folder.parent / "design" / "states" / "cref.nodeset"
+                    text = stored.read_text()
+                    self.assertEqual(text.count(".nodeset v(xdut.su)="), 1)
+                    stored.write_text(text.replace(".nodeset v(xdut.su)=", ".nodeset v(xdut.sux)="))
+                try:
+                    ngspice.run(deck, run_folder, "cref_copy", expect=["copy_error_pct"])
+                    failed = False
+                except FrastError:
+                    failed = True
+                return failed, (run_folder / "cref_copy.log").read_text()
+
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            (clean_failed, clean_log), (wrong_failed, wrong_log) = pool.map(run, (False, True))
+        self.assertFalse(clean_failed)
+        self.assertEqual(runlog.counts(clean_log)["log_nodeset_warnings"], 0)
+        # ngspice warns at the first reading and stops with a syntax error once reset reads the line again,
+        # so the run gives no figure and its log lacks the end mark that the post script asks for.
+        self.assertTrue(wrong_failed)
+        self.assertIn("Nodeset on non-existent node - xdut.sux", wrong_log)
+        with self.assertRaises(runlog.LogError):
+            runlog.counts(wrong_log)
 
 if __name__ == "__main__":
     unittest.main()

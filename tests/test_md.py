@@ -1,4 +1,3 @@
-import shutil
 import tempfile
 import unittest
 from concurrent.futures import ThreadPoolExecutor
@@ -6,7 +5,7 @@ from pathlib import Path
 
 from frast import FrastError, kit, ngspice, xschem
 from frast.defuzz import md, sizing
-from frast.defuzz.studies import CORNERS, at_corner
+from frast.defuzz.studies import CORNERS, at_corner, prepare
 from tests.test_cref import devices_and_joins
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -17,6 +16,8 @@ IY_A = 5e-6
 IW_A = 10e-6
 BIASES = ["idyn B 0 5u", "idyp VDD YF 2u", "idwn E 0 45u", "idwp VDD WF 2u",
           "vvcn VCN 0 2.46", "vvcpo VCPO 0 1.79", "vready READY 0 3.3"]
+# Starting guesses of the loop's nets with ideal biases, where no stored state applies.
+NODESET = ".nodeset v(NUM)=0.6 v(Y)=1.45 v(B)=1.2 v(E)=0.6 v(DEN)=0.95 v(xdut.oc)=1.45 v(YF)=1.8 v(WF)=1.3"
 
 
 class MdViewsTest(unittest.TestCase):
@@ -59,7 +60,7 @@ class LoopLawTest(unittest.TestCase):
         expected = IX_A * IY_A / IW_A * loop["qw"] * loop["qo"] / (loop["qx"] * loop["qy"])
         lines = ["md with ideal biases at one point", ".option klu"]
         lines += kit.corner_lib_lines(process="tt", hbt="typ", res="typ", mismatch=False)
-        lines += md.spice_subcircuit(sizes) + [md.nodeset_line(), md.DUT, "vsupply VDD 0 3.3"] + BIASES
+        lines += md.spice_subcircuit(sizes) + [NODESET, md.DUT, "vsupply VDD 0 3.3"] + BIASES
         lines += [f"ix VDD NUM {IX_A:g}", f"iy VDD Y {IY_A:g}", f"ia NUM 0 {IY_A:g}", f"iw VDD DEN {IW_A:g}",
                   "vout OUT 0 1.2", ".control", "op", "let iout = i(vout)", 'echo "iout = $&iout"',
                   ".endc", ".end", ""]
@@ -72,14 +73,15 @@ class LoopLawTest(unittest.TestCase):
 
 def node_a_deck(sizes, corner):
     """md_dc at a corner, with the emitter currents of QY saved and the net current into node A, less Ix,
-    printed in % of Iy at the last point. Device currents need the schematic's device names."""
+    printed in % of Iy at the last point of the sweep at the chosen code. Device currents need the
+    schematic's device names."""
     count = sizes["hbt_loop"]["qy"]
     emitters = [f"@q.xdut.xqy{index}.qnpn13g2[ie]" for index in range(1, count + 1)]
     text = at_corner(md.bench_dc(sizes), ("cref", "md"), corner)
     saves = [".save all"] + [".save " + " ".join(emitters[first:first + 8]) for first in range(0, count, 8)]
     text = text.replace("\n.control\n", "\n" + "\n".join(saves) + "\n.control\n", 1)
     fragment = ["let qy_emitters = " + " + ".join(emitters),
-                "let last = length(time) - 1",
+                "let last = length(i(va)) - 1",
                 "let into_a = -qy_emitters[last] - i(va)[last]",
                 "let node_a = 100 * abs(into_a) / i(vy)[last]",
                 'echo "node_a_pct = $&node_a"']
@@ -93,11 +95,8 @@ class NodeATest(unittest.TestCase):
 
         def run(corner):
             with tempfile.TemporaryDirectory() as folder:
-                work = Path(folder)
-                (work / "cells").mkdir()
-                for cell in ("cref", "md"):
-                    shutil.copy(ROOT / "cells" / f"{cell}.spice", work / "cells" / f"{cell}.spice")
-                return corner, ngspice.run(node_a_deck(sizes, corner), work / "benches", "node_a",
+                run_folder = prepare(Path(folder) / "work", ROOT / "cells", ("cref", "md"), ROOT / "design" / "states")
+                return corner, ngspice.run(node_a_deck(sizes, corner), run_folder, "node_a",
                                            expect=["node_a_pct", "error_pct"])
 
         with ThreadPoolExecutor(len(CORNERS)) as pool:

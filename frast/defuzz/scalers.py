@@ -1,4 +1,4 @@
-from frast import FrastError, xschem
+from frast import FrastError, runlog, xschem
 
 PORTS = ["VDD", "VSS", "H1", "H2", "H3", "H4", "H5", "NUM", "DEN", "VCP_IN", "VCP_OUT"]
 SYMBOL_LEFT = ["VDD", "H1", "H2", "H3", "H4", "H5", "VCP_IN", "VCP_OUT", "VSS"]
@@ -220,6 +220,7 @@ def bench_dc(sizes):
         "end",
         'echo "ratio_error_pct = $&worst"',
         'echo "ratio_error_1ua_pct = $&worst_low"',
+        f'echo "{runlog.END_MARK}"',
         ".endc",
         ".end",
     ]
@@ -246,6 +247,7 @@ def bench_release(sizes):
         "let worst = max(num_peak/num_final, den_peak/den_final)",
         'echo "NUM peak $&num_peak A, final $&num_final A; DEN peak $&den_peak A, final $&den_final A"',
         'echo "release_peak_ratio = $&worst"',
+        f'echo "{runlog.END_MARK}"',
         ".endc",
         ".end",
     ]

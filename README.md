@@ -10,13 +10,15 @@ built from pMOS cascode scalers, wired adders and an npn13G2 translinear multipl
 
 | command | what it does |
 |---|---|
-| `make` | sizes the cells, writes schematics, netlists and benches, and draws the layouts into `build/`, with an SVG of every schematic in `build/svg/` |
+| `make` | sizes the cells, writes schematics, netlists and benches, makes the stored operating points, and draws the layouts into `build/`, with an SVG of every schematic in `build/svg/` |
 | `make rules` | runs `frast rules` on every layout in `build/gds/` and prints the margins of LU.b and the wide-line spacing rules |
 | `make check` | runs `make`, the unit tests, `make rules` and `signoff run signoff/defuzz.toml` whole, and fails when any of them fails |
 | `make fit` | runs the kit's mismatch models through ngspice and fits `design/matching.toml`; not part of `make`, and run again when the kit changes |
 | `make studies` | runs the design notes' studies (`frast study`) at tt, slow and fast outside signoff; not part of `make` or `make check` |
 
-`make views` copies the built sizing table, sizing report, schematics, netlists and benches over the committed ones after a design change. The signoff run compares them through its `[[rebuilt]]` entries, so a stale committed view fails CI.
+`make views` copies the built sizing table, sizing report, schematics, netlists, benches and stored operating points over the committed ones after a design change. The signoff run compares them through its `[[rebuilt]]` entries, so a stale committed view fails CI. `make cell-views` does the same without the stored operating points, for the planted faults of the scalers, whose rows use none.
+
+The benches of cref and md start from operating points stored in `design/states/`, one file for each group of cells that a bench instantiates. `make` powers a group up at tt, slow and fast and steps its trim through every code only when the digest of its netlists and power-up decks differs from the one in the committed file, so a clean clone of an unchanged design runs no power-up. The multiplier-divider's design note (`doc/md.md`, "Stored operating points") describes the files and the checks on them.
 
 `.ci/run` installs what is missing, runs `make check` with an empty HOME and prints `signoff/pending` at the end.
 

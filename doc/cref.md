@@ -44,13 +44,13 @@ The bias and trim devices of the cell come from a rules table of the sizing, `CR
 
 | bench | what it runs | figures |
 |---|---|---|
-| cref_dc | VDD ramp from 0 V in 10 us at code 0, code 0 read at 20 us, codes 1 to 15 stepped one each 3 us, code 15 held for 6 us more | step_pct, step_error_steps, range_low_pct, range_high_pct, correction_pct, need_pct, trim_margin_pct, copy_error_pct |
-| cref_copy | the same ramp at code 0, code 0 read at 20 us, then code 15 for 6 us | copy_error_pct |
-| cref_startup | VDD ramp from 0 V in 10 us at code 8 | settle_us, release_us, ready_vdd_v, vce_max_v |
+| cref_dc | the operating point of every trim code from its stored state, codes 0 to 15 | step_pct, step_error_steps, range_low_pct, range_high_pct, correction_pct, need_pct, trim_margin_pct, copy_error_pct |
+| cref_copy | the same at codes 0 and 15 | copy_error_pct |
+| cref_startup | VDD ramp from 0 V in 10 us at code 8, and the end of the ramp at 40 us against the operating point of the stored state | settle_us, release_us, ready_vdd_v, vce_max_v, op_match_iy_pct, op_match_net_mv |
 
-In both benches the outputs work into loads that follow VDD up and reach their working voltages from 3.0 V on: Y at 1.6 V, A at 0.65 V, the DY base at 1.3 V, the DW base at 0.65 V and the pMOS follower outputs 1 V below VDD.
+In all three benches the outputs work into loads that follow VDD up and reach their working voltages from 3.0 V on: Y at 1.6 V, A at 0.65 V, the DY base at 1.3 V, the DW base at 0.65 V and the pMOS follower outputs 1 V below VDD.
 
-The copies settle in about a microsecond, so each code is held for 3 us. The 40 draws of cref_copy_error_mc run cref_copy, which reads the copy alone at the two ends of the code and costs less than half a run of cref_dc. The step error is the largest difference of a step of the source into Y from the mean step, in mean steps. The sink at A settles more slowly than a code is held, so the copy error is read at code 0 and at code 15 at the end of its longer hold. The need is the larger of the correction of this corner's c1 shift and 3.5 times the gain sigma of the sizing, and the trim margin is the range left beyond it on either side. A DC sweep of the code needed gmin stepping at every switching point and took 44 s at tt, and an operating point at full supply did not converge in one of the 40 draws, so cref_dc powers the cell up and steps the code in a transient. The trapezoidal rule rang in the copies after each code step, and a reltol of 1e-3 or 1e-4 stopped the VDD ramp on a time step too small in the npn13G2 diodes of VCN at one corner or another, so both benches run gear with a reltol of 1e-5.
+The benches start from the operating points stored for cref alone (`design/states/cref.nodeset`), made and checked as the multiplier-divider's design note describes under "Stored operating points". Each code is its own operating point, reached through `alterparam trim_code` and `reset`. The 40 draws of cref_copy_error_mc run cref_copy, which reads the copy alone at the two ends of the code. The step error is the largest difference of a step of the source into Y from the mean step, in mean steps. The need is the larger of the correction of this corner's c1 shift and 3.5 times the gain sigma of the sizing, and the trim margin is the range left beyond it on either side. The benches run gear with KLU at a reltol of 1e-5. The ramp of cref_startup needs 1e-5 to pass the npn13G2 diodes of VCN, and the copy error needs it in the operating points.
 
 ## Results
 
@@ -58,21 +58,21 @@ The figures come from one whole `signoff run signoff/defuzz.toml` on the schemat
 
 | row | tt | slow | fast | 40 draws | limit |
 |---|---|---|---|---|---|
-| cref_step_error, steps | 0.012 | 0.015 | 0.010 | | 0.1 |
+| cref_step_error, steps | 0.0001 | 0.0001 | 0.0001 | | 0.1 |
 | cref_copy_error, % | 0.031 | 0.058 | 0.009 | | 0.5 |
-| cref_copy_error_mc, % | | | | 0.253 worst, mean 0.104 | 0.5 |
-| cref_trim_margin, % | 1.126 | 1.123 | 1.127 | | at least 0 |
-| cref_startup, us | 11.31 | 12.67 | 10.29 | | 20 |
-| cref_release, us | 5.44 | 6.01 | 4.91 | | at least 1 |
+| cref_copy_error_mc, % | | | | 0.252 worst, mean 0.107 | 0.5 |
+| cref_trim_margin, % | 1.138 | 1.138 | 1.138 | | at least 0 |
+| cref_startup, us | 11.31 | 12.67 | 10.28 | | 20 |
+| cref_release, us | 5.44 | 6.01 | 4.90 | | at least 1 |
 | cref_vce, V | 0.708 | 0.712 | 0.705 | | 1.2 |
 
-In the same runs the trim step was 1.480 % at every corner and the range 11.09 % down and 11.11 % up, against a need of 9.97 %, which is 3.5 sigma of the gain spread at tt and lies above the 9.53 % correction of the slow corner's c1 and the 9.69 % of the fast one. The corner shifts of c1 are held against the sizing's prediction in tests/test_cref.py.
+In the same runs the trim step was 1.481 % at every corner and the range 11.11 % down and 11.11 % up, against a need of 9.97 %, which is 3.5 sigma of the gain spread at tt and lies above the 9.40 % correction of the slow corner's c1 and the 9.76 % of the fast one. The corner shifts of c1 are held against the sizing's prediction in tests/test_cref.py. The log rows of the three benches read 0, bias ready stayed at VDD and the start-up kick under 12 mV, and the end of cref_startup's ramp matched the stored state within 1e-6 % on Iy and 0.004 uV on every net.
+
+The benches of e674fd7 powered the cell up and stepped the code in a transient, holding each code for 3 us. cref_copy_error, cref_startup, cref_release and cref_vce are the same within their printed digits. The step error fell from 0.010 to 0.015 steps to 0.0001 steps, and the trim margin rose from 1.123 to 1.127 % to 1.138 %. The copies settle in about a microsecond and the sink at A more slowly, so the transient read steps that had not settled, and the operating points now read the settled currents.
 
 cref_copy_error_mc took four attempts. Each line gives what the whole cell reached in the 40 draws of a signoff run:
 
 1. The scaler unit's two chains of 6 x 2 x 9 um for the pMOS copies, over a cascoded nMOS sink of four such chains: 12 of 40 draws over 0.5 %, the worst at 1.18 %.
 2. The nMOS sink and its diode as eight chains of eight 3/9 um segments without cascode, with four pMOS chains: 1 of 40 over, at 0.617 %. The diode's drain sat at about 1.1 V against 0.65 V at A.
 3. The same with the diode's cascode on the VCN stack: 1 of 40 over, at 0.515 %. Monte Carlo runs of the copy path alone then showed that the pMOS pair stays near 0.13 % sigma with 9 um segments whatever the number of chains, and falls to 0.07 % with four segments.
-4. The pMOS copies as four chains of four 6/9 um segments: the worst of 40 at 0.253 %, as in the table. These copies settle more slowly, so cref_dc holds each code for 3 us.
-
-Run alone on one core of this machine with ngspice at tt, cref_dc took 83 s, cref_copy 32 s and cref_startup 22 s. The plan's budget is 3 s for cref_dc and 30 s for cref_startup a run, and both cref_dc and cref_copy are well over it, because they power the cell up in a transient at a reltol of 1e-5. A signoff run spends about 28 core-minutes on the cref benches. Making them faster is still to do.
+4. The pMOS copies as four chains of four 6/9 um segments: the worst of 40 at 0.253 % with the power-up benches of that time, and 0.252 % in the table.

@@ -33,45 +33,76 @@ The `md` cell is the npn13G2 translinear loop of the plan. It takes Ix at node A
 | md_dc | cref and md: Ix = 10 to 50 uA at Iw = 10 uA and code 8, the calibration, then at the chosen code Ix = 10 to 50 uA with OUT at 1.2 V, at VDD - 0.8 V and at 0.5 V | untrimmed_error_pct, calibration_code, error_pct, error_out_high_pct, error_out_low_pct, vce_max_v |
 | md_step | cref and md at code 8, the three steps of the md_settle row, 1 us each | settle_ns of the worst step, vce_max_v |
 | md_ratio_step | the scalers, cref and md at code 8, h3 0 -> 10 -> 0 uA with 1 ns edges, 2 us for each edge | settle_ns of the worse edge, vce_max_v |
+| md_startup | cref and md while VDD ramps from 0 V in 10 us, with the inputs of md_dc's first point from 10 us on, against the operating point of the stored state | op_match_iout_pct, op_match_iy_pct, op_match_net_mv |
 
-- Every bench prints the largest Vce of any npn13G2 of md and cref.
+- Every bench prints the largest Vce of any npn13G2 of md and cref, except md_startup, whose ramp the start-up rows of the top will judge.
+- Every bench also prints its state figures and, through its post script, the counts of its run log (see "Stored operating points").
 - The calibration is the routine of `frast/calibrate.py`, as control-script lines. A need beyond the trim's range sets the end code on that side, and the error is measured there. A reading that is no measurement leaves the bench without an error figure.
 - The settling time comes from `frast/settle.py`. `tests/test_settle.py` holds it to 4.6 time constants of a known single pole, on a rising and a falling edge of different time constants.
-- md_step powers up as md_dc does, starts at md_dc's first point and reaches each step's starting point in 200 ns, 1 us before the step.
+- md_step starts at md_dc's first point and reaches each step's starting point in 200 ns, 1 us before the step. md_ratio_step starts with h3 at 0 uA and the other heights at 2 uA, and its first edge comes at 200 ns.
+- A transient that stops early is reported with the time where it stopped, and the bench then prints no settling figure.
 
-A DC sweep of cref and md together needed gmin stepping at every point, even for a step of 1 uA in Ix, at about 5 s a point. We tried KLU and the default solver, pivtol, pivrel, rshunt, itl1, itl2, gminsteps and srcsteps. md alone with ideal biases swept with pivtol = 1e-20, and cref alone swept without stepping. The operating point at full supply converged only with starting guesses (`.nodeset`) for the eight nodes of the loop, and even then not in 4 of 40 draws of md_dc, nor at the slow corner for md_ratio_step with the extracted scalers and for md_step once the trim cells were enlarged. All three benches therefore power the cells up:
+The pwl of an ngspice B source carries its last slope on past its last point. A first version of md_dc and md_step drove Ix and Iw from B sources that ended on an edge, and their last figures came out far off (81 % with OUT at 0.5 V, and 990 ns for the third step). The step benches use independent PWL sources, which hold their last value and on whose corners the simulator steps. md_dc moves its inputs as pwl functions of an index source that one DC sweep steps.
 
-- VDD ramps from 0 V in 2 us, at a reltol of 1e-5, because at 1e-4 the ramp stopped on a time step too small in QX at the fast corner and in one draw. The benches set reltol back to 1e-3 at 7.5 us.
-- The inputs rise from 5 us on, once bias ready is up, and md_dc's first point starts at 8 us. md_ratio_step's first edge comes at 14 us, after cref has released VCP_OUT and the scalers' outputs have settled.
-- md_dc holds each point for 400 ns and reads it 10 ns before the next. After the calibration's five points the control script stops the transient, sets the code and resumes, and the copies of Iy get 4 us to settle at the new code. Errors read with 4 and with 6 us agreed within 0.001 % of full scale.
-- A transient that stops early is reported with the time where it stopped, and the bench then prints no error or settling figure.
-- vce_max_v covers the points and the steps only. With the 2 us ramp cref's bias ready rose at about 1.6 V, before the drivers can regulate, and Vce reached 1.47 V at QO and 1.45 V at QW during the ramp. The startup rows of the top judge the specification's 10 us ramp.
+## Stored operating points
 
-The pwl of an ngspice B source carries its last slope on past its last point. A first version of md_dc and md_step drove Ix and Iw from B sources that ended on an edge, and their last figures came out far off (81 % with OUT at 0.5 V, and 990 ns for the third step). The benches now use independent PWL sources, which hold their last value and on whose corners the simulator steps.
+An operating point of cref and md at full supply does not converge from scratch, and the first benches therefore powered the cells up from 0 V in every run, at a cost of about 34 s of md_dc's 53 s. The benches now start from operating points stored at the end of power-ups, as the plan's section "Verification cost" lays down.
+
+- `make` runs `frast states`. For each group of cells that a bench instantiates (cref; cref and md; the scalers, cref and md) it runs one power-up at tt, slow and fast at 27 C. VDD ramps from 0 V in 2 us at a reltol of 1e-5, the inputs follow from 5 us on, and from 14 us the trim walks through its 16 codes in a Gray cycle, one bit at a time, each code held 3 us.
+- `design/states/GROUP.nodeset` holds the voltage of every cell-level net at the end of each code's hold, 225 nets for cref, 247 for cref and md and 352 with the scalers. A net that moves by less than 0.1 mV over the codes is one value, and any other is a table on the code parameter `trim_code`. The conditions are told apart by vdd and by `state_temperature`, which each bench sets from `$temp` with `alterparam` before its first `reset`. A run whose conditions have no stored state stops with a message and gives no figure.
+- Each file carries a sha256 of the normalized netlists, power-up decks and ngspice settings that made it. `make` powers a group up again only when that digest changes, so a clean clone of an unchanged design runs no power-up. The files are generated views, and signoff compares them with the built ones.
+- A bench makes its operating point from the stored state, and its inputs move inside one DC sweep of an index source. A code change goes through `alterparam trim_code` and `reset`, and a new operating point from that code's state. The trim inputs are functions of `trim_code`, so no trim bit is ever swept through mid-rail. A step starts from the operating point, without uic.
+- The post script `python3 -m frast.runlog` counts, in each run log, nodeset warnings, gmin stepping, source stepping, singular-matrix warnings and transient operating points, and prints each count as a figure that an own row (log_*) holds to 0. A log without the bench's last line "run complete" fails it.
+- Each bench keeps, over all of its analyses, the least share of VDD on bias ready, the highest voltage of cref's start-up kick and the highest gate voltage of md's power-up clamps, held by own rows (state_*) to at least 0.9 of VDD and at most 0.2 V.
+- md_startup and cref_startup keep the ramp from 0 V, and at its end compare Iout, Iy and every stored net with the operating point of the stored state in the same run, held by own rows (op_match_*) to 0.05 % and 1 mV, also in 3 fixed draws of md_startup. The ramp runs before a stored state is chosen, when every nodeset is 0 V. With the state of the run's conditions chosen first, ngspice also applied the nodesets to the uic transient, and cref_startup's settling time came out 10.85 us against 11.31 us at tt.
+
+A name in a states file that the netlist does not hold makes ngspice warn once and then stop with a syntax error when `reset` reads the line again, so that run gives no figure (`tests/test_cref.py`, on a copy of cref_copy). Every layout labels its nets with their schematic names, so the states apply after extraction. In the signoff run below, md_ratio_step ran on the extracted scalers with no nodeset warning.
+
+The DC benches run at a reltol of 1e-5, since at the default of 1e-3 Newton stopped up to 0.07 % of full scale short of the answer at 1e-4 and below, and at 1e-4 md_dc's error at slow came out 0.044 % of full scale high. The step benches run at 1e-3.
+
+- md_dc and md_step use ngspice's default sparse solver, which ran md_dc in 6.2 s against 10.1 s with KLU, with the same figures to six digits. With KLU the operating point of the planted fault iy_iw_swapped failed every fallback, and signoff voids a run with an ngspice error.
+- md_ratio_step runs with KLU and a largest time step of 5 ns. With 20 ns, the h3 step on the extracted scalers stopped at tt about 240 ns after the rising edge, as scaler 3's input unit turns on, on a time step too small in QCN2 of cref. Whether it stopped changed with the order of the nodes between two extractions of the same layout, with KLU at 1e-3 and 1e-4 and with the default solver at 1e-4. With 5 ns both extractions ran through at tt and fast.
+- md_startup runs with KLU, which ran its ramp in 46.7 s against 53.9 s.
 
 ## Results
 
-The rows come from one whole `signoff run signoff/defuzz.toml` on the schematic netlists of md and cref and the extracted scalers, except md_settle, which comes from runs of the committed md_step outside signoff after it was changed to power up, and md_ratio_settle, from `signoff sim signoff/defuzz.toml md_ratio_step` at each corner. The 40 draws run at tt.
+The rows come from one whole `signoff run signoff/defuzz.toml` on the schematic netlists of md and cref and the extracted scalers, with the benches from stored operating points. The 40 draws run at tt.
 
 | row | tt | slow | fast | 40 draws | limit |
 |---|---|---|---|---|---|
-| md_error_corners, error_pct | 0.740 | 0.047 | 0.177 | | 1 % of 25 uA |
-| md_error_mc, error_pct | | | | 0.819 worst, mean 0.419 | 1 % of 25 uA |
-| md_error_out_low, OUT at 0.5 V | 0.741 | 0.047 | 0.179 | | 1 % of 25 uA |
-| md_error_out_high, OUT at VDD - 0.8 V | 0.738 | 0.047 | 0.175 | | 1 % of 25 uA |
-| md_error_untrimmed (stretch), code 8 | 0.740 | 8.059 | 11.656 | | 1 % of 25 uA |
+| md_error_corners, error_pct | 0.738 | 0.047 | 0.177 | | 1 % of 25 uA |
+| md_error_mc, error_pct | | | | 0.821 worst, mean 0.420 | 1 % of 25 uA |
+| md_error_out_low, OUT at 0.5 V | 0.738 | 0.048 | 0.180 | | 1 % of 25 uA |
+| md_error_out_high, OUT at VDD - 0.8 V | 0.741 | 0.047 | 0.175 | | 1 % of 25 uA |
+| md_error_untrimmed (stretch), code 8 | 0.741 | 8.060 | 11.658 | | 1 % of 25 uA |
 | md_vce, vce_max_v | 0.955 | 0.975 | 0.939 | | 1.2 V |
-| md_settle, settle_ns | 120 | 125 | 120 | | 500 ns |
-| md_ratio_settle, settle_ns | 0 | 100 | 0 | | 500 ns |
+| md_settle, settle_ns | 115 | 120 | 115 | | 500 ns |
+| md_ratio_settle, settle_ns | 0 | 80 | 0 | | 500 ns |
 
-- The calibration chose code 8 at tt, 14 at slow and 1 at fast, so one code is left to each end at the extreme corners. cref_dc gives a range of 11.09 % down and 11.11 % up against a need of 9.97 %, 3.5 sigma of the sizing's gain spread. At slow and fast the untrimmed error of 8.1 and 11.7 % of full scale is the corner shift of c1, which the trim takes to 0.047 and 0.177 %.
-- In md_step the three steps settled in 50, 40 and 130 ns at tt in the signoff run of d1c4346, before md_step powered up; the third set the figure. The third, Iw 5 -> 6 uA at Ix = 5 uA, is the slowest, since QW's transconductance is least there.
+- The calibration chose code 7 at tt, 14 at slow and 1 at fast, so one code is left to each end at the extreme corners. cref_dc gives a range of 11.11 % down and 11.11 % up against a need of 9.97 %, 3.5 sigma of the sizing's gain spread. At slow and fast the untrimmed error of 8.1 and 11.7 % of full scale is the corner shift of c1, which the trim takes to 0.047 and 0.177 %.
+- The third step of md_step, Iw 5 -> 6 uA at Ix = 5 uA, is the slowest, since QW's transconductance is least there.
 - md_ratio_step stays within 1 % on the rising edge at every corner. With the drivers of the sizing the lag of the DEN path is small enough that T1 of the top-level review does not show at schematic level.
+- In every bench of cref and md the log rows read 0 and the state rows held, at the corners and in the draws. The end of md_startup's ramp matched the stored state within 1e-6 % on Iout and Iy and within 0.005 uV on every net, in the draws as well.
 - md_error_mc took two attempts, each with the 40 draws of a whole signoff run:
   1. Trim cells of 1/2 um nMOS in weak inversion at 74 nA: 2 of 40 draws over 1 %, the worst at 1.343 % (draw 2, code 5). The error at the chosen code exceeded the calibration's prediction, which uses the designed step table, by more as the code lay further from 8: by 0.00 % at code 8, by 0.13 % on average two codes away and by 0.31 % four codes away, up to 0.91 %. A gain trim takes out everything that scales the output, so the excess was the mismatch of the DAC's bit cells against the table. A hand estimate (A_VT of 7 mV um over the root of 2 um2, times a gm/ID near 21 /V from an operating point) puts the spread of one cell's current near 10 %.
-  2. Trim cells of 0.3/30 um in moderate inversion, about 1.1 % by the same estimate: the worst of 40 at 0.819 %, as in the table. The step error and the trim margin of cref stayed as they were (cref's design note).
+  2. Trim cells of 0.3/30 um in moderate inversion, about 1.1 % by the same estimate: the worst of 40 at 0.821 %, as in the table.
 
-The net current into node A besides Ix, QY's emitter current less the sink, is 0.135 % of Iy at tt, 0.222 % at slow and 0.086 % at fast at md_dc's last point after calibration (`tests/test_md.py`, which reads the emitter currents of the schematic's QY instances). About 0.14 % of it is QY's base current at a current gain near 730.
+The net current into node A besides Ix, QY's emitter current less the sink, is 0.141 % of Iy at tt, 0.227 % at slow and 0.091 % at fast at md_dc's last point after calibration (`tests/test_md.py`, which reads the emitter currents of the schematic's QY instances). About 0.14 % of it is QY's base current at a current gain near 730.
+
+### Against the power-up benches
+
+The signoff run of e674fd7 ran the same rows with benches that powered the cells up in every run. The rows of md moved by at most 0.004 % of full scale (md_error_out_high at tt, 0.738 to 0.741), the worst of the 40 draws by 0.002 %, and md_vce not at all in its printed digits. md_settle moved by 5 ns, one step of the settling reader, and md_ratio_settle at slow from 100 to 80 ns, with the largest time step now 5 ns against 20 ns.
+
+md_dc was also run once at tt and at slow outside signoff, each bench with the netlists of its own commit: the bench of e674fd7 (`git show e674fd7:benches/md_dc.sp`) with the cells of e674fd7, and the committed bench with the committed cells and states, both through `frast.ngspice.run` after `frast.defuzz.studies.at_corner`.
+
+| run | chosen code | error_pct | untrimmed_error_pct, code 8 |
+|---|---|---|---|
+| tt, e674fd7 power-up bench | 8 | 0.7397 | 0.7401 |
+| tt, stored states | 7 | 0.7385 | 0.7411 |
+| slow, e674fd7 power-up bench | 14 | 0.0467 | 8.0593 |
+| slow, stored states | 14 | 0.0472 | 8.0601 |
+
+At tt the errors at the chosen codes differ by 0.0012 % of full scale, and the errors at code 8 by 0.0010 %. The calibration's predicted errors at codes 7 and 8 lie within 0.001 % of each other there, so the two benches chose neighbouring codes. At slow both chose code 14, and the errors differ by 0.0005 %.
 
 ## Studies
 

@@ -78,6 +78,21 @@ The worst ratio error at 1 uA, which the bench prints apart as ratio_error_1ua_p
 
 The stretch row misses in 4 of 40 draws. In the worst draw the largest error is the DEN copy of scaler 1 at 2 uA, the lowest height of the row, where gm/ID is highest. The untrimmable part of the scaler spread is judged where it matters, in defuzz_error_mc, once the top is built.
 
+## Run logs
+
+The post script of every bench counts gmin stepping, source stepping, singular-matrix warnings and transient operating points in the run log, and own rows hold each count to 0 (the multiplier-divider's design note, "Stored operating points"). On the extracted scalers two of those rows still fail, and they stand in `signoff/pending`:
+
+- scaler_dc at tt needs one dynamic gmin stepping at the first point of each of its five sweeps, each after a singular-matrix warning at `xdut.scaler4_num3_right_mirror1`. The 40 draws need none.
+- scaler_release needs one gmin stepping at tt, slow and fast, in the operating point with the output cascodes held off, where the chains to NUM and DEN carry no current.
+
+In both, gmin stepping completed and the figures are those of a converged operating point. We tried three changes on the scaler_dc deck of the signoff run at tt, run once with ngspice outside signoff:
+
+1. The default sparse solver in place of KLU: the same 5 gmin steppings, and the ratio error 0.0747 % against 0.0744 %.
+2. `rshunt = 1e12`: the same 5 gmin steppings, and the ratio error rose to 0.140 %, so the option changes the measurement.
+3. One DC sweep of an index source over all five scalers, with a first point where every scaler carries 1 uA: still 5 gmin steppings, at the first point and again at each step from one scaler to the next.
+
+Stored operating points for the scalers alone, as the other groups have, are the change still to try.
+
 ## Power-up of the cascode bias
 
 The reference holds the cascodes off until the drivers of the multiplier-divider can regulate. With one shared cascode line the input cascodes go off too, the external sinks pull the H pins and mirror gates to VSS, and on release the outputs surge. We therefore split the line. VCP_IN stays biased, and only VCP_OUT is held at VDD and then released. The bench scaler_release holds VCP_OUT at VDD for 10 us, releases it over 1 us with every height at 5 uA, and prints the peak of NUM or DEN over its settled value.

@@ -203,7 +203,7 @@ The sum is 0.990 % against the limit of 1 %: the budget closes, with +0.010 % to
 | loop nonlinearity | 0.006 | schematic loop at tt |
 | copy of Iy at node A | 0.038 | 0.5% copy error, the limit of the reference's copy row |
 | DAC step error | 0.148 | 0.1 step, the limit of the DAC's step error |
-| output mirror mismatch | 0.129 | 3.5 sigma of the pair's threshold, through gm/ID over the output current |
+| output mirror mismatch | 0.130 | 3.5 sigma of the pair's threshold, through gm/ID over the output current |
 | wiring after extraction | 0.050 | the plan's share; no estimate until the layout exists |
 
 The sum is 1.113 % against the limit of 1 %: the budget does not close, with -0.113 % to spare.
@@ -228,7 +228,7 @@ The sum is 1.193 % against the limit of 2 %: the budget closes, with +0.807 % to
 | loop nonlinearity | 0.055 | schematic loop at tt |
 | copy of Iy at node A | 0.088 | 0.5% copy error, the limit of the reference's copy row |
 | DAC step error | 0.148 | 0.1 step, the limit of the DAC's step error |
-| output mirror mismatch | 0.136 | 3.5 sigma of the pair's threshold, through gm/ID over the output current |
+| output mirror mismatch | 0.137 | 3.5 sigma of the pair's threshold, through gm/ID over the output current |
 | scaler spread | 0.421 | 3.5 sigma at the worst code, h = (0, 0, 0, 5, 0) uA |
 | wiring after extraction | 0.150 | the plan's share; no estimate until the layout exists |
 
