@@ -165,15 +165,35 @@ def text(title, digest_value, conditions, tables, nets):
 
 
 # BENCH LINES
+# A bench that assumes this temperature when ngspice reads it needs no reset to reach the state of a run
+# at that temperature. Each reset reads the kit's model libraries again, about 2 s of md_dc's 9 s.
+ASSUMED_TEMPERATURE = 27
 
-def select_lines(code=None):
-    """Control lines that key the stored state to this run's temperature (and a trim code), reload the
-    circuit, and stop the run where no state was stored for its conditions."""
-    lines = [f"alterparam {TEMPERATURE}=$temp"]
-    if code is not None:
-        lines.append(f"alterparam {CODE}={code}")
-    lines += ["reset",
-              f"if {FOUND} = 0",
+
+def include_lines(group, assumed=True):
+    """The states of a group as a bench in benches/ includes them, keyed to ASSUMED_TEMPERATURE where
+    assumed. The later .param wins over the file's own."""
+    lines = [f".include ../design/states/{group}.nodeset"]
+    if assumed:
+        lines.append(f".param {TEMPERATURE}={ASSUMED_TEMPERATURE}")
+    return lines
+
+
+def select_lines(code=None, assumed=True):
+    """Control lines that key the stored state to this run's temperature and, where code is given, to a
+    trim code, and stop the run where no state was stored for its conditions. The circuit is read again
+    unless the bench assumed the run's temperature and keeps the code that it was read with."""
+    if code is None and assumed:
+        lines = [f"if $temp <> {ASSUMED_TEMPERATURE}",
+                 f"  alterparam {TEMPERATURE}=$temp",
+                 "  reset",
+                 "end"]
+    else:
+        lines = [f"alterparam {TEMPERATURE}=$temp"]
+        if code is not None:
+            lines.append(f"alterparam {CODE}={code}")
+        lines.append("reset")
+    lines += [f"if {FOUND} = 0",
               '  echo "no stored state for the supply and temperature of this run"',
               "  quit",
               "end"]
@@ -236,8 +256,3 @@ def instance_nets(instances, netlists, fixed):
         top += [net for net in nets if net not in fixed and net not in top]
         inner += [f"{name}.{net}" for net in cell_inner]
     return top + inner
-
-
-def include_line(group):
-    """The states of a group as a bench in benches/ includes them."""
-    return f".include ../design/states/{group}.nodeset"

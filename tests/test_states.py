@@ -18,7 +18,8 @@ def tables():
 
 
 def evaluate(text, vdd, temperature, code):
-    """Each net's stored value as ngspice evaluates it, after a bench's state selection."""
+    """Each net's stored value as ngspice evaluates it, after the state selection of a bench that assumed
+    the temperature of the stored conditions."""
     lines = ["stored values", f".param vdd={vdd:g}", f".temp {temperature:g}", f".param {states.CODE}={code}"]
     for line in text.splitlines():
         match = re.match(r"^\.nodeset v\((\S+)\)=(\{.*\})$", line)
@@ -26,6 +27,7 @@ def evaluate(text, vdd, temperature, code):
             lines.append(f".csparam value{NETS.index(match.group(1))}={match.group(2)}")
         else:
             lines.append(line)
+    lines += states.include_lines("two")[1:]
     lines += ["vsupply VDD 0 {vdd}", "rload VDD 0 1k", ".control"] + states.select_lines()
     lines += ["op"] + [f'echo "net{index} = $&value{index}"' for index in range(len(NETS))] + [".endc", ".end"]
     with tempfile.TemporaryDirectory() as folder:
@@ -96,6 +98,15 @@ class ExpressionTest(unittest.TestCase):
                 figures = evaluate(text, vdd, 27, code)
                 self.assertAlmostEqual(figures["net0"], expected, places=6)
                 self.assertAlmostEqual(figures["net1"], tables()[condition]["xdut.bit0"][code], places=6)
+
+    def test_run_at_another_temperature_reads_its_own_state(self):
+        # The bench assumed 27 C, so a run at -40 C resets to the state stored for -40 C.
+        cold = [CONDITIONS[0], states.Condition("cold", 3.3, -40.0)]
+        text = states.text("two", "abc123", cold, tables(), NETS)
+        for temperature, table in ((27, 0), (-40, 1)):
+            with self.subTest(temperature=temperature):
+                figures = evaluate(text, 3.3, temperature, 2)
+                self.assertAlmostEqual(figures["net0"], tables()[table]["y"][2], places=6)
 
     def test_run_without_stored_state_stops(self):
         text = states.text("two", "abc123", CONDITIONS, tables(), NETS)

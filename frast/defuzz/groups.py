@@ -192,7 +192,8 @@ def write_states(sizes, limits, cells_folder, committed, out, work, jobs=None):
         planned[group.name] = (group, nets, decks, digest)
         runs += [(group, texts, condition, deck) for condition, deck, _ in decks]
 
-    with ThreadPoolExecutor(jobs or os.cpu_count() or 1) as pool:
+    # Under taskset, as in CI, the cores that this process may use and not the machine's count.
+    with ThreadPoolExecutor(jobs or len(os.sched_getaffinity(0))) as pool:
         logs = list(pool.map(lambda run: power_up(run[0], run[1], run[2], run[3], work), runs))
     found = {}
     for (group, _, condition, _), log in zip(runs, logs):

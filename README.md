@@ -18,7 +18,7 @@ built from pMOS cascode scalers, wired adders and an npn13G2 translinear multipl
 
 `make views` copies the built sizing table, sizing report, schematics, netlists, benches and stored operating points over the committed ones after a design change. The signoff run compares them through its `[[rebuilt]]` entries, so a stale committed view fails CI. `make cell-views` does the same without the stored operating points, for the planted faults of the scalers, whose rows use none.
 
-The benches of cref and md start from operating points stored in `design/states/`, one file for each group of cells that a bench instantiates. `make` powers a group up at tt, slow and fast and steps its trim through every code only when the digest of its netlists and power-up decks differs from the one in the committed file, so a clean clone of an unchanged design runs no power-up. The multiplier-divider's design note (`doc/md.md`, "Stored operating points") describes the files and the checks on them.
+The benches of cref and md start from operating points stored in `design/states/`, one file for each group of cells that a bench instantiates. `make` powers a group up at tt, slow and fast and steps its trim through every code only when the digest of its netlists and power-up decks differs from the one in the committed file, so a clean clone of an unchanged design runs no power-up. The multiplier-divider's design note, under "Stored operating points", describes the files and the checks on them.
 
 `.ci/run` installs what is missing, runs `make check` with an empty HOME and prints `signoff/pending` at the end.
 
@@ -48,7 +48,7 @@ The kit's DRC deck, run by `signoff`, is the sign-off for every rule. `frast rul
 | folder | contents |
 |---|---|
 | `frast/` | the package: kit facts, ngspice and xschem runners, the matching fit, the sizing of mirrors, translinear loops, references, drivers and trims, layout primitives, and the defuzzifier's own generators in `frast/defuzz/` |
-| `design/` | the fitted matching `matching.toml` (`frast fit`) and the sizing table `sizes.toml` (`frast size`), both generated and committed |
+| `design/` | the fitted matching `matching.toml` (`frast fit`), the sizing table `sizes.toml` (`frast size`) and the stored operating points in `states/` (`frast states`), all generated and committed |
 | `xschem/`, `cells/`, `benches/` | generated schematics and symbols, cell netlists (the LVS reference) and ngspice decks, committed |
 | `signoff/` | `defuzz.toml`, the locked limits and `pending` |
 | `tests/` | unit tests; `tests/cases/` holds our own inputs, `tests/faults/` the planted faults |
@@ -56,7 +56,7 @@ The kit's DRC deck, run by `signoff`, is the sign-off for every rule. `frast rul
 
 ## Figures
 
-The figures below come from one whole `signoff run signoff/defuzz.toml`, as `make check` runs it, on the extracted netlist of the scalers with parasitics. The run ends SIGNOFF OPEN, because the top is not built and neither the reference nor the multiplier-divider has a layout, and all of these stand in `signoff/pending`.
+The figures below come from one whole `signoff run signoff/defuzz.toml`, as `make check` runs it, on the extracted netlist of the scalers with parasitics. The run ends SIGNOFF OPEN, because the top is not built, neither the reference nor the multiplier-divider has a layout, and three log rows of the scalers fail, and all of these stand in `signoff/pending`.
 
 | figure | value | limit |
 |---|---|---|
@@ -79,28 +79,28 @@ The c1 reference, bias and trim, `cref`, is built at schematic level. The same k
 
 | figure | value | limit |
 |---|---|---|
-| cref_step_error, worst of tt, slow and fast | 0.015 steps | 0.1 steps |
+| cref_step_error, worst of tt, slow and fast | 0.0001 steps | 0.1 steps |
 | cref_copy_error, worst of tt, slow and fast | 0.058 % | 0.5 % |
-| cref_copy_error_mc, worst over 40 draws | 0.253 % | 0.5 % |
-| cref_trim_margin, least of tt, slow and fast | 1.123 % | at least 0 |
-| cref_startup, cref_release and cref_vce, worst of the three corners | 12.67 us, 4.91 us, 0.712 V | 20 us, at least 1 us, 1.2 V |
+| cref_copy_error_mc, worst over 40 draws | 0.252 % | 0.5 % |
+| cref_trim_margin, least of tt, slow and fast | 1.138 % | at least 0 |
+| cref_startup, cref_release and cref_vce, worst of the three corners | 12.67 us, 4.90 us, 0.712 V | 20 us, at least 1 us, 1.2 V |
 
 The multiplier-divider, `md`, is built at schematic level, and md_dc, md_step and md_ratio_step hold it, driven by cref, to its rows on the schematic netlists:
 
 | figure | value | limit |
 |---|---|---|
-| md_error_corners, worst of tt, slow and fast | 0.740 % | 1 % |
-| md_error_mc, worst over 40 draws | 0.819 % | 1 % |
-| md_error_out_low and md_error_out_high, worst of the three corners | 0.741 % and 0.738 % | 1 % |
+| md_error_corners, worst of tt, slow and fast | 0.738 % | 1 % |
+| md_error_mc, worst over 40 draws | 0.821 % | 1 % |
+| md_error_out_low and md_error_out_high, worst of the three corners | 0.738 % and 0.741 % | 1 % |
 | md_vce, worst of the three corners | 0.975 V | 1.2 V |
-| md_settle, worst of the three corners | 125 ns | 500 ns |
-| md_ratio_settle, worst of the three corners | 100 ns | 500 ns |
+| md_settle, worst of the three corners | 120 ns | 500 ns |
+| md_ratio_settle, worst of the three corners | 80 ns | 500 ns |
 | planted fault iy_iw_swapped | caught by md_error_corners | |
 
-md_error_mc took a second attempt, with larger trim cells in cref, and `doc/md.md` gives both.
+md_error_mc took a second attempt, with larger trim cells in cref, and the multiplier-divider's design note gives both. The log_*, state_* and op_match_* rows of cref and md read 0 or held in the same run, and stand in `signoff/pending` only because neither cell is laid out. Three log rows of the scalers fail, as the scalers' design note describes under "Run logs".
 
-`doc/scalers.md`, `doc/cref.md` and `doc/md.md` describe the three cells and their figures, and `doc/design_review.rst` lists the review findings and what covers each.
+The design notes of the scalers, the c1 reference and the multiplier-divider in `doc/` describe the three cells and their figures, and the design review of the defuzzifier lists the review findings and what covers each.
 
-`doc/sizing.md` is the sizing report that `frast size` writes beside the sizing table. It gives what the sizing chose for every block of the plan and every budget of the plan recomputed from the fitted matching. Its figures are predictions of the sizing, not signoff figures. In the report as committed, the error budget of md_error_mc and the area of the first floorplan do not close, and the report says by how much.
+The sizing report in `doc/` is what `frast size` writes beside the sizing table. It gives what the sizing chose for every block of the plan and every budget of the plan recomputed from the fitted matching. Its figures are predictions of the sizing, not signoff figures. In the report as committed, the error budget of md_error_mc and the area of the first floorplan do not close, and the report says by how much.
 
 On this machine, `.ci/run` on a clean clone of commit c6b3864, held to 2 cores with taskset and run with an empty HOME, took 30 min 15 s against CI's bound of 60 minutes. In that run the unit tests took 168 s, and the signoff run reported 1,368 s for spec and 209 s for faults. Most of that spec time went to the 43 runs of cref_dc, about 51 s each on one core, far over the plan's 3 s. Since then the 40 draws run the shorter bench cref_copy, and `doc/cref.md` gives the time of each cref bench.

@@ -49,14 +49,14 @@ The pwl of an ngspice B source carries its last slope on past its last point. A 
 An operating point of cref and md at full supply does not converge from scratch, and the first benches therefore powered the cells up from 0 V in every run, at a cost of about 34 s of md_dc's 53 s. The benches now start from operating points stored at the end of power-ups, as the plan's section "Verification cost" lays down.
 
 - `make` runs `frast states`. For each group of cells that a bench instantiates (cref; cref and md; the scalers, cref and md) it runs one power-up at tt, slow and fast at 27 C. VDD ramps from 0 V in 2 us at a reltol of 1e-5, the inputs follow from 5 us on, and from 14 us the trim walks through its 16 codes in a Gray cycle, one bit at a time, each code held 3 us.
-- `design/states/GROUP.nodeset` holds the voltage of every cell-level net at the end of each code's hold, 225 nets for cref, 247 for cref and md and 352 with the scalers. A net that moves by less than 0.1 mV over the codes is one value, and any other is a table on the code parameter `trim_code`. The conditions are told apart by vdd and by `state_temperature`, which each bench sets from `$temp` with `alterparam` before its first `reset`. A run whose conditions have no stored state stops with a message and gives no figure.
+- `design/states/GROUP.nodeset` holds the voltage of every cell-level net at the end of each code's hold, 225 nets for cref, 247 for cref and md and 352 with the scalers. A net that moves by less than 0.1 mV over the codes is one value, and any other is a table on the code parameter `trim_code`. The conditions are told apart by vdd and by `state_temperature`. A bench assumes 27 C, the temperature of every stored condition today, when ngspice reads it, and a run at another temperature sets `state_temperature` from `$temp` with `alterparam` and resets. A run whose conditions have no stored state stops with a message and gives no figure.
 - Each file carries a sha256 of the normalized netlists, power-up decks and ngspice settings that made it. `make` powers a group up again only when that digest changes, so a clean clone of an unchanged design runs no power-up. The files are generated views, and signoff compares them with the built ones.
-- A bench makes its operating point from the stored state, and its inputs move inside one DC sweep of an index source. A code change goes through `alterparam trim_code` and `reset`, and a new operating point from that code's state. The trim inputs are functions of `trim_code`, so no trim bit is ever swept through mid-rail. A step starts from the operating point, without uic.
+- A bench makes its operating point from the stored state, and its inputs move inside one DC sweep of an index source. A code change goes through `alterparam trim_code` and `reset`, and a new operating point from that code's state. Each reset reads the kit's model libraries again, 1.3 to 2 s of the run, so a bench is read at the first code that it needs. The trim inputs are functions of `trim_code`, so no trim bit is ever swept through mid-rail. A step starts from the operating point, without uic.
 - The post script `python3 -m frast.runlog` counts, in each run log, nodeset warnings, gmin stepping, source stepping, singular-matrix warnings and transient operating points, and prints each count as a figure that an own row (log_*) holds to 0. A log without the bench's last line "run complete" fails it.
 - Each bench keeps, over all of its analyses, the least share of VDD on bias ready, the highest voltage of cref's start-up kick and the highest gate voltage of md's power-up clamps, held by own rows (state_*) to at least 0.9 of VDD and at most 0.2 V.
 - md_startup and cref_startup keep the ramp from 0 V, and at its end compare Iout, Iy and every stored net with the operating point of the stored state in the same run, held by own rows (op_match_*) to 0.05 % and 1 mV, also in 3 fixed draws of md_startup. The ramp runs before a stored state is chosen, when every nodeset is 0 V. With the state of the run's conditions chosen first, ngspice also applied the nodesets to the uic transient, and cref_startup's settling time came out 10.85 us against 11.31 us at tt.
 
-A name in a states file that the netlist does not hold makes ngspice warn once and then stop with a syntax error when `reset` reads the line again, so that run gives no figure (`tests/test_cref.py`, on a copy of cref_copy). Every layout labels its nets with their schematic names, so the states apply after extraction. In the signoff run below, md_ratio_step ran on the extracted scalers with no nodeset warning.
+A name in a states file that the netlist does not hold makes ngspice warn, which the log rows count, and where the bench resets, ngspice then stops with a syntax error and the run gives no figure (`tests/test_cref.py`, on a copy of cref_copy). Every layout labels its nets with their schematic names, so the states apply after extraction. In the signoff run below, md_ratio_step ran on the extracted scalers with no nodeset warning.
 
 The DC benches run at a reltol of 1e-5, since at the default of 1e-3 Newton stopped up to 0.07 % of full scale short of the answer at 1e-4 and below, and at 1e-4 md_dc's error at slow came out 0.044 % of full scale high. The step benches run at 1e-3.
 
@@ -106,15 +106,17 @@ At tt the errors at the chosen codes differ by 0.0012 % of full scale, and the e
 
 ## Studies
 
-`make studies` (`frast study`) runs two decks outside signoff at tt, slow and fast, with the netlists of `build/cells`.
+`make studies` (`frast study`) runs two decks outside signoff at tt, slow and fast, with the netlists of `build/cells` and the stored states of `build/design/states`.
 
 - md_mean hangs a test pair from node B, 56 instances with their collectors at 1.6 V over 60 diode instances, so that it carries Iz = sqrt(Ix Iy), as in the published geometric-mean circuit (Design of an analog defuzzifier in CMOS technology, section 2.3). It holds Ix at 5, 10, 20, 50, 100 and 150 uA with Iw = 50 uA.
 - md_compliance holds OUT at 1.2, 1.0, 0.5, 1.5 and 2.0 V and at VDD - 0.8 V, at Ix = 10 and 50 uA with Iw = 10 uA and code 8, and gives the shift of Iout from its value at 1.2 V.
 
+The figures come from one `make studies` at commit eb4dbde.
+
 | study | tt | slow | fast |
 |---|---|---|---|
-| md_mean, worst Iz - sqrt(Ix Iy), % of sqrt(150 uA x 5 uA) | 0.023 | 0.059 | 0.022 |
-| md_compliance, worst shift of Iout from OUT at 1.2 V, % of 25 uA | 0.004 | 0.002 | 0.007 |
+| md_mean, worst Iz - sqrt(Ix Iy), % of sqrt(150 uA x 5 uA) | 0.022 | 0.058 | 0.022 |
+| md_compliance, worst shift of Iout from OUT at 1.2 V, % of 25 uA | 0.002 | 0.002 | 0.003 |
 
 The published circuit gives an error under 0.4 % of full scale for its geometric mean (the same paper, section 3). The loop of npn13G2 follows the geometric mean far closer, as the exponential law makes it exact, and the output mirror keeps Iout within 0.01 % of full scale over the whole compliance.
 

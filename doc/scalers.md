@@ -82,7 +82,7 @@ The stretch row misses in 4 of 40 draws. In the worst draw the largest error is 
 
 The post script of every bench counts gmin stepping, source stepping, singular-matrix warnings and transient operating points in the run log, and own rows hold each count to 0 (the multiplier-divider's design note, "Stored operating points"). On the extracted scalers two of those rows still fail, and they stand in `signoff/pending`:
 
-- scaler_dc at tt needs one dynamic gmin stepping at the first point of each of its five sweeps, each after a singular-matrix warning at `xdut.scaler4_num3_right_mirror1`. The 40 draws need none.
+- scaler_dc at tt needs one dynamic gmin stepping at the first point of each of its five sweeps, after singular-matrix warnings at `xdut.scaler4_num3_right_mirror1`, 4 or 5 of them as the order of the extracted nodes changed between two extractions of the same layout. The 40 draws need none.
 - scaler_release needs one gmin stepping at tt, slow and fast, in the operating point with the output cascodes held off, where the chains to NUM and DEN carry no current.
 
 In both, gmin stepping completed and the figures are those of a converged operating point. We tried three changes on the scaler_dc deck of the signoff run at tt, run once with ngspice outside signoff:
