@@ -103,4 +103,4 @@ The design notes of the scalers, the c1 reference and the multiplier-divider in 
 
 The sizing report in `doc/` is what `frast size` writes beside the sizing table. It gives what the sizing chose for every block of the plan and every budget of the plan recomputed from the fitted matching. Its figures are predictions of the sizing, not signoff figures. In the report as committed, the error budget of md_error_mc and the area of the first floorplan do not close, and the report says by how much.
 
-On this machine, `.ci/run` on a clean clone of commit c6b3864, held to 2 cores with taskset and run with an empty HOME, took 30 min 15 s against CI's bound of 60 minutes. In that run the unit tests took 168 s, and the signoff run reported 1,368 s for spec and 209 s for faults. Most of that spec time went to the 43 runs of cref_dc, about 51 s each on one core, far over the plan's 3 s. Since then the 40 draws run the shorter bench cref_copy, and `doc/cref.md` gives the time of each cref bench.
+On this machine, `.ci/run` on a clean clone of commit 39a6f43, held to 2 cores with taskset and run with an empty HOME, took 23 min 8 s, against CI's bound of 60 minutes and the plan's 30. In that run the unit tests took 126 s, and the signoff run reported 532 s for spec and 656 s for faults, of which the build of the fault iy_iw_swapped, with its six power-ups, took 407 s. The design notes of cref and md give the time of each bench against the plan's budget.

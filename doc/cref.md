@@ -76,3 +76,21 @@ cref_copy_error_mc took four attempts. Each line gives what the whole cell reach
 2. The nMOS sink and its diode as eight chains of eight 3/9 um segments without cascode, with four pMOS chains: 1 of 40 over, at 0.617 %. The diode's drain sat at about 1.1 V against 0.65 V at A.
 3. The same with the diode's cascode on the VCN stack: 1 of 40 over, at 0.515 %. Monte Carlo runs of the copy path alone then showed that the pMOS pair stays near 0.13 % sigma with 9 um segments whatever the number of chains, and falls to 0.07 % with four segments.
 4. The pMOS copies as four chains of four 6/9 um segments: the worst of 40 at 0.253 % with the power-up benches of that time, and 0.252 % in the table.
+
+## Cost
+
+The times come from the run folders of the signoff run of `.ci/run` on a clean clone of 39a6f43, held to 2 cores with taskset, where two runs go side by side on one core each.
+
+| bench | runs | time of one run | plan's budget |
+|---|---|---|---|
+| cref_dc | 3 | 19.4 to 21.6 s | 6 s |
+| cref_copy | 40 | 3.0 s mean, 4.5 s worst | 4 s |
+| cref_startup | 3 | 22.5 to 26.3 s | 40 s |
+
+cref_dc is over its budget because each of the 16 codes is its own operating point, and each code after the first needs a reset, which reads the kit's model libraries again. In an own run at tt with time stamps from the control script, a reset took about 1.3 s and an operating point 0.2 to 0.4 s. We tried three changes:
+
+1. The states file cut to the tt condition alone: 22.1 s against 24.4 s, so the length of the stored expressions is not the cause.
+2. ngspice's default sparse solver in place of KLU: 27.8 s against 24.4 s.
+3. The bench read at its first code and at the stored temperature, so that the first operating point needs no reset: 15 resets in place of 16, as in the table above.
+
+A code change without a reset is what the plan rules out (design review, V1), so cref_dc stays over its budget in `signoff/pending` (`todo:check:bench_speed`). cref_copy, read the same way, fits its budget in the mean of the draws and misses it in the worst one.

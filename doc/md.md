@@ -122,12 +122,18 @@ The published circuit gives an error under 0.4 % of full scale for its geometric
 
 ## Cost
 
-One run at tt on one core of this machine (taskset), with ngspice outside signoff and the schematic netlists:
+The times come from the run folders of the signoff run of `.ci/run` on a clean clone of 39a6f43, held to 2 cores with taskset, where two runs go side by side on one core each. A run's time is from the writing of its deck to the last line of its log.
 
-| bench | time of one run | plan's budget |
-|---|---|---|
-| md_dc | 46 s | 8 s |
-| md_step | 26 s, before it powered up; about 50 s since, in three runs side by side | 20 s |
-| md_ratio_step | 59 s | 20 s |
+| bench | runs | time of one run | plan's budget |
+|---|---|---|---|
+| md_dc | 43 | 8.1 to 13.9 s at the corners, 4.9 s mean and 7.2 s worst over the 40 draws | 6 s |
+| md_step | 3 | 6.6 to 8.1 s | 15 s |
+| md_ratio_step | 3 | 16.2 to 22.1 s | 15 s |
+| md_startup | 6 | 42.0 to 43.3 s at the corners, 38.2 s mean over the 3 draws | none; cref_startup has 40 s |
+| power-up of one group at one corner, in the build of the fault iy_iw_swapped | 6 | about 113 s | 100 s |
 
-All three are over the plan's budget ("Verification cost"), md_dc by a factor of about 6. md_dc simulates 8 us of power-up, 2 us of calibration points, the 4 us wait after the code change and 6 us of points, and md_ratio_step 14 us of power-up before 4 us of steps. We have not timed the parts apart. A signoff run spends about 40 core-minutes on the md benches (43 runs of md_dc, 3 each of md_step and md_ratio_step, and the fault iy_iw_swapped). The plan asks for benches within budget before the next block; the faster bench is still to come.
+- md_dc reads the kit's model libraries twice, once with the deck and once at the reset for the chosen code, at 1.3 to 2 s each, against about 2.7 s of analyses (own run at tt with time stamps from the control script). In an own run of six benches side by side on six cores it took 4.5 s at slow and 4.7 s at tt. The draws stayed within the budget in the CI run and the corners did not, and we have not found why the corner runs took longer.
+- md_ratio_step needs its largest time step of 5 ns to run through the turn-on of scaler 3's input unit (see "Stored operating points"). With 20 ns it stopped in one of two extractions at tt and at fast.
+- The power-ups of the fault's build, six in 407 s of build with the rest of `make views` (about 67 s in the builds of the other faults), simulate 62 us each, 48 us of them in the walk through the 16 codes.
+
+md_dc, md_ratio_step and the power-ups stay over the plan's budget, and `signoff/pending` holds them in `todo:check:bench_speed`. The whole `.ci/run` of that commit took 23 min 8 s, within the 30 minutes that the plan sets.
