@@ -125,8 +125,9 @@ First review
        normal operation hold Y, W and the collector of QO within 1.2 V.
      - The bias ready signal of cref holds VCP_OUT at VDD and keeps Iy off until VDD is above
        the driver stack and the core runs. cref_startup, cref_release and cref_vce cover it.
-       md has the clamps, three switches on the inverse of bias ready. In md_dc's 2 us ramp bias
-       ready rose at about 1.6 V and Vce reached 1.47 V, so the 10 us ramp of hbt_vce_startup
+       md has the clamps, three switches on the inverse of bias ready. In the 2 us ramp of the
+       first md_dc, which the power-ups of the stored states keep, bias ready rose at about
+       1.6 V and Vce reached 1.47 V, so the 10 us ramp of hbt_vce_startup
        still has to show them (``defuzz:spec:hbt_vce_startup*``, ``todo:cell:cref``). The
        scalers side of the hold is built (second review, case 3).
    * - 7
@@ -175,7 +176,10 @@ First review
      - medium
      - Grids ordered for warm starts, and one extracted run of each bench timed at the first full
        layout.
-     - Still to come with the first full layout. CI's own 60-minute bound holds meanwhile.
+     - The benches of cref and md start from stored operating points (review of the
+       verification method below), and the design notes of cref and md give the time of each
+       bench from the CI run of 39a6f43, which took 23 min 8 s on 2 cores. The timed run of
+       each extracted bench is still to come with the first full layout.
    * - 12
      - Extraction gives the wires of an npn13G2 no resistance, so the star ground and emitter
        paths of the loop are not in the extracted netlist.
