@@ -53,15 +53,20 @@ def osdi_files():
     return [tech_path("ngspice", "osdi", name) for name in OSDI_MODELS]
 
 
-def corner_lib_lines(process="tt", hbt="typ", res="typ", cap="typ", mismatch=False):
+def corner_lib_lines(process="tt", hbt="typ", res="typ", cap="typ", mismatch=False, full_path=True):
+    """.lib lines of the kit's corner files. cap=None leaves the capacitor models out, and without
+    full_path ngspice finds the files on the sourcepath of Frast's .spiceinit."""
     suffix = "_mismatch" if mismatch else ""
     chosen = {"mos": process, "hbt": hbt, "res": res, "cap": cap}
     lines = []
     for family, (file_name, sections) in CORNER_SECTIONS.items():
         value = chosen[family]
+        if value is None and family == "cap":
+            continue
         if value not in sections:
             raise FrastError(f"{family} corner '{value}' is not one of {sorted(sections)}")
-        lines.append(f".lib {models_dir() / file_name} {sections[value]}{suffix}")
+        path = models_dir() / file_name if full_path else file_name
+        lines.append(f".lib {path} {sections[value]}{suffix}")
     return lines
 
 

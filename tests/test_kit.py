@@ -66,6 +66,12 @@ class KitTest(unittest.TestCase):
         with self.assertRaisesRegex(FrastError, "DRC deck's rule table has no rule 'No_such_rule'"):
             kit.drc_rule("No_such_rule")
 
+    def test_corner_lines_by_name_without_capacitors(self):
+        lines = kit.corner_lib_lines(process="ss", hbt="wcs", res="bcs", cap=None, full_path=False)
+        self.assertEqual(lines, [".lib cornerMOShv.lib mos_ss", ".lib cornerHBT.lib hbt_wcs", ".lib cornerRES.lib res_bcs"])
+        with self.assertRaisesRegex(FrastError, "hbt corner 'slow'"):
+            kit.corner_lib_lines(hbt="slow", cap=None, full_path=False)
+
     def test_deck_rules_agree_with_the_rules_of_the_pcells(self):
         for name in ("LU_b", "M1_e", "M1_e_w", "Mn_e", "Mn_f_cr"):
             self.assertEqual(kit.drc_rule(name), float(kit.rules()[name]), name)

@@ -1,4 +1,4 @@
-from frast import FrastError, control, runlog, states, xschem
+from frast import FrastError, control, kit, runlog, states, xschem
 from frast.calibrate import MIDDLE_CODE
 from frast.defuzz import devices
 from frast.defuzz.devices import NMOS, PMOS, Group, mos, nmos_unit, npn, pmos_unit, resistor
@@ -228,7 +228,7 @@ HBT_NODES = (("a", None), ("c", None), ("vcn_q", "vcn_r"), ("vcn_r", None))
 # trapezoidal rule the copies ring after a code step. With reltol 1e-3 or 1e-4 the VDD ramp stopped on a
 # time step too small in the npn13G2 diodes of VCN at one corner or another, and the operating points of
 # the stored states need 1e-5 for the copy error.
-MODELS = [".lib cornerMOShv.lib mos_tt", ".lib cornerHBT.lib hbt_typ", ".lib cornerRES.lib res_typ"]
+MODELS = kit.corner_lib_lines(cap=None, full_path=False)
 OPTIONS = ".option klu method=gear reltol=1e-5"
 
 INSTANCE = "xdut VDD 0 T0 T1 T2 T3 IY IA VCP_IN VCP_OUT VCPO VCN IDYN IDYP IDWN IDWP READY cref"

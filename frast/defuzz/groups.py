@@ -95,15 +95,10 @@ def walk_sources(bits, codes):
 
 
 def corner_lines(limits, condition):
+    """The corner files by name alone, so that the digest does not depend on where the kit lies."""
     corner = spec.corner(limits, condition.name)
-    chosen = {"mos": corner["process"], "hbt": corner["hbt"], "res": corner["res"]}
-    lines = []
-    for family, value in chosen.items():
-        file_name, sections = kit.CORNER_SECTIONS[family]
-        if value not in sections:
-            raise FrastError(f"corner {condition.name}: {family} corner '{value}' is not one of {sorted(sections)}")
-        lines.append(f".lib {file_name} {sections[value]}")
-    return lines
+    return kit.corner_lib_lines(process=corner["process"], hbt=corner["hbt"], res=corner["res"], cap=None,
+                                full_path=False)
 
 
 def power_up_deck(group, sizes, limits, condition, nets):

@@ -1,4 +1,4 @@
-from frast import FrastError, calibrate, control, runlog, settle, states, trim, xschem
+from frast import FrastError, calibrate, control, kit, runlog, settle, states, trim, xschem
 from frast.defuzz import cref, devices
 from frast.defuzz.devices import NMOS, PMOS, Group, mos, npn, pmos_unit
 
@@ -106,7 +106,7 @@ RATIO_LARGEST_STEP_NS = 5
 # planted fault iy_iw_swapped, and signoff voids a run with an ngspice error. md_startup ran faster with
 # KLU, and md_ratio_step runs with KLU and its smaller largest step as above.
 
-MODELS = [".lib cornerMOShv.lib mos_tt", ".lib cornerHBT.lib hbt_typ", ".lib cornerRES.lib res_typ"]
+MODELS = kit.corner_lib_lines(cap=None, full_path=False)
 
 REFERENCE = "xref VDD 0 T0 T1 T2 T3 ry ra VCP_IN VCP_OUT VCPO VCN B YF E WF READY cref"
 DUT = "xdut VDD 0 NUM DEN Y B E YF WF OUT VCPO VCN READY md"
