@@ -44,6 +44,42 @@ def attribute_text(attributes):
     return " ".join(f"{key}={value}" for key, value in attributes.items())
 
 
+# VECTORS
+
+VECTOR_NAME = re.compile(r"^([A-Za-z_][\w]*)\[(\d+)(?::(\d+))?\]$")
+
+
+def vector_width(name):
+    """How many instances xschem makes of an instance name: QX[1:84] is 84, QX[7] and Q1 are one."""
+    if "[" not in name and "]" not in name:
+        return 1
+    match = VECTOR_NAME.match(name)
+    if not match:
+        raise FrastError(f"instance name {name} is neither plain nor a vector such as QX[1:84]")
+    first = int(match.group(2))
+    last = int(match.group(3)) if match.group(3) is not None else first
+    return abs(last - first) + 1
+
+
+def pin_label(name, pin, nets):
+    """The label of a pin of instance name: one net for every instance, or a bus of one net each, in the
+    order in which xschem writes the instances. xschem joins the bus to the instances by position."""
+    if isinstance(nets, str):
+        if "," in nets:
+            raise FrastError(f"{name}: pin {pin} names a bus '{nets}'; give its nets as a list")
+        return nets
+    width = vector_width(name)
+    if len(nets) != width:
+        raise FrastError(f"{name}: pin {pin} has a bus of {len(nets)} nets for {width} instances")
+    if any(not net or "," in net for net in nets):
+        raise FrastError(f"{name}: pin {pin} has an empty or composite net in its bus {list(nets)}")
+    return ",".join(nets)
+
+
+def label_nets(label):
+    return label.split(",")
+
+
 # WRITING
 
 class Schematic:
@@ -53,21 +89,34 @@ class Schematic:
         self.lines = []
         self.labels = 0
         self.ports = []
+        self.ordered = []
 
     def text(self, words, x, y, size=0.4):
         self.lines.append(f"T {{{words}}} {x:g} {y:g} 0 0 {size:g} {size:g} {{}}")
 
-    def instance(self, symbol, symbol_file, x, y, attributes):
-        """Place one instance; returns each pin's position in the schematic."""
-        self.lines.append(f"C {{{symbol}}} {x:g} {y:g} 0 0 {{{attribute_text(attributes)}}}")
-        return {pin: (x + pin_x, y + pin_y) for pin, (pin_x, pin_y) in symbol_pins(symbol_file).items()}
+    def instance(self, symbol, symbol_file, x, y, attributes, flip=0, order=None):
+        """Place one instance, mirrored left to right where flip is 1; returns each pin's position.
+        xschem netlists the instances in the order of the file, so an instance with an order key is
+        written after all others, by its key, wherever it is drawn."""
+        vector_width(attributes.get("name", ""))
+        line = f"C {{{symbol}}} {x:g} {y:g} 0 {flip} {{{attribute_text(attributes)}}}"
+        if order is None:
+            self.lines.append(line)
+        else:
+            self.ordered.append((order, line))
+        pins = {}
+        for pin, (pin_x, pin_y) in symbol_pins(symbol_file).items():
+            turned_x, turned_y = _turn(0, flip, pin_x, pin_y)
+            pins[pin] = (x + turned_x, y + turned_y)
+        return pins
 
-    def wire(self, *points):
-        """A wire through the points in turn, each leg horizontal or vertical."""
+    def wire(self, *points, bus=False):
+        """A wire through the points in turn, each leg horizontal or vertical; a bus is drawn thick."""
+        attributes = "bus=true" if bus else ""
         for (x1, y1), (x2, y2) in zip(points, points[1:]):
             if x1 != x2 and y1 != y2:
                 raise FrastError(f"wire from ({x1:g}, {y1:g}) to ({x2:g}, {y2:g}) is neither horizontal nor vertical")
-            self.lines.append(f"N {x1:g} {y1:g} {x2:g} {y2:g} {{}}")
+            self.lines.append(f"N {x1:g} {y1:g} {x2:g} {y2:g} {{{attributes}}}")
 
     def label(self, net, x, y, side="left", hidden=False):
         """A net label at a wire's end, its text on the given side. A hidden label only names the net in
@@ -84,39 +133,18 @@ class Schematic:
         self.ports.append(name)
         self.lines.append(f"C {{iopin.sym}} {x:g} {y:g} 0 0 {{name=p{len(self.ports)} lab={name}}}")
 
-    def row(self, symbol, symbol_file, x, y, pitch, attribute_rows, routes):
-        """Repeated instances side by side, pitch apart, never one instance with m=. Each pin named in routes
-        is led along the route's path to one bus wire that joins the whole row, and the bus carries one label
-        at its left end. Returns the pin positions of every instance."""
-        if not attribute_rows:
-            raise FrastError(f"a row of {symbol} needs at least one instance")
-        placed = [self.instance(symbol, symbol_file, x + index * pitch, y, attributes)
-                  for index, attributes in enumerate(attribute_rows)]
-        for pin, route in routes.items():
-            if pin not in placed[0]:
-                raise FrastError(f"a row of {symbol} routes pin {pin}, which the symbol does not have")
-            ends = []
-            for pins in placed:
-                points = [pins[pin]]
-                for step_x, step_y in route.path:
-                    points.append((points[-1][0] + step_x, points[-1][1] + step_y))
-                self.wire(*points)
-                ends.append(points[-1])
-            if len({end_y for _, end_y in ends}) != 1:
-                raise FrastError(f"the path of pin {pin} must end on one horizontal bus")
-            if len(ends) > 1:
-                self.wire(ends[0], ends[-1])
-            self.label(route.net, *ends[0], side="left")
-        return placed
-
-    def group(self, title, x, top, parts, outside):
+    def group(self, title, x, top, parts, outside, orders=None):
         """One row of parts, each (symbol, symbol file, attributes, pin to net), joined by wires, under a
         title at top. Returns the lowest y that the group takes.
 
         Every pin leads straight up or down to a track of its net, a pin on the symbol's middle line
         after a short step to the right (clear of the symbol's texts), a gate or base pin down.
         A net with pins on both sides joins its two tracks at the left of the row. Every net carries one
-        label at the left end of its track, visible only for a net in outside."""
+        label at the left end of its track, visible only for a net in outside. orders, if given, are the
+        parts' netlist order keys."""
+        parts = [(symbol, symbol_file, attributes,
+                  {pin: pin_label(attributes.get("name", symbol), pin, net) for pin, net in nets.items()})
+                 for symbol, symbol_file, attributes, nets in parts]
         upper = set()
         for symbol, symbol_file, _, nets in parts:
             for pin, (_, pin_y) in symbol_pins(symbol_file).items():
@@ -129,8 +157,9 @@ class Schematic:
             places.append((x_at + pitch / 2, symbol, symbol_file, attributes, nets))
             x_at += pitch
         stubs = {}
-        for place_x, symbol, symbol_file, attributes, nets in places:
-            pins = self.instance(symbol, symbol_file, place_x, y, attributes)
+        for index, (place_x, symbol, symbol_file, attributes, nets) in enumerate(places):
+            pins = self.instance(symbol, symbol_file, place_x, y, attributes,
+                                 order=None if orders is None else orders[index])
             _, jog = GROUP_PITCH.get(Path(symbol).name, GROUP_PITCH_DEFAULT)
             for pin, (pin_x, pin_y) in pins.items():
                 if pin not in nets:
@@ -157,25 +186,31 @@ class Schematic:
         both = [net for net in stubs if (net, "up") in track_y and (net, "down") in track_y]
         joint_x = {net: x - GROUP_JOINT_PITCH * (index + 1) for index, net in enumerate(both)}
         for net, ends in stubs.items():
+            members = label_nets(net)
+            bus = len(members) > 1
             lefts = {}
             for side, start in ends:
                 level = track_y[(net, side)]
                 corner_x = start[-1][0]
-                self.wire(*start, (corner_x, level))
+                self.wire(*start, (corner_x, level), bus=bus)
                 lefts.setdefault(side, []).append(corner_x)
             for side, xs in lefts.items():
                 level = track_y[(net, side)]
                 left = joint_x.get(net, min(xs))
                 if max(xs) > left:
-                    self.wire((left, level), (max(xs), level))
+                    self.wire((left, level), (max(xs), level), bus=bus)
             if net in joint_x:
-                self.wire((joint_x[net], track_y[(net, "up")]), (joint_x[net], track_y[(net, "down")]))
+                self.wire((joint_x[net], track_y[(net, "up")]), (joint_x[net], track_y[(net, "down")]), bus=bus)
             side = "down" if (net, "down") in track_y else "up"
             left = joint_x.get(net, min(lefts[side]))
-            self.label(net, left, track_y[(net, side)], hidden=net not in outside)
+            self.label(net, left, track_y[(net, side)], hidden=not any(member in outside for member in members))
+        uses = {}
         for net, ends in stubs.items():
-            if net not in outside and len(ends) < 2:
-                raise FrastError(f"net {net} has one pin in the group '{title}' and does not leave it")
+            for member in label_nets(net):
+                uses[member] = uses.get(member, 0) + len(ends)
+        for member, count in uses.items():
+            if member not in outside and count < 2:
+                raise FrastError(f"net {member} has one pin in the group '{title}' and does not leave it")
         self.text(title, x - GROUP_JOINT_PITCH * (len(both) + 1), top)
         below = GROUP_TRACK_START + GROUP_TRACK_PITCH * max(len(sides["down"]) - 1, 0)
         return y + below + GROUP_LABEL_ROOM
@@ -183,16 +218,9 @@ class Schematic:
     def write(self, path):
         path = Path(path)
         path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(HEADER + "\n".join(self.lines) + "\n")
+        ordered = [line for _, line in sorted(self.ordered, key=lambda item: item[0])]
+        path.write_text(HEADER + "\n".join(self.lines + ordered) + "\n")
         return path
-
-
-@dataclass(frozen=True)
-class Route:
-    """Where a row's pin goes: the net of its bus and the path from the pin to the bus, as (dx, dy) legs."""
-
-    net: str
-    path: tuple
 
 
 def write_symbol(path, ports, left, title):

@@ -4,28 +4,12 @@ import unittest
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from frast import FrastError, ngspice, runlog, xschem
+from frast import FrastError, netlist, ngspice, runlog, xschem
 from frast.defuzz import cref, sizing
 from frast.defuzz.studies import CORNERS, at_corner, prepare
 
 ROOT = Path(__file__).resolve().parents[1]
 CODE_LINE = re.compile(r"^code (\d+) source (\S+) A sink (\S+) A$")
-MODELS = ("sg13_hv_pmos", "sg13_hv_nmos", "npn13G2", "rppd")
-
-
-def devices_and_joins(lines):
-    """Devices with their models and parameters, and the sets of device pins that each net joins."""
-    devices, nets = {}, {}
-    for line in lines:
-        words = line.split()
-        if not words or not words[0].upper().startswith("X"):
-            continue
-        model = next(index for index, word in enumerate(words) if word in MODELS)
-        parameters = tuple(sorted(word for word in words[model + 1:] if word.split("=")[0] not in ("m", "ng")))
-        devices[words[0]] = (words[model], parameters)
-        for pin, net in enumerate(words[1:model]):
-            nets.setdefault(net, set()).add((words[0], pin))
-    return devices, {frozenset(members) for members in nets.values()}
 
 
 def run_bench(deck, corner, folder):
@@ -42,10 +26,9 @@ class CrefViewsTest(unittest.TestCase):
         self.sizes = sizing.read_sizes(ROOT / "design" / "sizes.toml")
 
     def test_netlist_of_the_schematic_equals_the_device_list(self):
-        drawn = devices_and_joins((ROOT / "cells" / "cref.spice").read_text().splitlines())
-        listed = devices_and_joins(cref.spice_subcircuit(self.sizes))
-        self.assertEqual(drawn[0], listed[0])
-        self.assertEqual(drawn[1], listed[1])
+        drawn = netlist.read_file(ROOT / "cells" / "cref.spice")
+        listed = netlist.read_circuit("\n".join(cref.spice_subcircuit(self.sizes)), "cref device list")
+        self.assertEqual(netlist.differences(listed, drawn), [])
 
     def test_schematic_has_no_overlap(self):
         self.assertEqual(xschem.overlaps(ROOT / "xschem" / "cref.sch"), [])
@@ -53,8 +36,8 @@ class CrefViewsTest(unittest.TestCase):
     def test_reference_holds_base_and_centre_cells(self):
         trim = self.sizes["trim"]
         names = [device.name for group in cref.groups(self.sizes) for device in group.devices]
-        whole = [name for name in names if re.fullmatch(r"MDR_\d+_unit", name)]
-        half = [name for name in names if re.fullmatch(r"MDH_\d+_unit", name)]
+        whole = [name for name in names if re.fullmatch(r"MDR_unit\[\d+\]", name)]
+        half = [name for name in names if re.fullmatch(r"MDH_unit\[\d+\]", name)]
         self.assertEqual(len(whole) + 0.5 * len(half), trim["base_units"] + (2 ** trim["bits"] - 1) / 2)
 
     def test_sizing_table_without_cref_fails(self):

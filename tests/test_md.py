@@ -1,12 +1,12 @@
+import re
 import tempfile
 import unittest
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from frast import FrastError, kit, ngspice, xschem
+from frast import FrastError, kit, netlist, ngspice, xschem
 from frast.defuzz import md, sizing
 from frast.defuzz.studies import CORNERS, at_corner, prepare
-from tests.test_cref import devices_and_joins
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -26,21 +26,29 @@ class MdViewsTest(unittest.TestCase):
         self.sizes = sizing.read_sizes(ROOT / "design" / "sizes.toml")
 
     def test_netlist_of_the_schematic_equals_the_device_list(self):
-        drawn = devices_and_joins((ROOT / "cells" / "md.spice").read_text().splitlines())
-        listed = devices_and_joins(md.spice_subcircuit(self.sizes))
-        self.assertEqual(drawn[0], listed[0])
-        self.assertEqual(drawn[1], listed[1])
+        drawn = netlist.read_file(ROOT / "cells" / "md.spice")
+        listed = netlist.read_circuit("\n".join(md.spice_subcircuit(self.sizes)), "md device list")
+        self.assertEqual(netlist.differences(listed, drawn), [])
 
     def test_schematic_has_no_overlap(self):
         self.assertEqual(xschem.overlaps(ROOT / "xschem" / "md.sch"), [])
 
-    def test_every_position_is_its_count_of_separate_instances(self):
+    def test_schematic_fits_its_page(self):
+        extent = xschem.drawing_extent(xschem.read_schematic(ROOT / "xschem" / "md.sch"))
+        self.assertLessEqual(extent.x2 - extent.x1 + 2 * xschem.SVG_MARGIN, 3000)
+        self.assertLessEqual(extent.y2 - extent.y1 + 2 * xschem.SVG_MARGIN, 2000)
+
+    def test_every_position_is_one_vector_of_its_count(self):
         loop = self.sizes["hbt_loop"]
-        names = [device.name for group in md.groups(self.sizes) for device in group.devices]
+        placements = xschem.read_schematic(ROOT / "xschem" / "md.sch").instances
+        names = [placement.attributes.get("name", "") for placement in placements]
+        lines = [line.split()[0] for line in (ROOT / "cells" / "md.spice").read_text().splitlines()]
         for position in ("qx", "qy", "qw", "qo"):
             with self.subTest(position=position):
-                found = [name for name in names if name.startswith(position.upper()) and name[2:].isdigit()]
-                self.assertEqual(len(found), loop[position])
+                stem = position.upper()
+                self.assertIn(f"{stem}[1:{loop[position]}]", names)
+                found = [word for word in lines if word.startswith(f"X{stem}[")]
+                self.assertEqual(found, [f"X{stem}[{index}]" for index in range(1, loop[position] + 1)])
         self.assertTrue(all(device.parameters.get("Nx") == loop["nx"] for group in md.groups(self.sizes)
                             for device in group.devices if device.model == "npn13G2"))
 
@@ -74,9 +82,10 @@ class LoopLawTest(unittest.TestCase):
 def node_a_deck(sizes, corner):
     """md_dc at a corner, with the emitter currents of QY saved and the net current into node A, less Ix,
     printed in % of Iy at the last point of the sweep at the chosen code. Device currents need the
-    schematic's device names."""
+    schematic's device names, and ngspice reads no device vector whose name holds brackets, so the test's
+    copy of the netlist names QY's instances XQY_1 and so on."""
     count = sizes["hbt_loop"]["qy"]
-    emitters = [f"@q.xdut.xqy{index}.qnpn13g2[ie]" for index in range(1, count + 1)]
+    emitters = [f"@q.xdut.xqy_{index}.qnpn13g2[ie]" for index in range(1, count + 1)]
     text = at_corner(md.bench_dc(sizes), ("cref", "md"), corner)
     saves = [".save all"] + [".save " + " ".join(emitters[first:first + 8]) for first in range(0, count, 8)]
     text = text.replace("\n.control\n", "\n" + "\n".join(saves) + "\n.control\n", 1)
@@ -96,6 +105,8 @@ class NodeATest(unittest.TestCase):
         def run(corner):
             with tempfile.TemporaryDirectory() as folder:
                 run_folder = prepare(Path(folder) / "work", ROOT / "cells", ("cref", "md"), ROOT / "design" / "states")
+                cell = run_folder.parent / "cells" / "md.spice"
+                cell.write_text(re.sub(r"^XQY\[(\d+)\]", r"XQY_\1", cell.read_text(), flags=re.MULTILINE))
                 return corner, ngspice.run(node_a_deck(sizes, corner), run_folder, "node_a",
                                            expect=["node_a_pct", "error_pct"])
 

@@ -99,13 +99,14 @@ class LayoutLabelTest(unittest.TestCase):
     def test_unit_has_its_inner_names_in_chain_order(self):
         scaler, unit = 3, "num2"
         found = labels(self.gds)
-        devices = device_nets(ROOT / "cells" / "scalers.spice")
+        # Each inner net is the drain of one mirror segment whose source is the segment before it.
+        drains = {nets[0]: nets[2] for nets in device_nets(ROOT / "cells" / "scalers.spice").values()}
         places = []
         for side in scalers.SIDES:
             names = scalers.chain_nets(self.sizes, scaler, unit, side)
             self.assertEqual(names, [f"scaler3_num2_{side}_mirror1", f"scaler3_num2_{side}_mirror2"])
-            for segment, name in enumerate(names, start=1):
-                self.assertEqual(devices[f"XM{scaler}_{unit}_{side}_mirror{segment}"][0], name)
+            for source, name in zip(["VDD"] + names, names):
+                self.assertEqual(drains[name], source)
                 self.assertEqual(len(found[name]), 1)
                 places.append(found[name][0])
 

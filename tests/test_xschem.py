@@ -6,7 +6,7 @@ import tempfile
 import unittest
 from pathlib import Path
 
-from frast import FrastError, kit, xschem
+from frast import FrastError, kit, netlist, xschem
 from frast.defuzz import scalers, sizing
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -36,22 +36,6 @@ def xschem_instance_boxes(schematic, indices):
     if len(found) != len(indices):
         raise AssertionError(f"xschem gave {len(found)} boxes for {len(indices)} instances")
     return [xschem.Box(*values) for values in found]
-
-
-def device_nets(netlist):
-    """Devices with their parameters, the sets of device pins joined by each net, and each port's set."""
-    devices, nets, ports = {}, {}, []
-    for line in Path(netlist).read_text().splitlines():
-        words = line.split()
-        if words and words[0].lower() == ".subckt":
-            ports = words[2:]
-        elif words and words[0].upper().startswith("X"):
-            model = next(index for index, word in enumerate(words) if word.startswith("sg13") or word == "npn13G2")
-            devices[words[0]] = (words[model], tuple(words[model + 1:]))
-            for pin, net in enumerate(words[1:model]):
-                nets.setdefault(net, set()).add((words[0], pin))
-    joins = {frozenset(members) for members in nets.values()}
-    return devices, joins, {port: frozenset(nets.get(port, ())) for port in ports}
 
 
 class OverlapTest(unittest.TestCase):
@@ -108,8 +92,10 @@ class OverlapTest(unittest.TestCase):
         path = ROOT / "xschem" / "scalers.sch"
         drawing = xschem.read_schematic(path)
         chosen = {}
+        # A hidden text is not drawn, though xschem's box still holds it.
         for index, placement in enumerate(drawing.instances):
-            chosen.setdefault(placement.symbol, index)
+            if placement.attributes.get("hide_texts") != "true":
+                chosen.setdefault(placement.symbol, index)
         indices = sorted(chosen.values())
         self.assertEqual(len(indices), 3)
         theirs = xschem_instance_boxes(path, indices)
@@ -164,47 +150,63 @@ class DrawingTest(unittest.TestCase):
         sizes = sizing.read_sizes(ROOT / "design" / "sizes.toml")
         out = Path(self.folder.name)
         scalers.write_views(sizes, out / "scalers.sch", out / "scalers.sym", out / "scalers.spice")
-        new = device_nets(out / "scalers.spice")
-        old = device_nets(CASES / "scalers_labels_only.spice")
-        self.assertEqual(new[0], old[0])
-        self.assertEqual(new[1], old[1])
-        self.assertEqual(new[2], old[2])
-        labels = [placement for placement in xschem.read_schematic(out / "scalers.sch").instances
-                  if placement.symbol == "lab_pin.sym"]
+        found = netlist.differences(netlist.read_file(CASES / "scalers_labels_only.spice"),
+                                    netlist.read_file(out / "scalers.spice"))
+        self.assertEqual(found, [])
+        placements = xschem.read_schematic(out / "scalers.sch").instances
+        labels = [placement for placement in placements if placement.symbol == "lab_pin.sym"]
         visible = [label for label in labels if label.attributes.get("hide_texts") != "true"]
-        # Per scaler, a label for VDD and H, and two for each output unit: its cascode gate and its output.
-        # The input unit's cascode gate takes one more. Each chain's inner nets carry hidden labels.
-        units = sum(ratio + 1 for ratio in sizes["scalers"]["ratios"])
-        self.assertEqual(len(visible), 5 * 3 + 2 * units)
-        inner = 2 * sizes["scaler_unit"]["mirror_segments"] * (units + 5)
-        self.assertEqual(len(labels) - len(visible), inner)
+        # Per scaler, a label for VDD and H, and two for each role drawn: its cascode gate and its
+        # output, the input unit's output being the H line. Each role's joints carry hidden bus labels.
+        roles = 3
+        self.assertEqual(len(visible), 5 * (2 + 2 * roles - 1))
+        self.assertEqual(len(labels) - len(visible), 5 * roles * sizes["scaler_unit"]["mirror_segments"])
+        devices = [placement for placement in placements if placement.symbol.endswith("sg13_hv_pmos.sym")]
+        self.assertEqual(len(devices), 5 * roles * (sizes["scaler_unit"]["mirror_segments"] + 1))
 
-    def test_row_of_parallel_devices_on_buses(self):
+    def test_vector_instance_is_its_count_of_separate_instances(self):
+        symbol_file = xschem.kit_symbol_folder() / "npn13G2.sym"
+        parts = [("sg13g2_pr/npn13G2.sym", symbol_file,
+                  {"name": "QX[1:4]", "model": "npn13G2", "spiceprefix": "X", "Nx": 1},
+                  {"C": ("c1", "c2", "c3", "c4"), "B": "B", "E": "VSS", "S": "VSS"})]
+        drawing = xschem.Schematic()
+        for number, port in enumerate(("c1", "c2", "c3", "c4", "B", "VSS")):
+            drawing.port(port, -400, 40 * number)
+        drawing.group("a vector", 0, 0, parts, {"c1", "c2", "c3", "c4", "B", "VSS"})
+        path = drawing.write(Path(self.folder.name) / "vector.sch")
+        self.assertEqual(xschem.overlaps(path), [])
+        written = xschem.netlist(path, Path(self.folder.name) / "vector.spice", "vector test")
+        lines = [line.split() for line in written.read_text().splitlines() if line.startswith("XQX")]
+        self.assertEqual([words[:5] for words in lines],
+                         [[f"XQX[{index}]", f"c{index}", "B", "VSS", "VSS"] for index in range(1, 5)])
+        self.assertFalse(any(word.startswith("m=") for words in lines for word in words))
+
+    def test_vector_with_unequal_bus_fails(self):
+        symbol_file = xschem.kit_symbol_folder() / "npn13G2.sym"
+        part = ("sg13g2_pr/npn13G2.sym", symbol_file, {"name": "QX[1:4]", "model": "npn13G2"},
+                {"C": ("c1", "c2", "c3"), "B": "B", "E": "VSS", "S": "VSS"})
+        with self.assertRaisesRegex(FrastError, r"QX\[1:4\]: pin C has a bus of 3 nets for 4 instances"):
+            xschem.Schematic().group("a vector", 0, 0, [part], {"c1", "c2", "c3", "B", "VSS"})
+
+    def test_garbled_vector_name_fails(self):
+        symbol_file = xschem.kit_symbol_folder() / "npn13G2.sym"
+        with self.assertRaisesRegex(FrastError, "neither plain nor a vector"):
+            xschem.Schematic().instance("sg13g2_pr/npn13G2.sym", symbol_file, 0, 0, {"name": "QX[1:"})
+
+    def test_vector_widths(self):
+        self.assertEqual(xschem.vector_width("QX[1:84]"), 84)
+        self.assertEqual(xschem.vector_width("QX[84:1]"), 84)
+        self.assertEqual(xschem.vector_width("QX[7]"), 1)
+        self.assertEqual(xschem.vector_width("Q1"), 1)
+
+    def test_instances_keep_their_order_keys(self):
         symbol_file = xschem.kit_symbol_folder() / "npn13G2.sym"
         drawing = xschem.Schematic()
-        for number, port in enumerate(("C", "B", "E", "SUB")):
-            drawing.port(port, -300, 40 * number)
-        routes = {"C": xschem.Route("C", ((0, -30),)),
-                  "B": xschem.Route("B", ((0, 50),)),
-                  "E": xschem.Route("E", ((0, 40),)),
-                  "S": xschem.Route("SUB", ((40, 0), (0, 100)))}
-        count = 6
-        rows = [{"name": f"Q{index + 1}", "model": "npn13G2", "spiceprefix": "X", "Nx": 1} for index in range(count)]
-        drawing.row("sg13g2_pr/npn13G2.sym", symbol_file, 0, 0, 160, rows, routes)
-        path = drawing.write(Path(self.folder.name) / "position.sch")
-        self.assertEqual(xschem.overlaps(path), [])
-        netlist = xschem.netlist(path, Path(self.folder.name) / "position.spice", "row test")
-        lines = [line.split() for line in netlist.read_text().splitlines() if line.startswith("XQ")]
-        self.assertEqual(len(lines), count)
-        for words in lines:
-            self.assertEqual(words[1:5], ["C", "B", "E", "SUB"])
-            self.assertFalse(any(word.startswith("m=") for word in words))
-
-    def test_row_route_on_unknown_pin_fails(self):
-        symbol_file = xschem.kit_symbol_folder() / "npn13G2.sym"
-        with self.assertRaisesRegex(FrastError, "routes pin X"):
-            xschem.Schematic().row("sg13g2_pr/npn13G2.sym", symbol_file, 0, 0, 160, [{"name": "Q1"}],
-                                   {"X": xschem.Route("N", ((0, 40),))})
+        for name, order in (("Q2", 2), ("Q1", 1), ("Q3", 3)):
+            drawing.instance("sg13g2_pr/npn13G2.sym", symbol_file, 100 * order, 0, {"name": name}, order=order)
+        path = drawing.write(Path(self.folder.name) / "order.sch")
+        names = [placement.attributes["name"] for placement in xschem.read_schematic(path).instances]
+        self.assertEqual(names, ["Q1", "Q2", "Q3"])
 
     def test_group_joins_pins_by_tracks(self):
         symbol_file = xschem.kit_symbol_folder() / "sg13_hv_nmos.sym"

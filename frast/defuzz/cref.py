@@ -15,9 +15,9 @@ def dac_cells(name, count, drain, gate, cascode_gate, cell, half=False):
     cascode_width = cell["cascode_width_um"] * (0.5 if half else 1)
     cells = []
     for index in range(1, count + 1):
-        cells.append(mos(f"M{name}_{index}_unit", NMOS, middle, gate, "VSS", cell["unit_width_um"], length))
+        cells.append(mos(f"M{name}_unit[{index}]", NMOS, middle, gate, "VSS", cell["unit_width_um"], length))
     for index in range(1, count + 1):
-        cells.append(mos(f"M{name}_{index}_cascode", NMOS, drain, cascode_gate, middle, cascode_width,
+        cells.append(mos(f"M{name}_cascode[{index}]", NMOS, drain, cascode_gate, middle, cascode_width,
                          cell["cascode_length_um"]))
     return cells
 
@@ -45,8 +45,8 @@ def groups(sizes):
     found = []
 
     # CORE
-    core = [npn(f"QA{index}", "a", "a", "VSS", reference["qa_nx"]) for index in range(1, reference["qa_instances"] + 1)]
-    core += [npn(f"QB{index}", "c", "c", "VSS", reference["qb_nx"]) for index in range(1, reference["qb_instances"] + 1)]
+    core = [npn(f"QA[{index}]", "a", "a", "VSS", reference["qa_nx"]) for index in range(1, reference["qa_instances"] + 1)]
+    core += [npn(f"QB[{index}]", "c", "c", "VSS", reference["qb_nx"]) for index in range(1, reference["qb_instances"] + 1)]
     r1 = (reference["r1_width_um"], reference["r1_leg_length_um"], reference["r1_legs"] - 1)
     r2 = (reference["r2_width_um"], reference["r2_leg_length_um"], reference["r2_legs"] - 1)
     core += [resistor("R1A", "a", "VSS", *r1), resistor("R1B", "b", "VSS", *r1), resistor("R2", "b", "c", *r2)]
@@ -63,10 +63,10 @@ def groups(sizes):
     pair, load = reference["pair_instances"], reference["load_instances"]
     amplifier = []
     for index in range(1, pair + 1):
-        amplifier.append(mos(f"MPA{index}", PMOS, "amp_d", "a", "tail", reference["pair_width_um"],
+        amplifier.append(mos(f"MPA[{index}]", PMOS, "amp_d", "a", "tail", reference["pair_width_um"],
                              reference["pair_length_um"]))
     for index in range(1, pair + 1):
-        amplifier.append(mos(f"MPB{index}", PMOS, "amp_o", "b", "tail", reference["pair_width_um"],
+        amplifier.append(mos(f"MPB[{index}]", PMOS, "amp_o", "b", "tail", reference["pair_width_um"],
                              reference["pair_length_um"]))
     for index in range(1, load + 1):
         amplifier.append(mos(f"MLD{index}", NMOS, "amp_d", "amp_d", "VSS", reference["load_width_um"],
@@ -74,9 +74,9 @@ def groups(sizes):
         amplifier.append(mos(f"MLO{index}", NMOS, "amp_o", "amp_d", "VSS", reference["load_width_um"],
                              reference["load_length_um"]))
     for index in range(1, 2 * load + 1):
-        amplifier.append(mos(f"MCTL{index}", NMOS, "pg", "amp_o", "VSS", reference["load_width_um"],
+        amplifier.append(mos(f"MCTL[{index}]", NMOS, "pg", "amp_o", "VSS", reference["load_width_um"],
                              reference["load_length_um"]))
-    amplifier += [mos(f"MCA{index}", NMOS, "VSS", "amp_o", "VSS", table["amplifier_capacitor_width_um"],
+    amplifier += [mos(f"MCA[{index}]", NMOS, "VSS", "amp_o", "VSS", table["amplifier_capacitor_width_um"],
                       table["amplifier_capacitor_length_um"]) for index in range(1, table["amplifier_capacitors"] + 1)]
     found.append(Group("amplifier: pMOS pair on A and B, nMOS load, control of the master", amplifier))
 
@@ -86,7 +86,7 @@ def groups(sizes):
     kick = (table["startup_kick_width_um"], table["startup_kick_length_um"])
     # The pull-up is a long series stack, far weaker than the bias line's pull-down at a tenth of its current.
     pulls = table["startup_pull_units"]
-    start = [mos(f"MSU_PULL{index}", PMOS, "su" if index == pulls else f"su_{index}", "VSS",
+    start = [mos(f"MSU_PULL[{index}]", PMOS, "su" if index == pulls else f"su_{index}", "VSS",
                  "VDD" if index == 1 else f"su_{index - 1}", table["startup_pull_width_um"],
                  table["startup_pull_length_um"]) for index in range(1, pulls + 1)]
     start += [mos("MSU_KICK", NMOS, "pg", "su", "VSS", *kick),
@@ -94,7 +94,7 @@ def groups(sizes):
              mos("MSU_READY", NMOS, "ready_d", "su", "VSS", *kick)]
     # The core also rests where both diodes are off and R1A and R1B carry a small equal current, so the
     # kick holds until node A reaches about a Vbe, not until some current flows.
-    start += [mos(f"MSU_SENSE{index}", NMOS, "su", "a", "VSS", table["startup_sense_width_um"],
+    start += [mos(f"MSU_SENSE[{index}]", NMOS, "su", "a", "VSS", table["startup_sense_width_um"],
                   table["startup_sense_length_um"]) for index in range(1, table["startup_sense_units"] + 1)]
     found.append(Group("start-up: kicks the master until the bias line carries current", start))
 
@@ -117,7 +117,7 @@ def groups(sizes):
               mos("MVOS", NMOS, "VCP_OUT", "nbg", "VSS", bias["width_um"] * scale, bias["length_um"]),
               mos("MVOH", PMOS, "VCP_OUT", "READY", "VDD", table["hold_switch_width_um"],
                   table["hold_switch_length_um"])]
-    lines += [mos(f"MVOC{index}", PMOS, "VDD", "VCP_OUT", "VDD", table["release_capacitor_width_um"],
+    lines += [mos(f"MVOC[{index}]", PMOS, "VDD", "VCP_OUT", "VDD", table["release_capacitor_width_um"],
                   table["release_capacitor_length_um"]) for index in range(1, table["release_capacitors"] + 1)]
     found.append(Group("scaler cascode bias: VCP_IN always, VCP_OUT held at VDD until ready", lines))
 
@@ -133,9 +133,9 @@ def groups(sizes):
     # FOLLOWER CURRENTS
     follower = pmos_unit("PDY", "IDYP", "pg", "VCP_IN", core_unit, width_scale=table["follower_pmos_scale"])
     follower += pmos_unit("PDW", "IDWP", "pg", "VCP_IN", core_unit, width_scale=table["follower_pmos_scale"])
-    follower += [mos(f"MDY{index}", NMOS, "IDYN", "nbg", "VSS", bias["width_um"], bias["length_um"])
+    follower += [mos(f"MDY[{index}]", NMOS, "IDYN", "nbg", "VSS", bias["width_um"], bias["length_um"])
                  for index in range(1, table["dy_units"] + 1)]
-    follower += [mos(f"MDW{index}", NMOS, "IDWN", "nbg", "VSS", bias["width_um"], bias["length_um"])
+    follower += [mos(f"MDW[{index}]", NMOS, "IDWN", "nbg", "VSS", bias["width_um"], bias["length_um"])
                  for index in range(1, table["dw_units"] + 1)]
     found.append(Group("follower currents of DY and DW", follower))
 
@@ -185,7 +185,7 @@ def groups(sizes):
     # strong inversion, where its Vt spread weighs least. Its diode gets a cascode instead, biased from the
     # two HBT diodes of the VCN stack, which holds the diode's drain near a Vbe, as node A is.
     copies += nmos_unit("NA", "na_c", "na", sink_unit)
-    copies += [mos(f"MNC{index}", NMOS, "na", "vcn_q", "na_c", table["sink_cascode_width_um"],
+    copies += [mos(f"MNC[{index}]", NMOS, "na", "vcn_q", "na_c", table["sink_cascode_width_um"],
                    table["sink_cascode_length_um"]) for index in range(1, table["sink_cascodes"] + 1)]
     copies += nmos_unit("NS", "IA", "na", sink_unit)
     found.append(Group("trimmed Iy: source into Y and sink at A from the one sum", copies))
@@ -198,8 +198,80 @@ def spice_subcircuit(sizes, name="cref"):
 
 # SCHEMATIC
 
+# Pieces of the sheet by column: a group of runs by base name, a row of one-chain units on pg, or banks
+# of units' chains.
+def sheet_columns(bits):
+    trim_bits = tuple(("group", f"trim bit T{bit}: {2 ** bit} cells, steered to sdac or to VDD",
+                       (f"MDT{bit}_unit", f"MDT{bit}_cascode", f"MTS{bit}", f"MTD{bit}", f"MTI{bit}P", f"MTI{bit}N"))
+                      for bit in range(bits))
+    return (
+        (0, (("group", "core: Vbe/R1 + dVbe/R2", ("QA", "QB", "R1A", "R1B", "R2")),
+             ("group", "amplifier: pMOS pair on A and B, nMOS load, control of the master",
+              ("MPA", "MPB", "MLD1", "MLO1", "MCTL", "MCA")),
+             ("group", "start-up: kicks the master until the bias line carries current",
+              ("MSU_PULL", "MSU_KICK", "MSU_CASCODE", "MSU_READY", "MSU_SENSE")),
+             ("group", "bias lines nbg and vbcn, and the sinks of the follower currents",
+              ("MNB", "MVB", "MDY", "MDW")),
+             ("group", "output mirror cascode bias VCPO and clamp bias VCN", ("MCO", "MCOS", "MCN", "QCN1", "QCN2")),
+             ("group", "scaler cascode bias: VCP_IN always, VCP_OUT held at VDD until ready",
+              ("MVI1", "MVI2", "MVIS", "MVO1", "MVO2", "MVOS", "MVOH", "MVOC")),
+             ("group", "bias ready: VDD above the driver stack and the core running",
+              ("MRP", "MRQ", "MRD", "MRS", "MRI1P", "MRI1N", "MRI2P", "MRI2N")))),
+        (2300, (("units", "core mirror PM and its copies: branches A and B, amplifier tail, bias lines, "
+                 "cascode and clamp bias,", ("PM", "PA", "PB", "PT", "PN", "PV")),
+                ("units", "follower currents, bias ready and the trim reference",
+                 ("PC", "PDY", "PDW", "PRP", "PRS", "PR")),
+                ("group", "trim reference: PR into base + 7.5 cells",
+                 ("MDR_unit", "MDR_cascode", "MDH_unit", "MDH_cascode")),
+                ("group", "trim cells: base, enabled by READY", ("MDB_unit", "MDB_cascode", "MEN", "MED")),
+                *trim_bits[:2])),
+        (4200, (("banks", "trimmed Iy: the sum PS, the source PY into Y and the copy PX for the sink",
+                 ("PS", "PY", "PX")),
+                ("banks", "sink at A: diode NA with its cascodes, output NS", ("NA", "NS")),
+                ("group", "cascodes of the sink's diode", ("MNC",)),
+                *trim_bits[2:])),
+    )
+
+
+SHEET_GAP = 140
+BANK_GAP = 80
+
+
 def schematic(sizes):
-    return devices.schematic(PORTS, groups(sizes))
+    """cref drawn in three columns: the core, its amplifier and start-up and the bias circuits; the core
+    mirror's copies on pg and the trim; and the trimmed copies of Iy as banks of chains."""
+    sheet = devices.Sheet(PORTS, groups(sizes))
+    pieces = [(x, piece) for x, column in sheet_columns(sizes["trim"]["bits"]) for piece in column]
+    users = {}
+    for index, (_, (kind, _, bases)) in enumerate(pieces):
+        if kind == "group":
+            names = sheet.names(bases)
+        else:
+            names = [name for stem in bases for chain in sheet.bank_runs(stem) for name in chain]
+        for name in names:
+            for net in devices.run_nets(sheet.runs[name][1]):
+                users.setdefault(net, set()).add(index)
+    outside = {net for net, found in users.items() if len(found) > 1} | set(PORTS)
+    tops = {}
+    for x, (kind, title, bases) in pieces:
+        top = tops.get(x, 0)
+        if kind == "group":
+            tops[x] = sheet.group(title, x, top, sheet.names(bases), outside) + SHEET_GAP
+            continue
+        if title:
+            sheet.text(title, x - 40, top)
+            top += 60
+        if kind == "units":
+            top = sheet.unit_row(bases, x + 60, top + 40)
+        else:
+            left = x + 60
+            bottom = top
+            for stem in bases:
+                bottom = max(bottom, sheet.bank(stem, left, top + 40))
+                left += sheet.bank_width(stem) + BANK_GAP
+            top = bottom
+        tops[x] = top + SHEET_GAP
+    return sheet.finish()
 
 
 def write_views(sizes, schematic_path, symbol_path, netlist_path):

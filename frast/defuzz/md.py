@@ -18,13 +18,13 @@ def groups(sizes):
 
     # LOOP
     found.append(Group("QX: plain diode on node A, carries Ix",
-                       [npn(f"QX{index}", "NUM", "NUM", "VSS", nx) for index in range(1, loop["qx"] + 1)]))
+                       [npn(f"QX[{index}]", "NUM", "NUM", "VSS", nx) for index in range(1, loop["qx"] + 1)]))
     found.append(Group("QY: from node A to Y, carries Iy",
-                       [npn(f"QY{index}", "Y", "B", "NUM", nx) for index in range(1, loop["qy"] + 1)]))
+                       [npn(f"QY[{index}]", "Y", "B", "NUM", nx) for index in range(1, loop["qy"] + 1)]))
     found.append(Group("QW: from VSS to W, carries Iw",
-                       [npn(f"QW{index}", "DEN", "E", "VSS", nx) for index in range(1, loop["qw"] + 1)]))
+                       [npn(f"QW[{index}]", "DEN", "E", "VSS", nx) for index in range(1, loop["qw"] + 1)]))
     found.append(Group("QO: from node E to the clamp, carries Iout",
-                       [npn(f"QO{index}", "oc", "B", "E", nx) for index in range(1, loop["qo"] + 1)]))
+                       [npn(f"QO[{index}]", "oc", "B", "E", nx) for index in range(1, loop["qo"] + 1)]))
 
     # DRIVERS
     # Each pMOS follower sits in its own NWell, tied to its source.
@@ -38,14 +38,14 @@ def groups(sizes):
 
     # COMPENSATION
     size = (table["capacitor_width_um"], table["capacitor_length_um"])
-    capacitors = [mos(f"MCY{index}", PMOS, "VDD", "Y", "VDD", *size)
+    capacitors = [mos(f"MCY[{index}]", PMOS, "VDD", "Y", "VDD", *size)
                   for index in range(1, table["capacitor_y_units"] + 1)]
-    capacitors += [mos(f"MCW{index}", PMOS, "VDD", "DEN", "VDD", *size)
+    capacitors += [mos(f"MCW[{index}]", PMOS, "VDD", "DEN", "VDD", *size)
                    for index in range(1, table["capacitor_w_units"] + 1)]
     found.append(Group("compensation at Y and W: hv pMOS gates in inversion to VDD", capacitors))
 
     # OUTPUT
-    clamp = [mos(f"MCL{index}", NMOS, "oin", "VCN", "oc", table["clamp_width_um"], table["clamp_length_um"])
+    clamp = [mos(f"MCL[{index}]", NMOS, "oin", "VCN", "oc", table["clamp_width_um"], table["clamp_length_um"])
              for index in range(1, table["clamp_units"] + 1)]
     found.append(Group("clamp: holds QO's collector near VCN less a Vgs", clamp))
     unit = {"chains": output["chains"], "segments": output["mirror_segments"], "width_um": output["chain_width_um"],
@@ -72,8 +72,159 @@ def spice_subcircuit(sizes, name="md"):
     return devices.subcircuit(name, PORTS, groups(sizes))
 
 
+# SCHEMATIC
+
+# The loop's sheet, in xschem units: the VDD rail at the top, the nodes Y and DEN on one level with their
+# followers above, the pairs QY over QX and QO over QW, and the loop's VSS rail under QX and QW.
+OUTPUT_TOP = 870
+BANK_LEFT = 100
+BANK_GAP = 60
+INVERTER = (-200, 640)
+
+
 def schematic(sizes):
-    return devices.schematic(PORTS, groups(sizes))
+    """md drawn as its loop: QY over the diode QX on the left, QO over QW on the right, the bases of QY and
+    QO on node B, and QO's emitter on QW's base at node E. Each follower sits above the node that it
+    senses, with its compensation, the output clamp above QO and each power-up clamp beside the HBT that
+    it shorts. The output mirror is drawn under the loop and joined to it by labels."""
+    sheet = devices.Sheet(PORTS, groups(sizes))
+    draw_loop(sheet, sizes["hbt_loop"], sizes["md"])
+    draw_inverter(sheet, *INVERTER)
+    top = OUTPUT_TOP
+    sheet.text("output mirror: 1:1 wide-swing cascode on VCPO, the diode side PI on the left and PO on the right",
+               0, top - 90)
+    sheet.bank("PI", BANK_LEFT, top)
+    sheet.bank("PO", BANK_LEFT + sheet.bank_width("PI") + BANK_GAP, top)
+    return sheet.finish()
+
+
+def vector(stem, count):
+    return f"{stem}[1:{count}]" if count > 1 else f"{stem}[1]"
+
+
+def draw_loop(sheet, loop, table):
+    sheet.text("translinear loop: QX QY = QW QO, with the followers DY and DW", 0, -90)
+    qy = sheet.place(vector("QY", loop["qy"]), 420, 400, flip=1)
+    qx = sheet.place(vector("QX", loop["qx"]), 420, 640, flip=1)
+    qo = sheet.place(vector("QO", loop["qo"]), 960, 400)
+    qw = sheet.place(vector("QW", loop["qw"]), 1600, 640)
+    cap_y = sheet.place(vector("MCY", table["capacitor_y_units"]), 200, 120, flip=1)
+    cap_w = sheet.place(vector("MCW", table["capacitor_w_units"]), 1740, 300)
+    clamp = sheet.place(vector("MCL", table["clamp_units"]), 960, 300)
+    dy_p = sheet.place("MDYP", 560, 200)
+    dy_n = sheet.place("MDYN", 740, 120)
+    dw_p = sheet.place("MDWP", 1580, 200, flip=1)
+    dw_n = sheet.place("MDWN", 1460, 120, flip=1)
+    hold_y = sheet.place("MHY", 160, 450)
+    hold_o = sheet.place("MHO", 1140, 540)
+    hold_w = sheet.place("MHW", 1820, 700)
+
+    # RAILS
+    vdd, vss = 0, 760
+    sheet.wire((100, vdd), (cap_w["S"][0], vdd))
+    sheet.label("VDD", 100, vdd)
+    sheet.wire((qx["E"][0], vss), (hold_w["B"][0] + 6, vss))
+    sheet.label("VSS", qx["E"][0], vss)
+    sheet.wire((qx, "E"), (qx["E"][0], vss))
+    sheet.wire((qw, "E"), (qw["E"][0], vss))
+    for device in (qy, qx):
+        sheet.lead(device, "S", (device["S"][0] - 100, device["S"][1]))
+    for device in (qo, qw):
+        sheet.lead(device, "S", (device["S"][0] + 80, device["S"][1]), side="right")
+
+    # NODE A AND QX
+    a_tap, diode_tap = (qy["E"][0], 520), (qy["E"][0], 560)
+    sheet.wire((qy, "E"), a_tap, diode_tap, (qx, "C"))
+    sheet.wire((qx, "B"), (qx["B"][0] + 30, qx["B"][1]), (qx["B"][0] + 30, diode_tap[1]), diode_tap)
+    sheet.wire(a_tap, (60, 520))
+    sheet.label("NUM", 60, 520)
+
+    # NODE Y, ITS FOLLOWER, COMPENSATION AND CLAMP
+    level = 300
+    sheet.wire((qy, "C"), (qy["C"][0], level))
+    sheet.wire((60, level), (dy_p["G"][0] - 40, level), (dy_p["G"][0] - 40, dy_p["G"][1]), (dy_p, "G"))
+    sheet.label("Y", 60, level)
+    sheet.wire((cap_y, "G"), (cap_y["G"][0] + 40, cap_y["G"][1]), (cap_y["G"][0] + 40, level))
+    sheet.wire((cap_y, "D"), (cap_y, "B"), (cap_y, "S"), (cap_y["S"][0], vdd))
+    sheet.wire((hold_y, "D"), (hold_y["D"][0], level))
+    sheet.wire((hold_y, "S"), (hold_y["S"][0], a_tap[1]))
+    sheet.lead(hold_y, "G", (hold_y["G"][0] - 20, hold_y["G"][1]))
+    sheet.lead(hold_y, "B", (hold_y["B"][0] + 6, hold_y["B"][1]), (hold_y["B"][0] + 6, hold_y["B"][1] + 45),
+               side="right")
+    sheet.lead(dy_p, "D", (dy_p["D"][0], dy_p["D"][1] + 40), side="right")
+    sheet.wire((dy_p, "B"), (dy_p["B"][0] + 6, dy_p["B"][1]), (dy_p["S"][0] + 6, dy_p["S"][1]), (dy_p, "S"))
+    yf = (dy_p["S"][0], dy_n["G"][1])
+    sheet.wire((dy_p, "S"), yf, (dy_n, "G"))
+    sheet.wire(yf, (yf[0], yf[1] - 60))
+    sheet.label("YF", yf[0], yf[1] - 60)
+    sheet.wire((dy_n, "D"), (dy_n["D"][0], vdd))
+    sheet.lead(dy_n, "B", (dy_n["B"][0] + 6, dy_n["B"][1]), (dy_n["B"][0] + 6, dy_n["B"][1] + 45), side="right")
+
+    # NODE B
+    sheet.wire((qy, "B"), (dy_n["S"][0], qy["B"][1]), (qo, "B"))
+    sheet.wire((dy_n, "S"), (dy_n["S"][0], qy["B"][1]))
+    sheet.wire((700, qy["B"][1]), (700, qy["B"][1] + 70))
+    sheet.label("B", 700, qy["B"][1] + 70)
+
+    # OUTPUT CLAMP
+    oc = (qo["C"][0], qo["C"][1] - 20)
+    sheet.wire((qo, "C"), oc, (clamp, "S"))
+    sheet.wire(oc, (hold_o["D"][0], oc[1]), (hold_o, "D"))
+    sheet.label("oc", *oc, hidden=True)
+    sheet.lead(clamp, "G", (clamp["G"][0] - 60, clamp["G"][1]))
+    sheet.lead(clamp, "D", (clamp["D"][0], clamp["D"][1] - 40), side="right")
+    sheet.lead(clamp, "B", (clamp["B"][0] + 6, clamp["B"][1]), (clamp["B"][0] + 6, clamp["B"][1] - 45),
+               side="right")
+
+    # NODE E, QW AND ITS CLAMP
+    e_level = qw["B"][1]
+    sheet.wire((qo, "E"), (qo["E"][0], e_level), (hold_o["S"][0], e_level), (dw_n["S"][0], e_level), (qw, "B"))
+    sheet.wire((hold_o, "S"), (hold_o["S"][0], e_level))
+    sheet.wire((dw_n, "S"), (dw_n["S"][0], e_level))
+    sheet.wire((1300, e_level), (1300, e_level + 60))
+    sheet.label("E", 1300, e_level + 60)
+    sheet.lead(hold_o, "G", (hold_o["G"][0] - 20, hold_o["G"][1]))
+    sheet.lead(hold_o, "B", (hold_o["B"][0] + 6, hold_o["B"][1]), (hold_o["B"][0] + 6, hold_o["B"][1] + 45),
+               side="right")
+
+    # NODE DEN, ITS FOLLOWER, COMPENSATION AND CLAMP
+    den = 400
+    sheet.wire((qw, "C"), (qw["C"][0], den), (qw["C"][0], cap_w["G"][1]), (qw["C"][0], dw_p["G"][1]), (dw_p, "G"))
+    sheet.wire((qw["C"][0], cap_w["G"][1]), (cap_w, "G"))
+    sheet.wire((qw["C"][0], den), (hold_w["D"][0], den), (hold_w, "D"))
+    sheet.label("DEN", hold_w["D"][0], den, side="right")
+    sheet.wire((hold_w, "S"), (hold_w["S"][0], vss))
+    sheet.wire((hold_w, "B"), (hold_w["B"][0] + 6, hold_w["B"][1]), (hold_w["B"][0] + 6, vss))
+    sheet.lead(hold_w, "G", (hold_w["G"][0] - 20, hold_w["G"][1]))
+    sheet.wire((cap_w, "D"), (cap_w, "B"), (cap_w, "S"), (cap_w["S"][0], vdd))
+    sheet.lead(dw_p, "D", (dw_p["D"][0], dw_p["D"][1] + 40))
+    sheet.wire((dw_p, "B"), (dw_p["B"][0] - 6, dw_p["B"][1]), (dw_p["S"][0] - 6, dw_p["S"][1]), (dw_p, "S"))
+    wf = (dw_p["S"][0], dw_n["G"][1])
+    sheet.wire((dw_p, "S"), wf, (dw_n, "G"))
+    sheet.wire(wf, (wf[0], wf[1] - 60))
+    sheet.label("WF", wf[0], wf[1] - 60, side="right")
+    sheet.wire((dw_n, "D"), (dw_n["D"][0], vdd))
+    sheet.lead(dw_n, "B", (dw_n["B"][0] - 6, dw_n["B"][1]), (dw_n["B"][0] - 6, dw_n["B"][1] + 45))
+
+
+def draw_inverter(sheet, x, y):
+    """The power-up clamps' gate drive: ready_n, high until bias ready."""
+    sheet.text("power-up clamps' drive", x - 160, y - 100)
+    up = sheet.place("MRIP", x, y)
+    down = sheet.place("MRIN", x, y + 120)
+    sheet.lead(up, "S", (up["S"][0], up["S"][1] - 30), side="right")
+    sheet.wire((up, "B"), (up["B"][0] + 6, up["B"][1]), (up["S"][0] + 6, up["S"][1]), (up, "S"))
+    sheet.lead(down, "S", (down["S"][0], down["S"][1] + 30), side="right")
+    sheet.wire((down, "B"), (down["B"][0] + 6, down["B"][1]), (down["S"][0] + 6, down["S"][1]), (down, "S"))
+    gate_x = up["G"][0] - 40
+    middle = (up["G"][1] + down["G"][1]) / 2
+    sheet.wire((up, "G"), (gate_x, up["G"][1]), (gate_x, down["G"][1]), (down, "G"))
+    sheet.wire((gate_x, middle), (gate_x - 60, middle))
+    sheet.label("READY", gate_x - 60, middle)
+    output = (up["D"][0], middle)
+    sheet.wire((up, "D"), output, (down, "D"))
+    sheet.wire(output, (output[0] + 80, middle))
+    sheet.label("ready_n", output[0] + 80, middle, side="right")
 
 
 def write_views(sizes, schematic_path, symbol_path, netlist_path):

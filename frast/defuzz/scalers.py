@@ -20,17 +20,6 @@ def units(sizes):
     return rows
 
 
-def chain_devices(sizes, scaler, unit, side):
-    """(name, width, length) of the devices of one chain from VDD: series mirror segments, then the cascode."""
-    geometry = sizes["scaler_unit"]
-    width = f"{geometry['chain_width_um']:g}u"
-    stem = f"{scaler}_{unit}_{side}"
-    devices = [(f"M{stem}_mirror{segment}", width, f"{geometry['mirror_segment_length_um']:g}u")
-               for segment in range(1, geometry["mirror_segments"] + 1)]
-    devices.append((f"M{stem}_cascode", width, f"{geometry['cascode_length_um']:g}u"))
-    return devices
-
-
 def chain_nets(sizes, scaler, unit, side):
     """Inner nets of one chain from VDD, each named after the mirror segment whose drain it is. The last
     one joins the last segment to the cascode."""
@@ -40,22 +29,21 @@ def chain_nets(sizes, scaler, unit, side):
 
 # SCHEMATIC
 
-# Drawing grid of the schematic, in xschem units. A column is one chain, so a unit takes two.
-COLUMN_PITCH = 260
+# Drawing grid of the schematic, in xschem units. A column is one role of a scaler, its chains drawn as
+# one vector per position.
+COLUMN_PITCH = 340
 ROW_PITCH = 100
-GROUP_PITCH = 480
-FIRST_COLUMN = 220
+GROUP_PITCH = 440
+FIRST_COLUMN = 240
 GATE_DROP = 45
 OUTPUT_DROP = 75
 BULK_OFFSET = 6
 PORT_X = -300
+ROLES = (("in", "input unit"), ("num", "NUM units"), ("den", "DEN units"))
 
 
-def unit_caption(unit):
-    if unit == "in":
-        return "input unit"
-    kind, number = unit[:3], unit[3:]
-    return f"{kind.upper()} unit {number}"
+def role_of(unit):
+    return "in" if unit == "in" else unit[:3]
 
 
 def schematic(sizes):
@@ -73,41 +61,64 @@ def schematic(sizes):
         scalers.setdefault(scaler, []).append((unit, output, cascode_gate))
     for scaler, scaler_units in scalers.items():
         top = (scaler - 1) * GROUP_PITCH
-        draw_scaler(drawing, sizes, symbol, symbol_file, scaler, scaler_units, top,
-                    geometry["chains"])
+        draw_scaler(drawing, sizes, symbol, symbol_file, scaler, scaler_units, top, geometry["chains"])
     return drawing
 
 
-def draw_scaler(drawing, sizes, symbol, symbol_file, scaler, scaler_units, top, chains):
-    """One scaler as a group: a VDD rail on top, the units side by side as columns of chains, the gate line
-    on the left through both mirror rows, and each unit's cascode gate and output joined under it."""
-    gate_line = 0
-    rows = [top + 60 + row * ROW_PITCH for row in range(sizes["scaler_unit"]["mirror_segments"] + 1)]
-    drawing.text(f"scaler {scaler}: input unit, {scaler} to NUM, one to DEN", gate_line, top - 75)
+def role_chains(sizes, scaler, scaler_units, role, chains):
+    """The chains of one role of a scaler in vector order, as (unit, side), with the role's output and
+    cascode gate nets."""
+    found = [(unit, output, cascode_gate) for unit, output, cascode_gate in scaler_units if role_of(unit) == role]
+    if not found:
+        return None
+    outputs = {output for _, output, _ in found}
+    gates = {gate for _, _, gate in found}
+    if len(outputs) != 1 or len(gates) != 1:
+        raise FrastError(f"the {role} units of scaler {scaler} differ in their output or cascode gate")
+    members = [(unit, side) for unit, _, _ in found for side in SIDES[:chains]]
+    return members, outputs.pop(), gates.pop()
 
-    # CHAINS
+
+def draw_scaler(drawing, sizes, symbol, symbol_file, scaler, scaler_units, top, chains):
+    """One scaler as a group: a VDD rail on top and a column for each role, the input unit, the NUM units
+    and the DEN unit, each drawn as one vector of chains per position, so that a column shows one chain
+    and its count. The gate line runs on the left through both mirror rows, and each column's cascode
+    gates and outputs meet under it."""
+    geometry = sizes["scaler_unit"]
+    segments = geometry["mirror_segments"]
+    gate_line = 0
+    rows = [top + 60 + row * ROW_PITCH for row in range(segments + 1)]
+    drawing.text(f"scaler {scaler}: input unit, {scaler} to NUM, one to DEN", gate_line, top - 75)
+    width = f"{geometry['chain_width_um']:g}u"
+    lengths = [f"{geometry['mirror_segment_length_um']:g}u"] * segments + [f"{geometry['cascode_length_um']:g}u"]
+    positions = [f"mirror{segment}" for segment in range(1, segments + 1)] + ["cascode"]
+
+    # COLUMNS
     columns = []
-    for index, (unit, output, cascode_gate) in enumerate(scaler_units):
-        unit_x = FIRST_COLUMN + index * chains * COLUMN_PITCH
-        drawing.text(unit_caption(unit), unit_x - 60, top - 38, size=0.3)
-        pins = []
-        for side_number, side in enumerate(SIDES[:chains]):
-            x = unit_x + side_number * COLUMN_PITCH
-            placed = []
-            for row, (name, width, length) in enumerate(chain_devices(sizes, scaler, unit, side)):
-                attributes = {"name": name, "l": length, "w": width, "ng": 1, "m": 1,
-                              "model": "sg13_hv_pmos", "spiceprefix": "X"}
-                placed.append(drawing.instance(symbol, symbol_file, x, rows[row], attributes))
-            draw_chain(drawing, placed, top)
-            pins.append((side, placed))
-        columns.append((unit, output, cascode_gate, pins))
+    for role, caption in ROLES:
+        found = role_chains(sizes, scaler, scaler_units, role, chains)
+        if found is None:
+            continue
+        members, output, cascode_gate = found
+        x = FIRST_COLUMN + len(columns) * COLUMN_PITCH
+        count = len(members)
+        drawing.text(f"{caption}, {count} chains", x - 60, top - 38, size=0.3)
+        inner = [[chain_nets(sizes, scaler, unit, side)[segment] for unit, side in members]
+                 for segment in range(segments)]
+        placed = []
+        for row, (position, length) in enumerate(zip(positions, lengths)):
+            name = f"M{scaler}_{role}_{position}[1:{count}]" if count > 1 else f"M{scaler}_{role}_{position}"
+            attributes = {"name": name, "l": length, "w": width, "ng": 1, "m": 1,
+                          "model": "sg13_hv_pmos", "spiceprefix": "X"}
+            placed.append(drawing.instance(symbol, symbol_file, x, rows[row], attributes))
+        draw_column(drawing, placed, top, [xschem.pin_label(f"M[1:{count}]", "D", nets) for nets in inner])
+        columns.append((role, output, cascode_gate, placed))
 
     # GATE LINE
-    every_chain = [chain for *_, unit_pins in columns for _, chain in unit_pins]
-    last_gate = every_chain[-1][0]["G"][0]
+    last_gate = columns[-1][3][0]["G"][0]
     for row in range(len(rows) - 1):
-        for chain in every_chain:
-            gate_x, gate_y = chain[row]["G"]
+        for _, _, _, placed in columns:
+            gate_x, gate_y = placed[row]["G"]
             drawing.wire((gate_x, gate_y), (gate_x, gate_y + GATE_DROP))
         drawing.wire((gate_line, rows[row] + GATE_DROP), (last_gate, rows[row] + GATE_DROP))
     bottom = rows[-1] + OUTPUT_DROP
@@ -116,40 +127,35 @@ def draw_scaler(drawing, sizes, symbol, symbol_file, scaler, scaler_units, top, 
     drawing.label(f"H{scaler}", gate_line - 40, rows[0] + GATE_DROP)
 
     # VDD RAIL
-    last_bulk = every_chain[-1][0]["B"][0] + BULK_OFFSET
+    last_bulk = columns[-1][3][0]["B"][0] + BULK_OFFSET
     drawing.wire((gate_line, top), (last_bulk, top))
     drawing.label("VDD", gate_line, top)
 
     # CASCODE GATES AND OUTPUTS
-    for unit, output, cascode_gate, unit_pins in columns:
-        cascodes = [chain[-1] for _, chain in unit_pins]
-        gates = [(pins["G"][0], pins["G"][1] + GATE_DROP) for pins in cascodes]
-        drains = [(pins["D"][0], bottom) for pins in cascodes]
-        for pins, gate, drain in zip(cascodes, gates, drains):
-            drawing.wire(pins["G"], gate)
-            drawing.wire(pins["D"], drain)
-        drawing.wire(gates[0], gates[-1])
-        drawing.label(cascode_gate, *gates[0])
-        if unit == "in":
-            drawing.wire((gate_line, bottom), drains[-1])
+    for role, output, cascode_gate, placed in columns:
+        cascode = placed[-1]
+        gate = (cascode["G"][0], cascode["G"][1] + GATE_DROP)
+        drain = (cascode["D"][0], bottom)
+        drawing.wire(cascode["G"], gate)
+        drawing.wire(gate, (gate[0] - 40, gate[1]))
+        drawing.label(cascode_gate, gate[0] - 40, gate[1])
+        drawing.wire(cascode["D"], drain)
+        if role == "in":
+            drawing.wire((gate_line, bottom), drain)
         else:
-            drawing.wire(drains[0], drains[-1])
-            drawing.label(output, *drains[0])
-
-    # INNER NETS
-    for unit, _, _, unit_pins in columns:
-        for side, chain in unit_pins:
-            for net, pins in zip(chain_nets(sizes, scaler, unit, side), chain):
-                drawing.label(net, *pins["D"], hidden=True)
+            drawing.wire(drain, (drain[0] + 40, bottom))
+            drawing.label(output, drain[0] + 40, bottom, side="right")
 
 
-def draw_chain(drawing, placed, top):
-    """A chain's series segments and cascode joined drain to source, its top source on the VDD rail,
-    and every bulk on one line beside the chain."""
+def draw_column(drawing, placed, top, inner):
+    """A column's series segments and cascode joined drain to source, each joint a bus of the chains'
+    inner nets under a hidden label, its top source on the VDD rail, and every bulk on one line beside it."""
     source_x, source_y = placed[0]["S"]
     drawing.wire((source_x, source_y), (source_x, top))
-    for upper, lower in zip(placed, placed[1:]):
-        drawing.wire(upper["D"], lower["S"])
+    for upper, lower, nets in zip(placed, placed[1:], inner):
+        bus = "," in nets
+        drawing.wire(upper["D"], lower["S"], bus=bus)
+        drawing.label(nets, *upper["D"], hidden=True)
     bulk_x = placed[0]["B"][0] + BULK_OFFSET
     for pins in placed:
         drawing.wire(pins["B"], (bulk_x, pins["B"][1]))

@@ -2,6 +2,16 @@
 
 The `cref` cell makes c1 and every bias of the defuzzifier from one self-biased npn13G2 core. It trims c1 with a 4-bit binary-weighted current DAC and hands the trimmed Iy to the multiplier-divider twice, as a source into Y and as a sink at node A, both from the one DAC sum. `frast schematic` draws it (`xschem/cref.sch`, netlisted to `cells/cref.spice`, and `build/svg/cref.svg`). The cell has no layout yet. Every net of the netlist keeps the name that the device list of `frast/defuzz/cref.py` gives it. The schematic labels a net where it leaves its group of devices and gives it a hidden label inside the group.
 
+## Schematic
+
+We draw cref in three columns on one page of about 6,500 x 3,900 px in `build/svg/cref.svg`.
+
+- The first column holds the core, its amplifier and start-up, and the bias circuits: the bias lines and follower sinks, the cascode and clamp biases of md and the scaler cascode biases, and bias ready.
+- The second column holds the core mirror PM with its eleven one-chain copies on the gate line pg and the cascode line VCP_IN, each output labelled under its column, then the trim reference, the base cells and the bits T0 and T1.
+- The third column holds the trimmed copies of Iy as banks of chains (PS, PY and PX, then the sink NA and NS), the cascodes of the sink's diode and the bits T2 and T3. The first chain of a bank shows its names and sizes, and the others repeat it with their texts hidden.
+
+The parallel devices of a position, such as the DAC's unit cells `MDR_unit[1:67]`, the core's `QA[1:4]` and `QB[1:14]` and the start-up's series stack `MSU_PULL[1:4]` on buses, are each one vector instance. As in md, the instances keep the order of the device list, so each mismatch draw goes to the same device as before, and the multi-chain copies stay single instances (the multiplier-divider's design note, under Schematic).
+
 ## Ports
 
 | port | function |

@@ -2,6 +2,19 @@
 
 The `md` cell is the npn13G2 translinear loop of the plan. It takes Ix at node A (NUM), Iw at node W (DEN) and the trimmed Iy from `cref`, and sources Iout = Ix Iy / Iw at OUT. `frast schematic` draws it (`xschem/md.sch`, netlisted to `cells/md.spice`, and `build/svg/md.svg`). The cell has no layout yet, so its rows run on the schematic netlist. Every net of the netlist keeps the name that the device list of `frast/defuzz/md.py` gives it. The schematic labels a net where it leaves its group of devices and gives it a hidden label inside the group.
 
+## Schematic
+
+We draw md as its loop, on one page of about 2,400 x 1,300 px in `build/svg/md.svg`.
+
+- QY stands over the diode QX on the left and QO over QW on the right. The bases of QY and QO meet on node B, and QO's emitter runs down to QW's base at node E, so the loop QX QY = QW QO reads around the middle of the page. The VSS rail under QX and QW is the loop's ground.
+- Each position of the loop is one vector instance, for example `QX[1:84]`, which xschem netlists as `XQX[1]` to `XQX[84]`. No instance carries m=.
+- The follower DY sits above node Y and drives B, and DW sits above node DEN and drives E. Each node has its compensation capacitors beside it, the clamp MCL sits above QO's collector, and each power-up clamp sits beside the HBT that it shorts, with its gate on ready_n from the inverter at the left.
+- The output mirror is drawn under the loop as two banks of eight chains, the diode side PI and the output side PO. The first chain of a bank shows its names and sizes, and the other seven repeat it with their texts hidden.
+
+The sheet writes the instances in the order of the device list of `frast/defuzz/md.py`, wherever it draws them. The kit's mismatch models give each instance the next random draw in the order of the netlist, so this order decides which device gets which draw. The vectors join only devices that follow each other in the device list, and the multi-chain units of the output mirror stay single instances for that reason. The netlist is therefore the netlist of f473a04 in the same order with new instance names, which tests/test_netlist.py holds for md and cref.
+
+We ran one whole `signoff run signoff/defuzz.toml` on this drawing and compared the text of every spec item with the CI run of f473a04. 204 of the 206 items read the same, the corners and the 40 draws of md and cref among them. The two others are log_scaler_dc_singular, 5 messages against 4, a count that moves between two extractions of the same scalers layout (the scalers' design note, under Run logs), and state_md_ratio_step_clamp, 1.589 uV against 1.595 uV with a limit of 0.2 V. That bench starts from the scalers' stored states, which the power-ups made again from the scalers' netlist in its new order, and they moved in the fifth digit.
+
 ## Ports
 
 | port | function |
@@ -87,7 +100,7 @@ The rows come from one whole `signoff run signoff/defuzz.toml` on the schematic 
   1. Trim cells of 1/2 um nMOS in weak inversion at 74 nA: 2 of 40 draws over 1 %, the worst at 1.343 % (draw 2, code 5). The error at the chosen code exceeded the calibration's prediction, which uses the designed step table, by more as the code lay further from 8: by 0.00 % at code 8, by 0.13 % on average two codes away and by 0.31 % four codes away, up to 0.91 %. A gain trim takes out everything that scales the output, so the excess was the mismatch of the DAC's bit cells against the table. A hand estimate (A_VT of 7 mV um over the root of 2 um2, times a gm/ID near 21 /V from an operating point) puts the spread of one cell's current near 10 %.
   2. Trim cells of 0.3/30 um in moderate inversion, about 1.1 % by the same estimate: the worst of 40 at 0.821 %, as in the table.
 
-The net current into node A besides Ix, QY's emitter current less the sink, is 0.141 % of Iy at tt, 0.227 % at slow and 0.091 % at fast at md_dc's last point after calibration (`tests/test_md.py`, which reads the emitter currents of the schematic's QY instances). About 0.14 % of it is QY's base current at a current gain near 730.
+The net current into node A besides Ix, QY's emitter current less the sink, is 0.141 % of Iy at tt, 0.227 % at slow and 0.091 % at fast at md_dc's last point after calibration (`tests/test_md.py`, which reads the emitter currents of the schematic's QY instances from a copy of the netlist that names them without brackets, since ngspice reads no device vector whose name holds brackets). About 0.14 % of it is QY's base current at a current gain near 730.
 
 ### Against the power-up benches
 

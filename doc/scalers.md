@@ -32,7 +32,7 @@ At 1 uA the input cascode leaves saturation at VCP = VDD - 2.1 V, because no sin
 
 ## Schematic
 
-`frast schematic` draws `xschem/scalers.sch` with one group for each scaler, stacked from scaler 1 at the top to scaler 5. A group has a title and a VDD rail on top. Below the rail the input unit, the k NUM units and the DEN unit stand side by side, each as two columns of chains, with each chain's mirror segments and cascode joined drain to source and its bulks on one line beside it. The gate line runs down the left of the group from the H pin label through both mirror rows and ends at the input unit's output. Each unit's two cascode gates and its two outputs are joined under it, with one label for VCP_IN or VCP_OUT and one for NUM or DEN.
+`frast schematic` draws `xschem/scalers.sch` with one group for each scaler, stacked from scaler 1 at the top to scaler 5. A group has a title and a VDD rail on top. Below the rail stand three columns, the input unit, the NUM units and the DEN unit. Each column draws its chains as one vector instance per position, the mirror segments and the cascode, so that a column shows one chain and the caption gives the count of chains (two for each unit). xschem netlists a vector such as `M3_num_mirror1[1:6]` as the separate instances `XM3_num_mirror1[1]` to `XM3_num_mirror1[6]`, so no instance carries m=. The chains' inner nets meet the vectors on buses, each a list of net names in the order of the instances. The gate line runs down the left of the group from the H pin label through both mirror rows and ends at the input unit's output. Each column's cascode gates and outputs are joined under it, with one label for VCP_IN or VCP_OUT and one for NUM or DEN.
 
 Every net keeps its name in `cells/scalers.spice`, so that stored operating points can name each node. The inner nets of a chain carry hidden labels, which xschem netlists but does not draw, since xschem takes no net name from a wire's own `lab` attribute. Each inner net is named after the mirror segment whose drain it is:
 
@@ -41,11 +41,11 @@ Every net keeps its name in `cells/scalers.spice`, so that stored operating poin
 | scalerK_UNIT_SIDE_mirror1 | the drain of mirror segment 1 and the source of segment 2 |
 | scalerK_UNIT_SIDE_mirror2 | the drain of mirror segment 2 and the source of the cascode |
 
-K is the scaler, UNIT is in, num1 to numK or den1, and SIDE is left or right, as in the device names such as M3_num2_left_mirror1.
+K is the scaler, UNIT is in, num1 to numK or den1, and SIDE is left or right. The buses list the chains unit by unit, the left chain before the right.
 
 The writer refuses a schematic in which two symbols or texts overlap. It computes the boxes from the symbols and the texts, with text widths rounded up from xschem's own font, and tests/test_xschem.py holds them against xschem's `instance_bbox` for one instance of each symbol. `make` renders the schematic to `build/svg/scalers.svg` with xschem.
 
-The redraw left the netlist equal in devices and connections to the earlier one, which drew every pin with a label (tests/test_xschem.py, against tests/cases/scalers_labels_only.spice).
+The vector drawing left the netlist equal, as a graph of devices and named nets with the instance names aside, to the netlist of the earlier drawing, which drew every pin with a label (tests/test_netlist.py, against tests/cases/scalers_labels_only.spice). The layout is compared in LVS against this netlist, and its rows run on the extracted netlist, so the order of the instances, which the vectors change, bears on no figure of the scalers.
 
 ## Layout
 
