@@ -186,7 +186,7 @@ def run_nets(run):
     return {net for pin in run.nets for net in ((pin,) if isinstance(pin, str) else pin)}
 
 
-# HAND-PLACED SHEETS
+# PLACED SHEETS
 
 class Placed:
     """A run placed on a sheet: where each pin is and the label of its net."""
@@ -203,9 +203,10 @@ class Placed:
 
 
 class Sheet:
-    """A schematic whose runs a cell's generator places by hand. Every run of the device list is placed
-    once, and the netlist keeps the device list's order. Wires run from pin to pin or point, and a wire
-    between two pins of different nets is refused, so a drawing error stops the writer."""
+    """A schematic whose runs a cell's generator places at points of its own choosing. Every run of the
+    device list is placed once, and the netlist keeps the device list's order. Wires run from pin to pin
+    or point, and a wire between two pins of different nets is refused, so a drawing error stops the
+    writer."""
 
     def __init__(self, ports, groups):
         self.drawing = xschem.Schematic()

@@ -65,7 +65,7 @@ def schematic(sizes):
     return drawing
 
 
-def role_chains(sizes, scaler, scaler_units, role, chains):
+def role_chains(scaler, scaler_units, role, chains):
     """The chains of one role of a scaler in vector order, as (unit, side), with the role's output and
     cascode gate nets."""
     found = [(unit, output, cascode_gate) for unit, output, cascode_gate in scaler_units if role_of(unit) == role]
@@ -96,7 +96,7 @@ def draw_scaler(drawing, sizes, symbol, symbol_file, scaler, scaler_units, top, 
     # COLUMNS
     columns = []
     for role, caption in ROLES:
-        found = role_chains(sizes, scaler, scaler_units, role, chains)
+        found = role_chains(scaler, scaler_units, role, chains)
         if found is None:
             continue
         members, output, cascode_gate = found
@@ -105,13 +105,13 @@ def draw_scaler(drawing, sizes, symbol, symbol_file, scaler, scaler_units, top, 
         drawing.text(f"{caption}, {count} chains", x - 60, top - 38, size=0.3)
         inner = [[chain_nets(sizes, scaler, unit, side)[segment] for unit, side in members]
                  for segment in range(segments)]
+        names = [f"M{scaler}_{role}_{position}" + (f"[1:{count}]" if count > 1 else "") for position in positions]
         placed = []
-        for row, (position, length) in enumerate(zip(positions, lengths)):
-            name = f"M{scaler}_{role}_{position}[1:{count}]" if count > 1 else f"M{scaler}_{role}_{position}"
+        for row, (name, length) in enumerate(zip(names, lengths)):
             attributes = {"name": name, "l": length, "w": width, "ng": 1, "m": 1,
                           "model": "sg13_hv_pmos", "spiceprefix": "X"}
             placed.append(drawing.instance(symbol, symbol_file, x, rows[row], attributes))
-        draw_column(drawing, placed, top, [xschem.pin_label(f"M[1:{count}]", "D", nets) for nets in inner])
+        draw_column(drawing, placed, top, [xschem.pin_label(name, "D", nets) for name, nets in zip(names, inner)])
         columns.append((role, output, cascode_gate, placed))
 
     # GATE LINE
