@@ -1,6 +1,7 @@
 from pathlib import Path
 
 from frast import matching
+from frast.defuzz import area
 from frast.defuzz import sizing as defuzz_sizing
 
 TITLE = "# Sizing of the defuzzifier"
@@ -273,19 +274,48 @@ def supply_section(sizing):
 
 
 def area_section(sizing):
-    area = sizing.area
-    width, height = sizing.floorplan_um
-    box = width * height
+    parts, packing, chosen = sizing.area, sizing.packing, sizing.floorplan
+    target = defuzz_sizing.AREA_TARGET_UM2
+    column = sum(line.value for line in parts.lines if line.name.startswith(("cref:", "md:")))
     lines = ["## Area", "",
-             "The parts of the defuzzifier in um2, and the first floorplan of the plan: the HBT array above "
-             "the scalers, with the other parts in a column beside the array, a channel of "
-             f"{defuzz_sizing.CHANNEL_UM:g} um and a ring of {defuzz_sizing.RING_UM:g} um.", ""]
-    lines += table(("part", "um2", "from"), [(line.name, f"{line.value:.0f}", line.source) for line in area.lines])
-    verdict = "closes" if box <= area.limit else "does not close"
-    target = "within" if box <= defuzz_sizing.AREA_TARGET_UM2 else "over"
-    lines += ["", f"The parts add up to {area.total:.0f} um2. The floorplan's box is {width:.1f} x {height:.1f} um, "
-                  f"{box:.0f} um2, against the limit of {area.limit:g} um2 ({verdict}) and {target} the plan's "
-                  f"target of {defuzz_sizing.AREA_TARGET_UM2:g} um2.", ""]
+             "Every part counts as it is drawn or as its generator will draw it. The HBT array holds md's loop "
+             "HBTs at the pitch of the kit's PCell with its tie strips, and the scalers count at their outline as "
+             "drawn. cref and md count from their device lists, one line for each group of devices.", "",
+             "An hv MOS takes the box of a lone device with a contact column at each end and a gate contact on one "
+             "side, grown by the space to its neighbour. The pMOS sits in its own NWell and ThickGateOx as our "
+             "chain primitive draws it, and the nMOS has the ThickGateOx enclosures of the kit's nmosHV PCell. "
+             f"A gate narrower than {area.least_activ_um():g} um counts at that width, which its contact columns "
+             "need. npn13G2 and rppd take the boxes of the kit's PCells as klayout draws them, with the gap of the "
+             "HBT array or the pSD and EXTBlock space.", "",
+             f"The scalers as drawn take {packing.outline_um2:.0f} um2 for {packing.footprints_um2:.0f} um2 of "
+             f"footprints of their {packing.devices} devices. We apply this packing factor of {packing.factor:.3f} "
+             "to the MOS footprints of cref and md, and none to the PCells. The factor holds the scalers' tie "
+             "strips and ring, but also their gates in series on shared diffusion, so a part of cref or md drawn "
+             "as lone devices will take more.", ""]
+    rows = []
+    for line in parts.lines:
+        cell, _, group = line.name.partition(": ")
+        rows.append((cell, group, f"{line.value:.0f}", line.source))
+    lines += table(("part", "group", "um2", "from"), rows)
+    lines += ["", f"The parts add up to {parts.total:.0f} um2, of which cref and md take {column:.0f} um2.", "",
+              "Both floorplans of the plan have a channel of "
+              f"{defuzz_sizing.CHANNEL_UM:g} um between blocks and a ring of {defuzz_sizing.RING_UM:g} um around "
+              "the box. cref and md fill a column whose width gives the least box. The folded floorplan is tried "
+              "with each fold of the scalers into fewer columns than built, each fold drawn by the scalers' "
+              "generator.", ""]
+    lines += table(("floorplan", "box (um)", "um2", "layout"),
+                   [(plan.name, f"{plan.width_um:.1f} x {plan.height_um:.1f}", f"{plan.area_um2:.0f}", plan.layout)
+                    for plan in sizing.floorplans])
+    box = chosen.area_um2
+    verdict = "within" if box <= parts.limit else "over"
+    aim = "within" if box <= target else "over"
+    lines += ["", f"The {chosen.name} floorplan gives the least box, {box:.0f} um2. That is {verdict} the "
+                  f"specification's limit of {parts.limit:g} um2 and {aim} the plan's target of {target:g} um2.", ""]
+    if box > target:
+        largest = sorted(parts.lines, key=lambda line: line.value, reverse=True)[:5]
+        lines += ["The largest parts are these.", ""]
+        lines += [f"- {line.name}, {line.value:.0f} um2" for line in largest]
+        lines += [""]
     return lines
 
 
@@ -304,9 +334,13 @@ def open_section(sizing):
     if not sizing.drivers.meets_lag:
         found.append(f"- h3 step: the lag reaches {sizing.drivers.worst_lag_s * 1e9:.2f} ns against "
                      f"{sizing.drivers.rules.lag_limit_s * 1e9:g} ns.")
-    width, height = sizing.floorplan_um
-    if width * height > sizing.area.limit:
-        found.append(f"- area: the floorplan's box is {width * height:.0f} um2 against {sizing.area.limit:g} um2.")
+    box, limit, target = sizing.floorplan.area_um2, sizing.area.limit, defuzz_sizing.AREA_TARGET_UM2
+    if box > limit:
+        found.append(f"- area: the {sizing.floorplan.name} floorplan's box is {box:.0f} um2, over the limit of "
+                     f"{limit:g} um2.")
+    elif box > target:
+        found.append(f"- area: the {sizing.floorplan.name} floorplan's box is {box:.0f} um2, within the limit of "
+                     f"{limit:g} um2 but over the plan's target of {target:g} um2.")
     flagged = [position.upper() for position, found_range in sizing.instances.items() if any(found_range.below_model)]
     low = sizing.model_range.vbe_v[0]
     flagged += [name for name, (_, _, _, vbe) in sizing.reference_instances.items() if vbe < low]

@@ -265,22 +265,58 @@ Against the limit of 600 uA: tt closes, fast closes.
 
 ## Area
 
-The parts of the defuzzifier in um2, and the first floorplan of the plan: the HBT array above the scalers, with the other parts in a column beside the array, a channel of 10 um and a ring of 5 um.
+Every part counts as it is drawn or as its generator will draw it. The HBT array holds md's loop HBTs at the pitch of the kit's PCell with its tie strips, and the scalers count at their outline as drawn. cref and md count from their device lists, one line for each group of devices.
 
-| part | um2 | from |
-|---|---|---|
-| HBT array of the loop, dummies and tie strips | 15203 | 12 x 22 sites of 7.10 x 7.51 um and 5 tie strips |
-| scalers as drawn | 9344 | 241.8 x 38.6 um from the layout generator |
-| followers of DY and DW | 160 | gate area times the area factor |
-| output mirror | 1152 | input and output unit, gate area times the area factor |
-| compensation capacitors | 1872 | 4.26 fF/um2 of the hv pMOS gate, times the area factor |
-| reference core | 4129 | reference sizing |
-| tails, clamps, trim DAC, bias lines, start-up | 2000 | allowance until cref and md are drawn |
+An hv MOS takes the box of a lone device with a contact column at each end and a gate contact on one side, grown by the space to its neighbour. The pMOS sits in its own NWell and ThickGateOx as our chain primitive draws it, and the nMOS has the ThickGateOx enclosures of the kit's nmosHV PCell. A gate narrower than 0.34 um counts at that width, which its contact columns need. npn13G2 and rppd take the boxes of the kit's PCells as klayout draws them, with the gap of the HBT array or the pSD and EXTBlock space.
 
-The parts add up to 33860 um2. The floorplan's box is 292.0 x 148.8 um, 43443 um2, against the limit of 40000 um2 (does not close) and over the plan's target of 36000 um2.
+The scalers as drawn take 9344 um2 for 10462 um2 of footprints of their 150 devices. We apply this packing factor of 0.893 to the MOS footprints of cref and md, and none to the PCells. The factor holds the scalers' tie strips and ring, but also their gates in series on shared diffusion, so a part of cref or md drawn as lone devices will take more.
+
+| part | group | um2 | from |
+|---|---|---|---|
+| HBT array |  | 15203 | 12 x 22 sites of 7.10 x 7.51 um and 5 tie strips, holding md's 240 loop HBTs |
+| scalers |  | 9344 | 241.8 x 38.6 um as drawn by the layout generator |
+| cref | core: Vbe/R1 + dVbe/R2 | 3464 | 18 npn13G2, 3 rppd |
+| cref | core mirror: master, branches A and B, amplifier tail | 337 | 8 MOS, 377 um2 of footprints times 0.893 |
+| cref | amplifier: pMOS pair on A and B, nMOS load, control of the master | 1264 | 24 MOS, 1415 um2 of footprints times 0.893 |
+| cref | start-up: kicks the master until the bias line carries current | 183 | 9 MOS, 205 um2 of footprints times 0.893 |
+| cref | bias lines: nMOS mirror line and the cascode bias of the trim and the sink | 229 | 6 MOS, 256 um2 of footprints times 0.893 |
+| cref | scaler cascode bias: VCP_IN always, VCP_OUT held at VDD until ready | 1292 | 15 MOS, 1447 um2 of footprints times 0.893 |
+| cref | output mirror cascode bias VCPO and clamp bias VCN | 309 | 5 MOS, 227 um2 of footprints times 0.893, 2 npn13G2 |
+| cref | follower currents of DY and DW | 859 | 14 MOS, 962 um2 of footprints times 0.893 |
+| cref | bias ready: VDD above the driver stack and the core running | 240 | 12 MOS, 269 um2 of footprints times 0.893 |
+| cref | trim reference: one core unit into base + 7.5 cells | 4868 | 138 MOS, 5451 um2 of footprints times 0.893 |
+| cref | trim cells: base and bits T0 to T3, enabled by READY | 5344 | 168 MOS, 5984 um2 of footprints times 0.893 |
+| cref | trimmed Iy: source into Y and sink at A from the one sum | 10257 | 190 MOS, 11484 um2 of footprints times 0.893 |
+| md | DY and DW: pMOS follower from the collector onto an nMOS follower to the base | 533 | 4 MOS, 597 um2 of footprints times 0.893 |
+| md | compensation at Y and W: hv pMOS gates in inversion to VDD | 1328 | 10 MOS, 1487 um2 of footprints times 0.893 |
+| md | clamp: holds QO's collector near VCN less a Vgs | 100 | 5 MOS, 111 um2 of footprints times 0.893 |
+| md | output mirror: 1:1 wide-swing cascode on VCPO | 1245 | 32 MOS, 1393 um2 of footprints times 0.893 |
+| md | power-up clamps: on until bias ready | 37 | 5 MOS, 41 um2 of footprints times 0.893 |
+
+The parts add up to 56436 um2, of which cref and md take 31889 um2.
+
+Both floorplans of the plan have a channel of 10 um between blocks and a ring of 5 um around the box. cref and md fill a column whose width gives the least box. The folded floorplan is tried with each fold of the scalers into fewer columns than built, each fold drawn by the scalers' generator.
+
+| floorplan | box (um) | um2 | layout |
+|---|---|---|---|
+| stacked | 509.0 x 158.2 | 80524 | array of 12 x 22 sites above the scalers as built, cref and md in a column beside the array |
+| folded in 7 rows | 460.7 x 259.0 | 119350 | array of 14 x 22 sites above the scalers folded into 7 rows of 4 units (202.6 x 53.0 um), cref and md in a column beside the scalers |
+| folded in 9 rows | 398.7 x 272.9 | 108788 | array of 14 x 22 sites above the scalers folded into 9 rows of 3 units (162.8 x 67.4 um), cref and md in a column beside the scalers |
+| folded in 13 rows | 334.0 x 292.2 | 97579 | array of 14 x 22 sites above the scalers folded into 13 rows of 2 units (123.1 x 96.1 um), cref and md in a column beside the scalers |
+| folded in 25 rows | 264.6 x 322.2 | 85256 | array of 14 x 22 sites above the scalers folded into 25 rows of 1 unit (82.8 x 182.2 um), cref and md in a column beside the scalers |
+
+The stacked floorplan gives the least box, 80524 um2. That is over the specification's limit of 40000 um2 and over the plan's target of 36000 um2.
+
+The largest parts are these.
+
+- HBT array, 15203 um2
+- cref: trimmed Iy: source into Y and sink at A from the one sum, 10257 um2
+- scalers, 9344 um2
+- cref: trim cells: base and bits T0 to T3, enabled by READY, 5344 um2
+- cref: trim reference: one core unit into base + 7.5 cells, 4868 um2
 
 ## Budgets that do not close
 
 - md_error_mc: the budget sums to 1.113 % against 1 %.
-- area: the floorplan's box is 43443 um2 against 40000 um2.
+- area: the stacked floorplan's box is 80524 um2, over the limit of 40000 um2.
 - model range: QX, QY, QW, QO, QA, QB run below the kit's stated Vbe of 0.65 V at some current (first review, row 13).
