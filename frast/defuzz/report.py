@@ -241,9 +241,10 @@ def error_section(sizing):
              "Each binding error row gets the plan's budget, every line recomputed where the sizing can. The "
              "loop's own error comes from a schematic loop of the sized counts with ideal currents and ideal "
              "followers, over the row's points and calibrated by the least-squares gain through its two "
-             "test points; the other lines use the same calibration. Quantization, the DAC's step error and "
-             "the copy error count at their limits, and the wiring is the plan's share until the layouts "
-             "give an estimate. Corner rows run without mismatch, so their budgets carry no mismatch line.", ""]
+             "test points; the other lines use the same calibration. Quantization and the DAC's step error "
+             "count at their limits, and the wiring is the plan's share until the layouts give an estimate. "
+             "Corner rows run without mismatch, so their budgets carry no mismatch line. The one copy of Iy into "
+             "Y is a gain, which the trim takes out, so it has no line of its own.", ""]
     for entry in sizing.errors:
         lines += [f"### {entry.name}", ""]
         lines += table(("line", "% of full scale", "from"), [(line.name, f"{line.value:.3f}", line.source)
@@ -251,9 +252,71 @@ def error_section(sizing):
         verdict = "closes" if entry.closes else "does not close"
         lines += ["", f"The sum is {entry.total:.3f} % against the limit of {entry.limit:g} %: the budget "
                       f"{verdict}, with {entry.margin:+.3f} % to spare.", ""]
+    lines += draws_section(sizing)
     rows = [(row, f"{figure:.2f}", f"{limit:g}", source) for row, figure, limit, source in sizing.stretch]
     lines += ["### Stretch rows", "", "The stretch rows gate nothing. Their predicted figures:", ""]
     lines += table(("row", "predicted (%)", "limit (%)", "from"), rows) + [""]
+    return lines
+
+
+def sets_over(found):
+    return f"{round(found.share_over * found.sets)} of {found.sets}"
+
+
+def draws_section(sizing):
+    spreads, figures = sizing.spreads, sizing.draw_figures
+    first = next(iter(figures.values()))
+    spread_rows = [(f"emitter area of {position.upper()}", f"{value:.3%}") for position, value in spreads.loop.items()]
+    spread_rows += [("c1's own spread", f"{spreads.c1:.3%}"),
+                    ("copy into Y against the DAC's sum diode", f"{spreads.copy:.3%}"),
+                    ("output mirror pair, threshold", f"{spreads.output_threshold_v * 1e3:.3f} mV"),
+                    ("output mirror pair, the rest as a gain", f"{spreads.output_gain:.3%}"),
+                    ("one trim cell", f"{spreads.cell:.3%}"),
+                    ("the reference's half cell", f"{spreads.half_cell:.3%}"),
+                    ("one scaler unit at 5 uA (defuzzifier only)", f"{spreads.scaler_unit:.3%}")]
+    rows = [(found.row, f"{found.limit_pct:g}", f"{found.first_worst_pct:.3f}", f"{found.median_worst_pct:.3f}",
+             sets_over(found), f"{round(found.share_over_with_wiring * found.sets)} of {found.sets} "
+                               f"(at {found.limit_pct - found.wiring_pct:g} %)",
+             f"{found.beyond_range} of {found.sets * found.set_size}")
+            for found in figures.values()]
+    lines = ["### Draws of the error rows", "",
+             f"The sums above add 3.5 sigma lines as if they met in one part, while md_error_mc and "
+             f"defuzz_error_mc are judged on the worst of {first.set_size} draws. We therefore also model the "
+             "draws (design review, row A2). Each draw takes its own value of every spread that the "
+             "sizing knows, one sigma each:", ""]
+    lines += table(("term", "one sigma"), spread_rows)
+    lines += ["", "The output at the middle code is the ideal output times the schematic loop's output over its "
+                  "ideal at tt, the drawn loop gain, c1, the copy into Y, the output pair through gm/ID over the "
+                  "output current, and for the defuzzifier the drawn NUM and DEN of each code. The calibration "
+                  "routine that the benches run then picks the code from the designed step table. The output at "
+                  "that code follows the drawn trim cells, whose levels differ from the table. A need beyond "
+                  "either end of the trim sets that end, as the benches do. The error of a draw is the worst over "
+                  "the bench's points, md_dc's five and defuzz_dc's 242 codes, in % of full scale.", "",
+              f"We run {first.sets} sets of {first.set_size} draws from one fixed seed. The table gives the worst "
+              "draw of the first set, the median of the sets' worst draws, how many sets have a draw over the "
+              "limit, and over the limit less the wiring share, which the draws do not hold, and how many draws "
+              "need a scale beyond the trim's range.", ""]
+    lines += table(("row", "limit (%)", "worst of the first set (%)", "median worst (%)", "sets over the limit",
+                    "sets over the limit less the wiring share", "draws beyond the trim's range"), rows)
+    lines += ["", "The draws leave out what the sizing does not know yet: the wiring after extraction, the "
+                  "cascodes and switches of the trim cells, the drivers, and any change of the loop's shape "
+                  "with Iy or within a draw. The scalers' spread is the one at 5 uA at every height, and at 2 uA, "
+                  "where gm/ID is higher, it is larger.", ""]
+
+    # SCALER UNIT
+    lever_rows = [(f"{row.gate_area_um2:.0f}", f"{row.unit_sigma:.3%}", f"{row.error.median_worst_pct:.3f}",
+                   sets_over(row.error), f"{row.ratio.median_worst_pct:.3f}", sets_over(row.ratio))
+                  for row in sizing.scaler_lever]
+    ratio_limit = sizing.scaler_lever[0].ratio.limit_pct
+    lines += ["### Gate area of the scaler unit", "",
+              "A smaller scaler unit is a lever of the area row (design review, row A4). We ran the same "
+              "draws, with the same deviates, at shares of the unit's gate area, its spread growing as one over "
+              "the root of the area. The first row is the unit as built. The stretch row scaler_ratio_mc is the "
+              "worst |I(out)/(k h_k) - 1| of a draw over each scaler's NUM output and DEN copy, here at the "
+              "spread at 5 uA.", ""]
+    lines += table(("gate area (um2)", "unit sigma at 5 uA", "defuzz_error_mc median worst (%)",
+                    "sets over the limit", "scaler_ratio_mc median worst (%)",
+                    f"sets with a ratio over {ratio_limit:g} %"), lever_rows) + [""]
     return lines
 
 
@@ -307,6 +370,10 @@ def open_section(sizing):
     width, height = sizing.floorplan_um
     if width * height > sizing.area.limit:
         found.append(f"- area: the floorplan's box is {width * height:.0f} um2 against {sizing.area.limit:g} um2.")
+    for row in sizing.draw_figures.values():
+        if row.share_over > 0:
+            found.append(f"- {row.row} over draws: {sets_over(row)} modelled sets of {row.set_size} have a draw "
+                         f"over {row.limit_pct:g} %, with a median worst of {row.median_worst_pct:.3f} %.")
     flagged = [position.upper() for position, found_range in sizing.instances.items() if any(found_range.below_model)]
     low = sizing.model_range.vbe_v[0]
     flagged += [name for name, (_, _, _, vbe) in sizing.reference_instances.items() if vbe < low]

@@ -181,7 +181,7 @@ The output mirror is a 1:1 wide-swing cascode of two units on its own cascode bi
 
 ## Error budgets
 
-Each binding error row gets the plan's budget, every line recomputed where the sizing can. The loop's own error comes from a schematic loop of the sized counts with ideal currents and ideal followers, over the row's points and calibrated by the least-squares gain through its two test points; the other lines use the same calibration. Quantization, the DAC's step error and the copy error count at their limits, and the wiring is the plan's share until the layouts give an estimate. Corner rows run without mismatch, so their budgets carry no mismatch line.
+Each binding error row gets the plan's budget, every line recomputed where the sizing can. The loop's own error comes from a schematic loop of the sized counts with ideal currents and ideal followers, over the row's points and calibrated by the least-squares gain through its two test points; the other lines use the same calibration. Quantization and the DAC's step error count at their limits, and the wiring is the plan's share until the layouts give an estimate. Corner rows run without mismatch, so their budgets carry no mismatch line. The one copy of Iy into Y is a gain, which the trim takes out, so it has no line of its own.
 
 ### md_error_corners
 
@@ -189,11 +189,10 @@ Each binding error row gets the plan's budget, every line recomputed where the s
 |---|---|---|
 | trim quantization, half a step | 0.741 | step of 1.481% from the trim sizing |
 | loop nonlinearity | 0.013 | schematic loop at slow, the worst of tt, slow and fast |
-| copy of Iy at node A | 0.038 | 0.5% copy error, the limit of the reference's copy row |
 | DAC step error | 0.148 | 0.1 step, the limit of the DAC's step error |
 | wiring after extraction | 0.050 | the plan's share; no estimate until the layout exists |
 
-The sum is 0.990 % against the limit of 1 %: the budget closes, with +0.010 % to spare.
+The sum is 0.952 % against the limit of 1 %: the budget closes, with +0.048 % to spare.
 
 ### md_error_mc
 
@@ -201,12 +200,11 @@ The sum is 0.990 % against the limit of 1 %: the budget closes, with +0.010 % to
 |---|---|---|
 | trim quantization, half a step | 0.741 | step of 1.481% from the trim sizing |
 | loop nonlinearity | 0.006 | schematic loop at tt |
-| copy of Iy at node A | 0.038 | 0.5% copy error, the limit of the reference's copy row |
 | DAC step error | 0.148 | 0.1 step, the limit of the DAC's step error |
 | output mirror mismatch | 0.130 | 3.5 sigma of the pair's threshold, through gm/ID over the output current |
 | wiring after extraction | 0.050 | the plan's share; no estimate until the layout exists |
 
-The sum is 1.113 % against the limit of 1 %: the budget does not close, with -0.113 % to spare.
+The sum is 1.074 % against the limit of 1 %: the budget does not close, with -0.074 % to spare.
 
 ### defuzz_error_corners
 
@@ -214,11 +212,10 @@ The sum is 1.113 % against the limit of 1 %: the budget does not close, with -0.
 |---|---|---|
 | trim quantization, half a step | 0.741 | step of 1.481% from the trim sizing |
 | loop nonlinearity | 0.066 | schematic loop at slow, the worst of tt, slow and fast |
-| copy of Iy at node A | 0.088 | 0.5% copy error, the limit of the reference's copy row |
 | DAC step error | 0.148 | 0.1 step, the limit of the DAC's step error |
 | wiring after extraction | 0.150 | the plan's share; no estimate until the layout exists |
 
-The sum is 1.193 % against the limit of 2 %: the budget closes, with +0.807 % to spare.
+The sum is 1.105 % against the limit of 2 %: the budget closes, with +0.895 % to spare.
 
 ### defuzz_error_mc
 
@@ -226,13 +223,51 @@ The sum is 1.193 % against the limit of 2 %: the budget closes, with +0.807 % to
 |---|---|---|
 | trim quantization, half a step | 0.741 | step of 1.481% from the trim sizing |
 | loop nonlinearity | 0.055 | schematic loop at tt |
-| copy of Iy at node A | 0.088 | 0.5% copy error, the limit of the reference's copy row |
 | DAC step error | 0.148 | 0.1 step, the limit of the DAC's step error |
 | output mirror mismatch | 0.137 | 3.5 sigma of the pair's threshold, through gm/ID over the output current |
 | scaler spread | 0.421 | 3.5 sigma at the worst code, h = (0, 0, 0, 5, 0) uA |
 | wiring after extraction | 0.150 | the plan's share; no estimate until the layout exists |
 
-The sum is 1.740 % against the limit of 2 %: the budget closes, with +0.260 % to spare.
+The sum is 1.652 % against the limit of 2 %: the budget closes, with +0.348 % to spare.
+
+### Draws of the error rows
+
+The sums above add 3.5 sigma lines as if they met in one part, while md_error_mc and defuzz_error_mc are judged on the worst of 40 draws. We therefore also model the draws (design review, row A2). Each draw takes its own value of every spread that the sizing knows, one sigma each:
+
+| term | one sigma |
+|---|---|
+| emitter area of QX | 1.077% |
+| emitter area of QY | 1.561% |
+| emitter area of QW | 1.319% |
+| emitter area of QO | 1.275% |
+| c1's own spread | 0.997% |
+| copy into Y against the DAC's sum diode | 0.073% |
+| output mirror pair, threshold | 0.423 mV |
+| output mirror pair, the rest as a gain | 0.053% |
+| one trim cell | 1.537% |
+| the reference's half cell | 1.312% |
+| one scaler unit at 5 uA (defuzzifier only) | 0.098% |
+
+The output at the middle code is the ideal output times the schematic loop's output over its ideal at tt, the drawn loop gain, c1, the copy into Y, the output pair through gm/ID over the output current, and for the defuzzifier the drawn NUM and DEN of each code. The calibration routine that the benches run then picks the code from the designed step table. The output at that code follows the drawn trim cells, whose levels differ from the table. A need beyond either end of the trim sets that end, as the benches do. The error of a draw is the worst over the bench's points, md_dc's five and defuzz_dc's 242 codes, in % of full scale.
+
+We run 500 sets of 40 draws from one fixed seed. The table gives the worst draw of the first set, the median of the sets' worst draws, how many sets have a draw over the limit, and over the limit less the wiring share, which the draws do not hold, and how many draws need a scale beyond the trim's range.
+
+| row | limit (%) | worst of the first set (%) | median worst (%) | sets over the limit | sets over the limit less the wiring share | draws beyond the trim's range |
+|---|---|---|---|---|---|---|
+| md_error_mc | 1 | 0.743 | 0.774 | 2 of 500 | 5 of 500 (at 0.95 %) | 2 of 20000 |
+| defuzz_error_mc | 2 | 0.813 | 0.803 | 1 of 500 | 1 of 500 (at 1.85 %) | 2 of 20000 |
+
+The draws leave out what the sizing does not know yet: the wiring after extraction, the cascodes and switches of the trim cells, the drivers, and any change of the loop's shape with Iy or within a draw. The scalers' spread is the one at 5 uA at every height, and at 2 uA, where gm/ID is higher, it is larger.
+
+### Gate area of the scaler unit
+
+A smaller scaler unit is a lever of the area row (design review, row A4). We ran the same draws, with the same deviates, at shares of the unit's gate area, its spread growing as one over the root of the area. The first row is the unit as built. The stretch row scaler_ratio_mc is the worst |I(out)/(k h_k) - 1| of a draw over each scaler's NUM output and DEN copy, here at the spread at 5 uA.
+
+| gate area (um2) | unit sigma at 5 uA | defuzz_error_mc median worst (%) | sets over the limit | scaler_ratio_mc median worst (%) | sets with a ratio over 0.5 % |
+|---|---|---|---|---|---|
+| 216 | 0.098% | 0.803 | 1 of 500 | 0.412 | 31 of 500 |
+| 108 | 0.138% | 0.849 | 1 of 500 | 0.583 | 465 of 500 |
+| 54 | 0.196% | 0.948 | 1 of 500 | 0.824 | 500 of 500 |
 
 ### Stretch rows
 
@@ -281,6 +316,8 @@ The parts add up to 33860 um2. The floorplan's box is 292.0 x 148.8 um, 43443 um
 
 ## Budgets that do not close
 
-- md_error_mc: the budget sums to 1.113 % against 1 %.
+- md_error_mc: the budget sums to 1.074 % against 1 %.
 - area: the floorplan's box is 43443 um2 against 40000 um2.
+- md_error_mc over draws: 2 of 500 modelled sets of 40 have a draw over 1 %, with a median worst of 0.774 %.
+- defuzz_error_mc over draws: 1 of 500 modelled sets of 40 have a draw over 2 %, with a median worst of 0.803 %.
 - model range: QX, QY, QW, QO, QA, QB run below the kit's stated Vbe of 0.65 V at some current (first review, row 13).
