@@ -96,6 +96,108 @@ class MosFootprintTest(unittest.TestCase):
             area.mos_footprint_um2(device)
 
 
+class BlockTest(unittest.TestCase):
+
+    def test_pmos_bank_against_the_kit_rules(self):
+        # Three 10/10 um stripes Act.b apart in one NWell, NW.c1 around them and NW.b to the next well.
+        bank = [mos(f"MC[{index}]", PMOS, "VDD", "x", "VDD", 10.0, 10.0) for index in range(3)]
+        length = 10 + 2 * (0.11 + 0.16 + 0.07) + 2 * 0.62 + 0.62
+        height = 3 * 10 + 2 * 0.21 + 2 * 0.62 + 0.62
+        self.assertAlmostEqual(area.block_footprint_um2(bank), length * height, places=9)
+
+    def test_dac_cells_against_the_kit_rules(self):
+        # Five 0.3/30 um cells as stripes counted at the contact column's 0.34 um, TGO.a beside the Activ and
+        # TGO.c beyond both poly ends, NW.d1 to the next well.
+        cells = [mos(f"MU[{index}]", NMOS, "x", "ndac", "VSS", 0.3, 30.0) for index in range(5)]
+        length = 30 + 2 * (0.11 + 0.16 + 0.07) + 2 * 0.27 + 0.62
+        height = 5 * 0.34 + 4 * 0.21 + (0.18 + 0.34) + (0.14 + 0.16 + 0.07 + 0.34) + 0.62
+        self.assertAlmostEqual(area.block_footprint_um2(cells), length * height, places=9)
+
+    def test_block_is_smaller_than_lone_devices(self):
+        for count in (2, 8, 67):
+            cells = [mos(f"MU[{index}]", NMOS, "x", "ndac", "VSS", 0.3, 30.0) for index in range(count)]
+            lone = sum(area.mos_footprint_um2(device) for device in cells)
+            self.assertLess(area.block_footprint_um2(cells), lone)
+            self.assertGreater(area.block_footprint_um2(cells), area.block_footprint_um2(cells[:-1]))
+
+    def test_block_of_one_is_a_lone_device(self):
+        device = mos("M1", PMOS, "d", "g", "s", 4.0, 2.0, bulk="s")
+        self.assertAlmostEqual(area.block_footprint_um2([device]), area.mos_footprint_um2(device), places=9)
+
+    def test_multiplier_counts_as_stripes(self):
+        device = mos("M1", NMOS, "d", "g", "VSS", 4.0, 1.0)
+        tripled = Device("M2", NMOS, device.nets, {**device.parameters, "m": 3})
+        copies = [Device(f"M{index}", NMOS, device.nets, device.parameters) for index in range(3)]
+        self.assertAlmostEqual(area.block_footprint_um2([tripled]), area.block_footprint_um2(copies), places=9)
+
+    def test_one_net_apart_is_not_merged(self):
+        for position in range(4):
+            first = mos("MA", NMOS, "d", "g", "s", 2.0, 1.0, bulk="b")
+            nets = list(first.nets)
+            nets[position] = "other"
+            second = Device("MB", NMOS, tuple(nets), first.parameters)
+            lone = area.mos_footprint_um2(first) + area.mos_footprint_um2(second)
+            for pair in ([first, second], [second, first]):
+                self.assertEqual(area.parallel_blocks(pair), [[0], [1]])
+                lines = area.cell_lines("cref", [Group("pair", pair)], footprints(), 1.0)
+                self.assertAlmostEqual(lines[0].value, lone, places=9)
+                self.assertIn("2 MOS in 2 blocks", lines[0].source)
+                with self.assertRaisesRegex(FrastError, f"{pair[1].name} is not parallel to {pair[0].name}"):
+                    area.block_footprint_um2(pair)
+
+    def test_other_size_or_model_is_not_merged(self):
+        first = mos("MA", NMOS, "d", "g", "VSS", 2.0, 1.0)
+        for second in (mos("MB", NMOS, "d", "g", "VSS", 2.5, 1.0), mos("MB", NMOS, "d", "g", "VSS", 2.0, 1.5),
+                       mos("MB", PMOS, "d", "g", "VSS", 2.0, 1.0, bulk="VSS")):
+            self.assertEqual(area.parallel_blocks([first, second]), [[0], [1]])
+            self.assertEqual(area.parallel_blocks([second, first]), [[0], [1]])
+
+    def test_parallel_devices_apart_in_the_list_are_one_block(self):
+        bank = [mos(f"MC[{index}]", PMOS, "VDD", "x", "VDD", 10.0, 10.0) for index in range(2)]
+        other = mos("MN", NMOS, "d", "g", "VSS", 2.0, 1.0)
+        self.assertEqual(area.parallel_blocks([bank[0], other, bank[1]]), [[0, 2], [1]])
+
+    def test_groups_share_a_block_by_stripes(self):
+        bank = [mos(f"MC[{index}]", PMOS, "VDD", "x", "VDD", 10.0, 10.0) for index in range(3)]
+        tripled = Device("MC[3]", PMOS, bank[0].nets, {**bank[0].parameters, "m": 3})
+        groups = [Group("first", bank), Group("second", [tripled])]
+        lines = area.cell_lines("md", groups, footprints(), 0.5)
+        block = area.block_footprint_um2(bank + [tripled])
+        self.assertAlmostEqual(lines[0].value, block * 0.5 * 3 / 6, places=9)
+        self.assertAlmostEqual(lines[1].value, block * 0.5 * 3 / 6, places=9)
+        self.assertIn("3 MOS in 1 block,", lines[0].source)
+
+    def test_zero_stripes_fail(self):
+        with self.assertRaisesRegex(FrastError, "a whole number of stripes of at least 1, not 0"):
+            area.mos_box_um(NMOS, 1.0, 1.0, 0)
+        device = mos("M1", NMOS, "d", "g", "VSS", 1.0, 1.0)
+        with self.assertRaisesRegex(FrastError, "M1: the parameter m = 0 is not a whole number of at least 1"):
+            area.block_footprint_um2([Device("M1", NMOS, device.nets, {**device.parameters, "m": 0})])
+
+    def test_empty_block_fails(self):
+        with self.assertRaisesRegex(FrastError, "a MOS block needs one device or more"):
+            area.block_footprint_um2([])
+
+    def test_missing_net_fails(self):
+        device = Device("M1", NMOS, ("d", "g", "VSS"), {"w": "2u", "l": "1u", "ng": 1, "m": 1})
+        with self.assertRaisesRegex(FrastError, "M1: a MOS needs four named nets"):
+            area.parallel_blocks([device])
+        with self.assertRaisesRegex(FrastError, "M1: a MOS needs four named nets"):
+            area.cell_lines("cref", [Group("core", [device])], footprints(), 1.0)
+
+    def test_garbled_width_in_a_block_fails(self):
+        good = mos("M1", NMOS, "d", "g", "VSS", 2.0, 1.0)
+        bad = Device("M2", NMOS, good.nets, {**good.parameters, "w": "2x"})
+        with self.assertRaisesRegex(FrastError, "M2: the parameter w = '2x' is not a length"):
+            area.parallel_blocks([good, bad])
+
+    def test_fingers_in_a_block_fail(self):
+        good = mos("M1", NMOS, "d", "g", "VSS", 2.0, 1.0)
+        fingered = Device("M2", NMOS, good.nets, {**good.parameters, "ng": 2})
+        with self.assertRaisesRegex(FrastError, "M2: no footprint for ng = 2"):
+            area.block_footprint_um2([good, fingered])
+
+
 class PcellFootprintTest(unittest.TestCase):
 
     def test_npn_at_the_array_gap(self):
@@ -141,7 +243,7 @@ class PartsTest(unittest.TestCase):
         self.assertEqual([line.name for line in lines], ["cref: core", "cref: caps"])
         self.assertAlmostEqual(lines[0].value, footprints().area_um2(groups[0].devices[0])
                                + footprints().area_um2(groups[0].devices[1]), places=9)
-        self.assertAlmostEqual(lines[1].value, area.mos_footprint_um2(capacitor), places=9)
+        self.assertAlmostEqual(lines[1].value, area.block_footprint_um2([capacitor, capacitor]) * 0.5, places=9)
 
     def test_loop_instances_go_to_the_array(self):
         groups = [Group("loop", [npn(f"Q{index}", "c", "b", "e", 1) for index in range(4)]),

@@ -47,14 +47,23 @@ def least_activ_um():
     return in_um(primitives.rule("Cnt_a") + 2 * primitives.column_inset())
 
 
-def mos_box_um(model, width_um, length_um):
-    """Width (along the channel) and height of one hv MOS with a contact column at each end and a gate contact
-    on one side. The pMOS is drawn as hv_pmos_chain draws it with its own NWell and ThickGateOx. The nMOS has
-    the same diffusion and gate with the ThickGateOx enclosures of the kit's nmosHV PCell."""
+def activ_space_um():
+    return kit.rule("Act_b")
+
+
+def mos_box_um(model, width_um, length_um, stripes=1):
+    """Width (along the channel) and height of an hv MOS of one or more Activ stripes under one gate, Act.b
+    apart, with a contact column at each end of every stripe and a gate contact on one side. The pMOS is drawn
+    as hv_pmos_chain draws it with its own NWell and ThickGateOx. The nMOS has the same diffusion and gate with
+    the ThickGateOx enclosures of the kit's nmosHV PCell."""
     if model not in (PMOS, NMOS):
         raise FrastError(f"no MOS footprint for the model {model}")
-    # The contact columns need this much Activ, so a narrower gate is counted at it.
-    activ_height = max(width_um, least_activ_um())
+    if isinstance(stripes, bool) or not isinstance(stripes, int) or stripes < 1:
+        raise FrastError(f"a MOS block needs a whole number of stripes of at least 1, not {stripes!r}")
+
+    # The contact columns need this much Activ, so a narrower stripe is counted at it.
+    stripe = max(width_um, least_activ_um())
+    activ_height = stripes * stripe + (stripes - 1) * activ_space_um()
     activ_length = length_um + 2 * in_um(primitives.region_length("contact", end=True))
     gate_below = kit.rule("Gat_c")
     gate_above = in_um(primitives.head_reach())
@@ -85,6 +94,45 @@ def mos_footprint_um2(device):
     width, height = mos_box_um(device.model, micrometres(device, "w"), micrometres(device, "l"))
     spacing = mos_spacing_um(device.model, device.nets[3])
     return (width + spacing) * (height + spacing) * whole(device, "m", 1)
+
+
+# BLOCKS
+
+def parallel_key(device):
+    """Devices of equal keys are parallel: the same model, W and L on the same four nets."""
+    if device.model not in (PMOS, NMOS):
+        raise FrastError(f"{device.name}: no footprint for the model {device.model}")
+    if len(device.nets) != 4 or not all(isinstance(net, str) and net for net in device.nets):
+        raise FrastError(f"{device.name}: a MOS needs four named nets, not {device.nets!r}")
+    if whole(device, "ng", 1) != 1:
+        raise FrastError(f"{device.name}: no footprint for ng = {device.parameters['ng']}; our primitives "
+                         "draw one gate for each device")
+    return device.model, micrometres(device, "w"), micrometres(device, "l"), tuple(device.nets)
+
+
+def parallel_blocks(devices):
+    """Indexes into a MOS device list, one list for each set of parallel devices, in the order in which
+    each set first appears."""
+    found = {}
+    for index, device in enumerate(devices):
+        found.setdefault(parallel_key(device), []).append(index)
+    return list(found.values())
+
+
+def block_footprint_um2(devices):
+    """Footprint of parallel devices drawn as one block: a stripe of the device's own width for every device
+    and every count of m, under one gate, with the space to a neighbour counted once."""
+    if not devices:
+        raise FrastError("a MOS block needs one device or more")
+    key = parallel_key(devices[0])
+    for device in devices[1:]:
+        if parallel_key(device) != key:
+            raise FrastError(f"{device.name} is not parallel to {devices[0].name}, so they are not one block")
+    model, width_um, length_um, nets = key
+    stripes = sum(whole(device, "m", 1) for device in devices)
+    width, height = mos_box_um(model, width_um, length_um, stripes)
+    spacing = mos_spacing_um(model, nets[3])
+    return (width + spacing) * (height + spacing)
 
 
 # FOOTPRINTS
@@ -171,16 +219,37 @@ def packing(sizes, outline_um):
 
 # PARTS
 
+def mos_shares(groups):
+    """The MOS footprint of each group and the count of blocks that it draws on. Parallel devices of the cell
+    are one block, whose footprint each device shares by its count of stripes."""
+    entries = [(index, device) for index, group in enumerate(groups) for device in group.devices
+               if device.model in (PMOS, NMOS)]
+    shares = [0.0] * len(groups)
+    blocks = [set() for _ in groups]
+    for number, block in enumerate(parallel_blocks([device for _, device in entries])):
+        members = [entries[position] for position in block]
+        footprint = block_footprint_um2([device for _, device in members])
+        stripes = sum(whole(device, "m", 1) for _, device in members)
+        for index, device in members:
+            shares[index] += footprint * whole(device, "m", 1) / stripes
+            blocks[index].add(number)
+    return shares, [len(found) for found in blocks]
+
+
 def cell_lines(cell, groups, footprints, factor, array_instances=0, array_nx=1):
-    """One line per group of a cell's device list. MOS footprints count times the packing factor, npn13G2
-    and rppd at their PCell footprints. The first array_instances npn13G2 in list order sit in the HBT
-    array and are left out; a group left with nothing is then left out too."""
-    lines = []
-    left = array_instances
+    """One line per group of a cell's device list. MOS footprints count times the packing factor, with the
+    cell's parallel devices drawn as blocks, npn13G2 and rppd at their PCell footprints. The first
+    array_instances npn13G2 in list order sit in the HBT array and are left out; a group left with nothing is
+    then left out too."""
     for group in groups:
         if not group.devices:
             raise FrastError(f"{cell}: the group '{group.title}' holds no devices")
-        mos, others, counts = 0.0, 0.0, {}
+    shares, block_counts = mos_shares(groups)
+
+    lines = []
+    left = array_instances
+    for group, mos, blocks in zip(groups, shares, block_counts):
+        others, counts = 0.0, {}
         for device in group.devices:
             if device.model == NPN and left:
                 if whole(device, "Nx", 1) != array_nx:
@@ -188,18 +257,16 @@ def cell_lines(cell, groups, footprints, factor, array_instances=0, array_nx=1):
                                      f"sites hold Nx = {array_nx}")
                 left -= 1
                 continue
-            footprint = footprints.area_um2(device)
-            if device.model in (PMOS, NMOS):
-                mos += footprint
-            else:
-                others += footprint
+            if device.model not in (PMOS, NMOS):
+                others += footprints.area_um2(device)
             counts[device.model] = counts.get(device.model, 0) + 1
         if not counts:
             continue
         words = []
         if mos:
-            words.append(f"{counts.get(PMOS, 0) + counts.get(NMOS, 0)} MOS, {mos:.0f} um2 of footprints times "
-                         f"{factor:.3f}")
+            count = counts.get(PMOS, 0) + counts.get(NMOS, 0)
+            words.append(f"{count} MOS in {blocks} {'block' if blocks == 1 else 'blocks'}, {mos:.0f} um2 of "
+                         f"footprints times {factor:.3f}")
         for model in (NPN, RPPD):
             if model in counts:
                 words.append(f"{counts[model]} {model}")

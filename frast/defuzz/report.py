@@ -350,6 +350,12 @@ def area_section(sizing):
              f"A gate narrower than {area.least_activ_um():g} um counts at that width, which its contact columns "
              "need. npn13G2 and rppd take the boxes of the kit's PCells as klayout draws them, with the gap of the "
              "HBT array or the pSD and EXTBlock space.", "",
+             "Parallel devices of one cell, of one model, W and L on the same four nets, are drawn as one block "
+             "under one gate. The block is as long as one of its devices. Its Activ is a stripe of the device's "
+             f"width, at least {area.least_activ_um():g} um, for each device and each count of m, with the Activ "
+             "space Act.b of "
+             f"{area.activ_space_um():g} um between stripes, and the gate extension, gate contact, enclosures and "
+             "space to a neighbour count once. The groups share a block's footprint by their count of stripes.", "",
              f"The scalers as drawn take {packing.outline_um2:.0f} um2 for {packing.footprints_um2:.0f} um2 of "
              f"footprints of their {packing.devices} devices. We apply this packing factor of {packing.factor:.3f} "
              "to the MOS footprints of cref and md, and none to the PCells. The factor holds the scalers' tie "
