@@ -5,10 +5,11 @@ SIZES := $(BUILD)/design/sizes.toml
 
 # Committed views and the built files that they must equal.
 CELL_VIEWS := design/sizes.toml doc/sizing.md xschem/scalers.sch xschem/scalers.sym cells/scalers.spice \
-	xschem/cref.sch xschem/cref.sym cells/cref.spice benches/cref_dc.sp benches/cref_startup.sp benches/cref_copy.sp \
+	xschem/cref.sch xschem/cref.sym cells/cref.spice benches/cref_dc.sp benches/cref_startup.sp \
 	xschem/md.sch xschem/md.sym cells/md.spice benches/md_dc.sp benches/md_step.sp benches/md_ratio_step.sp \
 	benches/md_startup.sp benches/scaler_dc.sp benches/scaler_release.sp
-STATE_VIEWS := design/states/cref.nodeset design/states/cref_md.nodeset design/states/scalers_cref_md.nodeset
+STATE_VIEWS := design/states/cref.nodeset design/states/cref_md.nodeset design/states/scalers_cref_md.nodeset \
+	design/states/scalers_cref_md_equal_heights.nodeset
 VIEWS := $(CELL_VIEWS) $(STATE_VIEWS)
 
 .PHONY: all size schematic states bench layout rules views cell-views test signoff check clean fit studies

@@ -1,16 +1,16 @@
 Design review of the defuzzifier
 ================================
 
-The plan of the defuzzifier had two reviews before design work began. Both were read against the
-plan and the locked specification. We keep one row per finding, with the case that failed, what
+The plan of the defuzzifier had two reviews before design work began and three more during it. Each
+was read against the plan and the locked specification. We keep one row per finding, with the case that failed, what
 changed and the test or signoff row that now covers it. A row whose test does not exist yet says
 so and names the open item in ``signoff/pending`` that holds it.
 
 Several rows are now covered at schematic level by the c1 reference cref, which holds the
 reference core, its bias and the trim, and by the multiplier-divider md. ``frast schematic`` draws
-both (``xschem/cref.sch``, ``xschem/md.sch``, netlisted to ``cells/``). The benches cref_dc,
-cref_copy and cref_startup run cref, and md_dc, md_step and md_ratio_step run md with cref. The
-project's own rows for them are below. Neither cell has a layout yet, so their rows stay in
+both (``xschem/cref.sch``, ``xschem/md.sch``, netlisted to ``cells/``). The benches cref_dc and
+cref_startup run cref, md_dc and md_step run md with cref, and md_ratio_step and md_startup run the
+scalers, cref and md. The project's own rows for them are below. Neither cell has a layout yet, so their rows stay in
 ``signoff/pending`` as not laid out.
 
 .. list-table::
@@ -23,12 +23,6 @@ project's own rows for them are below. Neither cell has a layout yet, so their r
    * - cref_step_error
      - cref_dc
      - tt, slow, fast
-   * - cref_copy_error
-     - cref_dc
-     - tt, slow, fast
-   * - cref_copy_error_mc
-     - cref_copy
-     - 40 draws
    * - cref_trim_margin
      - cref_dc
      - tt, slow, fast
@@ -47,6 +41,16 @@ project's own rows for them are below. Neither cell has a layout yet, so their r
    * - md_ratio_settle
      - md_ratio_step
      - tt, slow, fast
+   * - md_vce_startup
+     - md_startup
+     - tt, slow, fast
+
+The rows cref_copy_error and cref_copy_error_mc, with the bench cref_copy, measured the match of the
+two copies of Iy, the source into Y and the sink at node A. Once QX is regulated by DX (review of
+the regulated QX below), the sink and its copy are gone, and the one copy left is a gain error that
+the trim takes out. The rows had nothing left to measure, so they went with the circuit (area review,
+A3). md_error and defuzz_error still hold everything that reaches node A, and ``tests/test_md.py``
+holds the net current into node A besides Ix (first review, row 1).
 
 First review
 ------------
@@ -66,11 +70,11 @@ First review
        4.50 uA against 5.00 uA, 2 % of full scale.
      - high
      - The source into Y and the sink at A are both mirrored from the one trim DAC output.
-     - In cref the source into Y and the sink at A are both mirrored from the one trim DAC sum.
-       cref_copy_error and cref_copy_error_mc cover the copy between them. md_dc at tt, slow
-       and fast after calibration (md_error_corners) and ``tests/test_md.py``, which holds the
-       net current into node A besides Ix under 1 % of Iy at the three corners (0.086 to
-       0.222 %), cover it for md. Still to come: defuzz_dc (``todo:cell:defuzz``).
+     - QX is now regulated by DX, so node A has no sink and QX's collector carries Ix alone
+       (review of the regulated QX). md_dc at tt, slow and fast after calibration
+       (md_error_corners) and ``tests/test_md.py``, which holds the net current into node A
+       besides Ix under 1 % of Iy at the three corners and QX's collector current within 1 % of
+       Ix, cover it for md. Still to come: defuzz_dc (``todo:cell:defuzz``).
    * - 2
      - md_dc over 40 draws. Half a trim step (0.70 %) and the loop terms (0.30 %) already fill the
        1 % row, and the DAC, output mirror and wiring shares were not counted.
@@ -79,7 +83,8 @@ First review
        with its levers and the rule for a row out of reach.
      - The sizing report (``doc/sizing.md``, written by ``frast size``) prints each row's
        budget from the fitted numbers, and says that md_error_mc's does not close. md_error_mc
-       runs in every signoff run, met on the schematic at 0.819 % at worst over 40 draws.
+       runs in every signoff run, met on the schematic at 0.742 % at worst over 40 draws. The
+       report also gives the worst of 40 modelled draws (area review, A2).
    * - 3
      - The calibration was held only to within one code of an exhaustive search. One code off
        leaves up to 1.5 steps, 2.1 % of full scale, which fails both error rows while the test
@@ -112,9 +117,9 @@ First review
      - ``frast size`` sizes the core's instances for c1's own sigma of 1 % or less from the fit,
        and the trim range covers loop and reference together. tests/test_reference.py holds the
        predicted sigma against 40 draws of a schematic core and the predicted corner shift
-       against corner runs of it. cref draws its core at these sizes, and cref_copy_error_mc
-       runs it over 40 draws. md_error_mc runs md_dc over 40 draws in every signoff run. With
-       the trim cells of 0.3/30 um it is met on the schematic at 0.819 % at worst, after a
+       against corner runs of it. cref draws its core at these sizes, and md_error_mc runs md_dc
+       with it over 40 draws in every signoff run. With
+       the trim cells of 0.3/30 um it is met on the schematic at 0.742 % at worst, after a
        first attempt with 1/2 um cells missed in 2 draws (the multiplier-divider's design
        note). Still to come: defuzz_error_mc.
    * - 6
@@ -125,11 +130,11 @@ First review
        normal operation hold Y, W and the collector of QO within 1.2 V.
      - The bias ready signal of cref holds VCP_OUT at VDD and keeps Iy off until VDD is above
        the driver stack and the core runs. cref_startup, cref_release and cref_vce cover it.
-       md has the clamps, three switches on the inverse of bias ready. In the 2 us ramp of the
-       first md_dc, which the power-ups of the stored states keep, bias ready rose at about
-       1.6 V and Vce reached 1.47 V, so the 10 us ramp of hbt_vce_startup
-       still has to show them (``defuzz:spec:hbt_vce_startup*``, ``todo:cell:cref``). The
-       scalers side of the hold is built (second review, case 3).
+       md has four clamps, the one at Y on bias ready and the others on RUN (review of the
+       regulated QX, R3). md_vce_startup reads every HBT's Vce through the 10 us ramp of the
+       scalers, cref and md, 1.048 V at worst at slow. Still to come: hbt_vce_startup of the
+       top (``defuzz:spec:hbt_vce_startup*``). The scalers side of the hold is built (second
+       review, case 3).
    * - 7
      - DY loop at Ix = 150 uA. Y carries about 0.3 pF, node B about 0.8 pF of bases and the
        follower about 5 uA, so the crossover lies above the follower pole and the phase margin
@@ -157,10 +162,10 @@ First review
      - high
      - HBT array capped at 15,000 um2 with dummies and ties, area budget recomputed to about
        34,000 um2.
-     - The sizing report prints the area budget with dummies and ties and the first floorplan's
-       box, which is over the limit as the parts are sized now. Still to come: the area row once
-       the top is laid out (``defuzz:spec:area``). The area of the scalers cell is in the
-       README's figure table.
+     - The sizing report prints every part from the footprints of the kit's PCells and our
+       primitives, and the boxes of the plan's floorplans, over the limit as the parts are now
+       (area review below). Still to come: the area row once the top is laid out
+       (``defuzz:spec:area``). The area of the scalers cell is in the README's figure table.
    * - 10
      - h4 = 5 uA alone. gm/ID is about 4.2 /V at 5 uA, so a unit sized at 10 uA has 0.18 %
        sigma, and the untrimmable scaler spread reaches 0.7 to 0.8 % against 0.6 %.
@@ -358,5 +363,116 @@ those of the multiplier-divider's design note ("Stored operating points", "Resul
        prints each count, held to 0 by the log_* rows. A log cut short fails it.
      - ``tests/test_runlog.py``, with one log for each message, a clean log and a cut one;
        ``tests/test_cref.py``, where a wrong net name in a copy of the states stops
-       cref_copy. The log rows in every signoff run, of which three rows of the scalers
+       cref_dc. The log rows in every signoff run, of which three rows of the scalers
        still fail (``signoff/pending``).
+
+Review of the area against the error budgets
+--------------------------------------------
+
+The third review also counted the parts of the defuzzifier from the netlists and the kit's
+footprints against the area row and weighed each cut against the error budgets. The levers and
+their effects are in the c1 reference's design note, under Area.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A1
+     - The parts added to about 47,700 um2 before any channel, against 40,000 um2 for the box.
+     - high
+     - QX regulated by DX, so that the sink at A and the third copy go, and the other levers
+       weighed before drawing.
+     - The sizing report's area table, with every part from the footprints of the kit's PCells
+       and our primitives and the scalers from their drawn outline; ``tests/test_area.py``
+       holds the scalers' line to their GDS and fails on a missing part. The parts now add to
+       39,818 um2 and the least box is 53,278 um2, so the box does not close on paper; the
+       attempts are in the c1 reference's design note. The area row stays open with the top.
+   * - A2
+     - The DAC cells spread by 1.3 to 1.5 % each, and a linear sum of 3.5 sigma lines overstated
+       the error rows, which are judged on the worst of 40 draws.
+     - high
+     - The random lines of both error rows modelled over 40 draws; the DAC drawn as stripes under
+       one gate with one cascode for each group.
+     - The sizing report's modelled draws (a median worst of 0.77 % for md_error_mc and
+       0.80 % for defuzz_error_mc over 500 sets), held by ``tests/test_budget.py`` to a direct
+       count on a fixed set of draws. md_error_mc in every signoff run, 0.742 % at worst. cref
+       has one cascode for each group of cells, and cref_step_error reads 0.0026 steps.
+   * - A3
+     - The copy rows cost 6,120 um2 of gate for an error that moves Iout by at most 0.18 % of
+       full scale per 1 %.
+     - high
+     - Not eased. The sink and its copy went with the regulated QX, and the copy rows with
+       them.
+     - The rows cref_copy_error and cref_copy_error_mc and the bench cref_copy are removed
+       (top of this note and the c1 reference's design note). md_error and defuzz_error hold
+       node A; ``tests/test_md.py`` holds the net current into it besides Ix.
+   * - A4
+     - The scaler unit of 216 um2 is sized for 0.11 % sigma, where smaller units would save
+       4,000 to 6,300 um2.
+     - medium
+     - A lever weighed against defuzz_error_mc and scaler_ratio_mc.
+     - The sizing report models 108 and 54 um2 units: defuzz_error_mc's median worst of 40
+       rises from 0.80 to 0.86 and 0.95 %, and scaler_ratio_mc's stretch row would fail in
+       465 and 500 of 500 sets against 31. The unit is kept.
+   * - A5
+     - Eight VCP_OUT capacitors gave a release of 4.9 to 6.0 us against the row's 1 us.
+     - low
+     - Three capacitors.
+     - cref has three; cref_release reads 1.88 to 2.32 us and scaler_release 1.25.
+
+Review of the regulated QX
+--------------------------
+
+The change of md to a regulated QX was reviewed in one more round. The rows below name what
+now covers each finding.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With the sink removed and DX added, cref and md came to about 13,500 um2 drawn and the
+       first floorplan's box to about 40,700 um2.
+     - high
+     - The area recomputed from footprints, and the DAC sum diode and copy, the capacitors and
+       the scaler unit cut next.
+     - The sizing report's area table and floorplans (A1). The copy pair is a quarter of its
+       size, VCP_OUT has three capacitors and node A two units; the scaler unit is kept (A4).
+       The least box is 53,278 um2, over the target, recorded in the c1 reference's design note.
+   * - R2
+     - The stability rule asks about 16 pF at A, and 37 units broke the h3 step.
+     - high
+     - C_A set from simulation between the DX step and the h3 step; the lag model takes the
+       NUM path as C_A over QX's gm times the follower gain.
+     - ``make studies`` runs md_step and md_ratio_step with 1 to 33 units at A (the
+       multiplier-divider's design note, Compensation at node A): 33 units fail the h3 step
+       at 630 to 660 ns, and the DX step settles alike from 0 to 8 units. md has two units.
+       ``tests/test_md.py`` holds the lag model to a simulated step (8.9 against 9.9 ns).
+       md_step, md_ratio_step and md_settle in every signoff run.
+   * - R3
+     - The clamps at W and QO's collector opened at bias ready while DEN carried no current,
+       and Vce of QO reached 1.50 V at tt.
+     - high
+     - The clamps of A, W and QO's collector stay on until RUN, which rises once VCP_OUT lets
+       the scalers' outputs carry current; a start-up bench of the scalers, cref and md reads
+       every Vce over the whole ramp.
+     - md_startup and the project row md_vce_startup at tt, slow and fast, 0.992, 1.048 and
+       0.942 V. The crossings, run once with ``make studies``, read up to 1.197 V at slow_cold
+       (the multiplier-divider's design note, Start-up). Still to come: hbt_vce_startup of
+       the top.
+   * - R4
+     - With QY's emitter on P the benches still read QY's Vce from Y to NUM.
+     - low
+     - Each HBT's Vce read between its own collector and emitter nets, from the netlist.
+     - The benches take the terms from the device lists; ``tests/test_vce.py`` holds every
+       bench's terms against the cell netlists, and a swapped pair fails.

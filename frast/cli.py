@@ -31,18 +31,17 @@ def command_bench(arguments):
     from frast.defuzz import cref, groups, md, scalers, sizing
     sizes = sizing.read_sizes(arguments.sizes)
     cref_nets = groups.group_nets(cref.STATES, arguments.cells)
-    md_nets = groups.group_nets(md.STATES, arguments.cells)
+    startup_nets = groups.group_nets(md.STARTUP_STATES, arguments.cells)
     out = Path(arguments.out)
     out.mkdir(parents=True, exist_ok=True)
     (out / "scaler_dc.sp").write_text(scalers.bench_dc(sizes))
     (out / "scaler_release.sp").write_text(scalers.bench_release(sizes))
     (out / "cref_dc.sp").write_text(cref.bench_dc(sizes))
     (out / "cref_startup.sp").write_text(cref.bench_startup(sizes, cref_nets))
-    (out / "cref_copy.sp").write_text(cref.bench_copy(sizes))
     (out / "md_dc.sp").write_text(md.bench_dc(sizes))
     (out / "md_step.sp").write_text(md.bench_step(sizes))
     (out / "md_ratio_step.sp").write_text(md.bench_ratio_step(sizes))
-    (out / "md_startup.sp").write_text(md.bench_startup(sizes, md_nets))
+    (out / "md_startup.sp").write_text(md.bench_startup(sizes, startup_nets))
     print(f"frast: wrote the scaler, cref and md benches under {out}")
 
 
@@ -71,6 +70,24 @@ def command_study(arguments):
     for (name, corner), (figure, log) in found:
         print(f"== {name} at {corner}: {studies.STUDIES[name][2]} = {figure:.4g}")
         print("\n".join(line for line in log.splitlines() if line[:1].isdigit() or line.startswith("Index")))
+
+    runs = [(units, bench, corner) for units in studies.CAPACITOR_A_UNITS for bench in studies.COMPENSATION_BENCHES
+            for corner in studies.CORNERS]
+    with ThreadPoolExecutor(arguments.jobs) as pool:
+        found = list(pool.map(lambda run: (run, studies.compensation(sizes, *run[:2], arguments.cells, arguments.states,
+                                                                      arguments.out, run[2])[0]), runs))
+    print("== settling with other capacitor units at node A, ns (md_step: its three steps; md_ratio_step: worse edge)")
+    for (units, bench, corner), figures in found:
+        steps = " ".join(f"{figures[key]:g}" for key in sorted(figures) if key.startswith("settle_step_"))
+        print(f"{units:3d} units  {bench:14s} {corner:5s} settle_ns = {figures['settle_ns']:g}  {steps}")
+
+    corners = studies.CORNERS + studies.CROSSINGS
+    with ThreadPoolExecutor(arguments.jobs) as pool:
+        found = list(pool.map(lambda corner: (corner, studies.startup_ramp(sizes, arguments.cells, arguments.states,
+                                                                            arguments.out, corner)[0]), corners))
+    print("== md_startup's ramp: the largest Vce of any HBT, V")
+    for corner, figure in found:
+        print(f"{corner:18s} vce_max_v = {figure:.4g}")
 
 
 def command_layout(arguments):
@@ -134,7 +151,7 @@ def parser():
     stored.add_argument("--jobs", type=int, default=None, help="runs at a time (default: the number of cores)")
     stored.set_defaults(run=command_states)
 
-    study = commands.add_parser("study", help="run the studies outside signoff at tt, slow and fast")
+    study = commands.add_parser("study", help="run the studies outside signoff at the corners and crossings")
     study.add_argument("--sizes", default="build/design/sizes.toml")
     study.add_argument("--cells", default="build/cells", help="the folder of the cell netlists")
     study.add_argument("--states", default="build/design/states", help="the folder of the stored states")

@@ -9,7 +9,7 @@ from frast.defuzz import cref, sizing
 from frast.defuzz.studies import CORNERS, at_corner, prepare
 
 ROOT = Path(__file__).resolve().parents[1]
-CODE_LINE = re.compile(r"^code (\d+) source (\S+) A sink (\S+) A$")
+CODE_LINE = re.compile(r"^code (\d+) Iy (\S+) A$")
 
 
 def run_bench(deck, corner, folder):
@@ -90,7 +90,7 @@ class CrefBenchTest(unittest.TestCase):
 class StoredStateNamesTest(unittest.TestCase):
 
     def test_wrong_net_name_in_the_states_fails_the_run(self):
-        deck = at_corner((ROOT / "benches" / "cref_copy.sp").read_text(), ("cref",), "tt")
+        deck = at_corner((ROOT / "benches" / "cref_dc.sp").read_text(), ("cref",), "tt")
 
         def run(wrong):
             with tempfile.TemporaryDirectory() as folder:
@@ -101,11 +101,11 @@ class StoredStateNamesTest(unittest.TestCase):
                     self.assertEqual(text.count(".nodeset v(xdut.su)="), 1)
                     stored.write_text(text.replace(".nodeset v(xdut.su)=", ".nodeset v(xdut.sux)="))
                 try:
-                    ngspice.run(deck, run_folder, "cref_copy", expect=["copy_error_pct"])
+                    ngspice.run(deck, run_folder, "cref_dc", expect=["step_error_steps"])
                     failed = False
                 except FrastError:
                     failed = True
-                return failed, (run_folder / "cref_copy.log").read_text()
+                return failed, (run_folder / "cref_dc.log").read_text()
 
         with ThreadPoolExecutor(max_workers=2) as pool:
             (clean_failed, clean_log), (wrong_failed, wrong_log) = pool.map(run, (False, True))

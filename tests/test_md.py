@@ -4,7 +4,7 @@ import unittest
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from frast import FrastError, kit, netlist, ngspice, xschem
+from frast import FrastError, drivers, kit, netlist, ngspice, xschem
 from frast.defuzz import md, sizing
 from frast.defuzz.studies import CORNERS, at_corner, prepare
 
@@ -14,10 +14,11 @@ ROOT = Path(__file__).resolve().parents[1]
 IX_A = 30e-6
 IY_A = 5e-6
 IW_A = 10e-6
-BIASES = ["idyn B 0 5u", "idyp VDD YF 2u", "idwn E 0 45u", "idwp VDD WF 2u",
-          "vvcn VCN 0 2.46", "vvcpo VCPO 0 1.79", "vready READY 0 3.3"]
+BIASES = ["idxn P 0 20u", "idxp VDD XF 2u", "idyn B 0 5u", "idyp VDD YF 2u", "idwn E 0 45u", "idwp VDD WF 2u",
+          "vvcn VCN 0 2.46", "vvcpo VCPO 0 1.79", "vready READY 0 3.3", "vrun RUN 0 3.3"]
 # Starting guesses of the loop's nets with ideal biases, where no stored state applies.
-NODESET = ".nodeset v(NUM)=0.6 v(Y)=1.45 v(B)=1.2 v(E)=0.6 v(DEN)=0.95 v(xdut.oc)=1.45 v(YF)=1.8 v(WF)=1.3"
+NODESET = (".nodeset v(NUM)=0.85 v(P)=0.6 v(XF)=1.6 v(Y)=1.45 v(B)=1.2 v(E)=0.6 v(DEN)=0.95 v(xdut.oc)=1.45 "
+           "v(YF)=1.8 v(WF)=1.3")
 
 
 class MdViewsTest(unittest.TestCase):
@@ -69,7 +70,7 @@ class LoopLawTest(unittest.TestCase):
         lines = ["md with ideal biases at one point", ".option klu"]
         lines += kit.corner_lib_lines(process="tt", hbt="typ", res="typ", mismatch=False)
         lines += md.spice_subcircuit(sizes) + [NODESET, md.DUT, "vsupply VDD 0 3.3"] + BIASES
-        lines += [f"ix VDD NUM {IX_A:g}", f"iy VDD Y {IY_A:g}", f"ia NUM 0 {IY_A:g}", f"iw VDD DEN {IW_A:g}",
+        lines += [f"ix VDD NUM {IX_A:g}", f"iy VDD Y {IY_A:g}", f"iw VDD DEN {IW_A:g}",
                   "vout OUT 0 1.2", ".control", "op", "let iout = i(vout)", 'echo "iout = $&iout"',
                   ".endc", ".end", ""]
         with tempfile.TemporaryDirectory() as folder:
@@ -79,21 +80,64 @@ class LoopLawTest(unittest.TestCase):
 
 
 
+class NumLagTest(unittest.TestCase):
+    """The lag model of the NUM path against a simulated step: node B after a 1 % step of Ix, read as the
+    Elmore delay (the area above the normalised step response), at a point of the h3 step."""
+
+    def test_lag_model_against_a_step(self):
+        sizes = sizing.read_sizes(ROOT / "design" / "sizes.toml")
+        drive, loop = sizes["drivers"], sizes["hbt_loop"]
+        ix, iw, iy, edge_ns = 30e-6, 10e-6, 5e-6, 10
+        biases = [f"idxn P 0 {drive['dx_tail_current_ua']:g}u", f"idxp VDD XF {drive['dx_pmos_current_ua']:g}u",
+                  f"idyn B 0 {drive['dy_nmos_current_ua']:g}u", f"idyp VDD YF {drive['dy_pmos_current_ua']:g}u",
+                  f"idwn E 0 {drive['dw_tail_current_ua']:g}u", f"idwp VDD WF {drive['dw_pmos_current_ua']:g}u",
+                  "vvcn VCN 0 2.46", "vvcpo VCPO 0 1.79", "vready READY 0 3.3", "vrun RUN 0 3.3"]
+        lines = ["md: a 1 % step of Ix with ideal biases", ".option klu method=gear reltol=1e-6"]
+        lines += kit.corner_lib_lines(process="tt", hbt="typ", res="typ", mismatch=False)
+        lines += md.spice_subcircuit(sizes) + [NODESET, md.DUT, "vsupply VDD 0 3.3"] + biases
+        lines += [f"ix VDD NUM pwl(0 {ix:g} {edge_ns}n {ix:g} {edge_ns + 1}n {ix * 1.01:g})",
+                  f"iy VDD Y {iy:g}", f"iw VDD DEN {iw:g}", "vout OUT 0 1.2",
+                  ".control", "tran 0.02n 400n 0 0.1n", "linearize v(B)",
+                  f"let before = v(B)[{int(edge_ns / 0.02) - 1}]", "let after = v(B)[length(v(B)) - 1]",
+                  f"let late = time gt {edge_ns + 0.5:g}n",
+                  "let short = late * (1 - (v(B) - before) / (after - before))",
+                  "let area = integ(short)", "let elmore = area[length(area) - 1]",
+                  'echo "elmore_s = $&elmore"', ".endc", ".end", ""]
+        with tempfile.TemporaryDirectory() as folder:
+            figures = ngspice.run("\n".join(lines), folder, "lag", expect=["elmore_s"])
+            curve, _ = sizing.hbt_curve(Path(folder) / "hbt")
+            nmos = drivers.FollowerDevice("sg13_hv_nmos", drive["dx_nmos_width_um"], drive["dx_nmos_length_um"])
+            working = drive["dx_tail_current_ua"] * 1e-6 - iy
+            point = drivers.follower_points([nmos], [working], 0.6, 3.3, "tt", 27.0, Path(folder) / "dx")[0][0]
+        counts = sizing.translinear.LoopCounts(loop["qx"], loop["qy"], loop["qw"], loop["qo"])
+        qy = drivers.position(curve, loop["qy"], iy)
+        node_a = drivers.NodeA(drive["collector_a_pf"] * 1e-12,
+                               drivers.follower_gain(point.conductance_s, qy.transconductance_s))
+        model = drivers.num_delay(curve, counts, ix, iy, drive["collector_y_pf"] * 1e-12, node_a)
+        # Within a factor of 1.5 either way, so that a factor of 2 in the model fails.
+        self.assertGreater(figures["elmore_s"], 0.0)
+        ratio = max(model / figures["elmore_s"], figures["elmore_s"] / model)
+        self.assertLess(ratio, 1.5,
+                        f"model {model * 1e9:.2f} ns, step {figures['elmore_s'] * 1e9:.2f} ns")
+
+
 def node_a_deck(sizes, corner):
-    """md_dc at a corner, with the emitter currents of QY saved and the net current into node A, less Ix,
-    printed in % of Iy at the last point of the sweep at the chosen code. Device currents need the
+    """md_dc at a corner, with the collector currents of QX saved and the net current into node A other
+    than Ix printed in % of Iy at the first point of the sweep at the chosen code, Ix = 50 uA with OUT at
+    1.2 V. Device currents need the
     schematic's device names, and ngspice reads no device vector whose name holds brackets, so the test's
-    copy of the netlist names QY's instances XQY_1 and so on."""
-    count = sizes["hbt_loop"]["qy"]
-    emitters = [f"@q.xdut.xqy_{index}.qnpn13g2[ie]" for index in range(1, count + 1)]
+    copy of the netlist names QX's instances XQX_1 and so on."""
+    count = sizes["hbt_loop"]["qx"]
+    collectors = [f"@q.xdut.xqx_{index}.qnpn13g2[ic]" for index in range(1, count + 1)]
     text = at_corner(md.bench_dc(sizes), ("cref", "md"), corner)
-    saves = [".save all"] + [".save " + " ".join(emitters[first:first + 8]) for first in range(0, count, 8)]
+    saves = [".save all"] + [".save " + " ".join(collectors[first:first + 8]) for first in range(0, count, 8)]
     text = text.replace("\n.control\n", "\n" + "\n".join(saves) + "\n.control\n", 1)
-    fragment = ["let qy_emitters = " + " + ".join(emitters),
-                "let last = length(i(va)) - 1",
-                "let into_a = -qy_emitters[last] - i(va)[last]",
-                "let node_a = 100 * abs(into_a) / i(vy)[last]",
-                'echo "node_a_pct = $&node_a"']
+    fragment = ["let qx_collectors = " + " + ".join(collectors),
+                f"let into_a = qx_collectors[0] - {md.STATE_IX_A!r}",
+                "let node_a = 100 * abs(into_a) / i(vy)[0]",
+                "let qx_share = qx_collectors[0] / " + repr(md.STATE_IX_A),
+                'echo "node_a_pct = $&node_a"',
+                'echo "qx_share = $&qx_share"']
     return text.replace("\n.endc\n", "\n" + "\n".join(fragment) + "\n.endc\n")
 
 
@@ -106,17 +150,17 @@ class NodeATest(unittest.TestCase):
             with tempfile.TemporaryDirectory() as folder:
                 run_folder = prepare(Path(folder) / "work", ROOT / "cells", ("cref", "md"), ROOT / "design" / "states")
                 cell = run_folder.parent / "cells" / "md.spice"
-                cell.write_text(re.sub(r"^XQY\[(\d+)\]", r"XQY_\1", cell.read_text(), flags=re.MULTILINE))
+                cell.write_text(re.sub(r"^XQX\[(\d+)\]", r"XQX_\1", cell.read_text(), flags=re.MULTILINE))
                 return corner, ngspice.run(node_a_deck(sizes, corner), run_folder, "node_a",
-                                           expect=["node_a_pct", "error_pct"])
+                                           expect=["node_a_pct", "qx_share", "error_pct"])
 
         with ThreadPoolExecutor(len(CORNERS)) as pool:
             found = dict(pool.map(run, CORNERS))
-        # First review, row 1: what reaches node A beyond Ix is QY's emitter current less the sink.
+        # First review, row 1: with QX regulated, QX's collector carries Ix and node A takes nothing else.
         for corner, figures in found.items():
             with self.subTest(corner=corner):
                 self.assertLess(figures["node_a_pct"], 1.0)
-                self.assertGreater(figures["node_a_pct"], 0.0)
+                self.assertAlmostEqual(figures["qx_share"], 1.0, delta=0.01)
 
 
 if __name__ == "__main__":

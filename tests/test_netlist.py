@@ -93,19 +93,17 @@ class ReadingTest(unittest.TestCase):
 
 
 class CellNetlistTest(unittest.TestCase):
-    """The netlists of the vector schematics against the device lists and against the netlists of the
-    commit before them, as graphs with instance names aside."""
+    """The netlists of the vector schematics against the device lists, and the scalers' against their
+    netlist before the vectors, as graphs with instance names aside. cref and md have changed circuits
+    since then (QX regulated), so only their device lists stand for them."""
 
     def setUp(self):
         self.sizes = sizing.read_sizes(ROOT / "design" / "sizes.toml")
 
-    def test_netlists_equal_those_before_the_vectors(self):
-        for cell, before in (("scalers", "scalers_labels_only.spice"), ("cref", "cref_f473a04.spice"),
-                             ("md", "md_f473a04.spice")):
-            with self.subTest(cell=cell):
-                found = netlist.differences(netlist.read_file(CASES / before),
-                                            netlist.read_file(ROOT / "cells" / f"{cell}.spice"))
-                self.assertEqual(found, [])
+    def test_scalers_equal_their_netlist_before_the_vectors(self):
+        found = netlist.differences(netlist.read_file(CASES / "scalers_labels_only.spice"),
+                                    netlist.read_file(ROOT / "cells" / "scalers.spice"))
+        self.assertEqual(found, [])
 
     def test_netlists_keep_the_order_of_the_device_lists(self):
         # Each mismatch draw of the kit's models goes to the next instance in the netlist, so the order

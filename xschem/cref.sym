@@ -7,8 +7,8 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -100 -20 100 220 {}
-T {cref} 0 225 0 0 0.3 0.3 {hcenter=true}
+B 4 -100 -20 100 260 {}
+T {cref} 0 265 0 0 0.3 0.3 {hcenter=true}
 T {@name} 0 -40 0 0 0.3 0.3 {hcenter=true}
 L 4 -120 0 -100 0 {}
 B 5 -122.5 -2.5 -117.5 2.5 {name=VDD dir=inout}
@@ -32,32 +32,38 @@ L 4 100 0 120 0 {}
 B 5 117.5 -2.5 122.5 2.5 {name=IY dir=inout}
 T {IY} 95 -6 0 1 0.2 0.2 {}
 L 4 100 20 120 20 {}
-B 5 117.5 17.5 122.5 22.5 {name=IA dir=inout}
-T {IA} 95 14 0 1 0.2 0.2 {}
+B 5 117.5 17.5 122.5 22.5 {name=VCP_IN dir=inout}
+T {VCP_IN} 95 14 0 1 0.2 0.2 {}
 L 4 100 40 120 40 {}
-B 5 117.5 37.5 122.5 42.5 {name=VCP_IN dir=inout}
-T {VCP_IN} 95 34 0 1 0.2 0.2 {}
+B 5 117.5 37.5 122.5 42.5 {name=VCP_OUT dir=inout}
+T {VCP_OUT} 95 34 0 1 0.2 0.2 {}
 L 4 100 60 120 60 {}
-B 5 117.5 57.5 122.5 62.5 {name=VCP_OUT dir=inout}
-T {VCP_OUT} 95 54 0 1 0.2 0.2 {}
+B 5 117.5 57.5 122.5 62.5 {name=VCPO dir=inout}
+T {VCPO} 95 54 0 1 0.2 0.2 {}
 L 4 100 80 120 80 {}
-B 5 117.5 77.5 122.5 82.5 {name=VCPO dir=inout}
-T {VCPO} 95 74 0 1 0.2 0.2 {}
+B 5 117.5 77.5 122.5 82.5 {name=VCN dir=inout}
+T {VCN} 95 74 0 1 0.2 0.2 {}
 L 4 100 100 120 100 {}
-B 5 117.5 97.5 122.5 102.5 {name=VCN dir=inout}
-T {VCN} 95 94 0 1 0.2 0.2 {}
+B 5 117.5 97.5 122.5 102.5 {name=IDXN dir=inout}
+T {IDXN} 95 94 0 1 0.2 0.2 {}
 L 4 100 120 120 120 {}
-B 5 117.5 117.5 122.5 122.5 {name=IDYN dir=inout}
-T {IDYN} 95 114 0 1 0.2 0.2 {}
+B 5 117.5 117.5 122.5 122.5 {name=IDXP dir=inout}
+T {IDXP} 95 114 0 1 0.2 0.2 {}
 L 4 100 140 120 140 {}
-B 5 117.5 137.5 122.5 142.5 {name=IDYP dir=inout}
-T {IDYP} 95 134 0 1 0.2 0.2 {}
+B 5 117.5 137.5 122.5 142.5 {name=IDYN dir=inout}
+T {IDYN} 95 134 0 1 0.2 0.2 {}
 L 4 100 160 120 160 {}
-B 5 117.5 157.5 122.5 162.5 {name=IDWN dir=inout}
-T {IDWN} 95 154 0 1 0.2 0.2 {}
+B 5 117.5 157.5 122.5 162.5 {name=IDYP dir=inout}
+T {IDYP} 95 154 0 1 0.2 0.2 {}
 L 4 100 180 120 180 {}
-B 5 117.5 177.5 122.5 182.5 {name=IDWP dir=inout}
-T {IDWP} 95 174 0 1 0.2 0.2 {}
+B 5 117.5 177.5 122.5 182.5 {name=IDWN dir=inout}
+T {IDWN} 95 174 0 1 0.2 0.2 {}
 L 4 100 200 120 200 {}
-B 5 117.5 197.5 122.5 202.5 {name=READY dir=inout}
-T {READY} 95 194 0 1 0.2 0.2 {}
+B 5 117.5 197.5 122.5 202.5 {name=IDWP dir=inout}
+T {IDWP} 95 194 0 1 0.2 0.2 {}
+L 4 100 220 120 220 {}
+B 5 117.5 217.5 122.5 222.5 {name=READY dir=inout}
+T {READY} 95 214 0 1 0.2 0.2 {}
+L 4 100 240 120 240 {}
+B 5 117.5 237.5 122.5 242.5 {name=RUN dir=inout}
+T {RUN} 95 234 0 1 0.2 0.2 {}

@@ -1,24 +1,24 @@
 from frast import FrastError, control, kit, runlog, states, xschem
 from frast.calibrate import MIDDLE_CODE
 from frast.defuzz import devices
-from frast.defuzz.devices import NMOS, PMOS, Group, mos, nmos_unit, npn, pmos_unit, resistor
+from frast.defuzz.devices import NMOS, PMOS, Group, mos, npn, pmos_unit, resistor
 
-PORTS = ["VDD", "VSS", "T0", "T1", "T2", "T3", "IY", "IA", "VCP_IN", "VCP_OUT", "VCPO", "VCN",
-         "IDYN", "IDYP", "IDWN", "IDWP", "READY"]
+PORTS = ["VDD", "VSS", "T0", "T1", "T2", "T3", "IY", "VCP_IN", "VCP_OUT", "VCPO", "VCN",
+         "IDXN", "IDXP", "IDYN", "IDYP", "IDWN", "IDWP", "READY", "RUN"]
 
 
 def dac_cells(name, count, drain, gate, cascode_gate, cell, half=False):
-    """count trim cells in parallel: unit devices on gate, their cascodes joined at drain. A half cell
-    has a unit of twice the length, which keeps the unit's width, and a cascode of half the width."""
+    """count trim cells in parallel: unit devices on gate under one cascode of count cells' width, as the
+    layout draws a group as stripes under one gate. A half cell has a unit of twice the length, which
+    keeps the unit's width, and a cascode of half the width."""
     middle = f"{name}_x"
     length = cell["unit_length_um"] * (2 if half else 1)
-    cascode_width = cell["cascode_width_um"] * (0.5 if half else 1)
+    cascode_width = cell["cascode_width_um"] * (0.5 if half else 1) * count
     cells = []
     for index in range(1, count + 1):
         cells.append(mos(f"M{name}_unit[{index}]", NMOS, middle, gate, "VSS", cell["unit_width_um"], length))
-    for index in range(1, count + 1):
-        cells.append(mos(f"M{name}_cascode[{index}]", NMOS, drain, cascode_gate, middle, cascode_width,
-                         cell["cascode_length_um"]))
+    cells.append(mos(f"M{name}_cascode", NMOS, drain, cascode_gate, middle, cascode_width,
+                     cell["cascode_length_um"]))
     return cells
 
 
@@ -34,10 +34,9 @@ def groups(sizes):
                  "width_um": reference["mirror_chain_width_um"],
                  "segment_length_um": reference["mirror_segment_length_um"],
                  "cascode_length_um": reference["mirror_cascode_length_um"]}
-    copy_unit, sink_unit = (
-        {"chains": table[f"{kind}_chains"], "segments": table[f"{kind}_segments"], "width_um": table[f"{kind}_width_um"],
-         "segment_length_um": table[f"{kind}_segment_length_um"]} for kind in ("copy_pmos", "copy_nmos"))
-    copy_unit["cascode_length_um"] = table["copy_pmos_cascode_length_um"]
+    copy_unit = {"chains": table["copy_pmos_chains"], "segments": table["copy_pmos_segments"],
+                 "width_um": table["copy_pmos_width_um"], "segment_length_um": table["copy_pmos_segment_length_um"],
+                 "cascode_length_um": table["copy_pmos_cascode_length_um"]}
     cell = {key: table[f"cell_{key}"] for key in ("unit_width_um", "unit_length_um", "cascode_width_um",
                                                   "cascode_length_um")}
     bias = {"width_um": table["bias_nmos_width_um"], "length_um": table["bias_nmos_length_um"]}
@@ -104,7 +103,7 @@ def groups(sizes):
     biasing += pmos_unit("PV", "vbcn", "pg", "VCP_IN", core_unit, width_scale=table["cascode_bias_scale"])
     biasing.append(mos("MVB", NMOS, "vbcn", "vbcn", "VSS", table["cascode_bias_nmos_width_um"],
                        table["cascode_bias_nmos_length_um"]))
-    found.append(Group("bias lines: nMOS mirror line and the cascode bias of the trim and the sink", biasing))
+    found.append(Group("bias lines: nMOS mirror line and the cascode bias of the trim", biasing))
 
     # CASCODE BIAS OF THE SCALERS
     stack = {"width_um": table["vcp_diode_width_um"], "length_um": table["vcp_diode_length_um"]}
@@ -131,13 +130,17 @@ def groups(sizes):
     found.append(Group("output mirror cascode bias VCPO and clamp bias VCN", clamp))
 
     # FOLLOWER CURRENTS
-    follower = pmos_unit("PDY", "IDYP", "pg", "VCP_IN", core_unit, width_scale=table["follower_pmos_scale"])
+    # DX's tail also carries Iy, the emitter current of QY.
+    follower = pmos_unit("PDX", "IDXP", "pg", "VCP_IN", core_unit, width_scale=table["follower_pmos_scale"])
+    follower += pmos_unit("PDY", "IDYP", "pg", "VCP_IN", core_unit, width_scale=table["follower_pmos_scale"])
     follower += pmos_unit("PDW", "IDWP", "pg", "VCP_IN", core_unit, width_scale=table["follower_pmos_scale"])
+    follower += [mos(f"MDX[{index}]", NMOS, "IDXN", "nbg", "VSS", bias["width_um"], bias["length_um"])
+                 for index in range(1, table["dx_units"] + 1)]
     follower += [mos(f"MDY[{index}]", NMOS, "IDYN", "nbg", "VSS", bias["width_um"], bias["length_um"])
                  for index in range(1, table["dy_units"] + 1)]
     follower += [mos(f"MDW[{index}]", NMOS, "IDWN", "nbg", "VSS", bias["width_um"], bias["length_um"])
                  for index in range(1, table["dw_units"] + 1)]
-    found.append(Group("follower currents of DY and DW", follower))
+    found.append(Group("follower currents of DX, DY and DW", follower))
 
     # BIAS READY
     sense = pmos_unit("PRP", "ready_p", "pg", "VCP_IN", core_unit, width_scale=table["ready_stack_scale"])
@@ -153,6 +156,21 @@ def groups(sizes):
               mos("MRI2P", PMOS, "READY", "ready_n", "VDD", inverter["pmos_width_um"], inverter["length_um"]),
               mos("MRI2N", NMOS, "READY", "ready_n", "VSS", inverter["nmos_width_um"], inverter["length_um"])]
     found.append(Group("bias ready: VDD above the driver stack and the core running", sense))
+
+    # OUTPUTS RUNNING
+    # RUN rises once VCP_OUT has fallen two pMOS thresholds below VDD, where the scalers' output cascodes
+    # carry their current. md holds its collectors until then. The long nMOS on VDD holds run_d low while
+    # VDD is too low for the bias sink, where RUN came out high in a first version.
+    detector = (table["run_detector_width_um"], table["run_detector_length_um"])
+    running = [mos("MRUA", PMOS, "run_s", "run_s", "VDD", *detector),
+               mos("MRUB", PMOS, "run_d", "VCP_OUT", "run_s", *detector),
+               mos("MRUS", NMOS, "run_d", "nbg", "VSS", bias["width_um"] * table["run_sink_scale"], bias["length_um"]),
+               mos("MRUL", NMOS, "run_d", "VDD", "VSS", table["run_leak_width_um"], table["run_leak_length_um"]),
+               mos("MRU1P", PMOS, "run_b", "run_d", "VDD", inverter["pmos_width_um"], inverter["length_um"]),
+               mos("MRU1N", NMOS, "run_b", "run_d", "VSS", inverter["nmos_width_um"], inverter["length_um"]),
+               mos("MRU2P", PMOS, "RUN", "run_b", "VDD", inverter["pmos_width_um"], inverter["length_um"]),
+               mos("MRU2N", NMOS, "RUN", "run_b", "VSS", inverter["nmos_width_um"], inverter["length_um"])]
+    found.append(Group("outputs running: VCP_OUT released far enough for NUM and DEN to carry current", running))
 
     # TRIM
     # The design centre lies half-way between the two middle codes, so the reference holds
@@ -178,17 +196,10 @@ def groups(sizes):
               mos("MED", NMOS, "VDD", "ready_n", "sdac", *switch)]
     found.append(Group("trim cells: base and bits T0 to T3, enabled by READY", cells))
 
+    # The copy's mismatch is a gain error, which the trim takes out with the loop's.
     copies = pmos_unit("PS", "psum", "psum", "VCP_IN", copy_unit, diode=True)
     copies += pmos_unit("PY", "IY", "psum", "VCP_IN", copy_unit)
-    copies += pmos_unit("PX", "na", "psum", "VCP_IN", copy_unit)
-    # The sink at A has no room for a cascode below the 0.65 V of node A, so its mirror is long and in
-    # strong inversion, where its Vt spread weighs least. Its diode gets a cascode instead, biased from the
-    # two HBT diodes of the VCN stack, which holds the diode's drain near a Vbe, as node A is.
-    copies += nmos_unit("NA", "na_c", "na", sink_unit)
-    copies += [mos(f"MNC[{index}]", NMOS, "na", "vcn_q", "na_c", table["sink_cascode_width_um"],
-                   table["sink_cascode_length_um"]) for index in range(1, table["sink_cascodes"] + 1)]
-    copies += nmos_unit("NS", "IA", "na", sink_unit)
-    found.append(Group("trimmed Iy: source into Y and sink at A from the one sum", copies))
+    found.append(Group("trimmed Iy: the DAC's sum and its copy into Y", copies))
     return found
 
 
@@ -211,24 +222,23 @@ def sheet_columns(bits):
              ("group", "start-up: kicks the master until the bias line carries current",
               ("MSU_PULL", "MSU_KICK", "MSU_CASCODE", "MSU_READY", "MSU_SENSE")),
              ("group", "bias lines nbg and vbcn, and the sinks of the follower currents",
-              ("MNB", "MVB", "MDY", "MDW")),
+              ("MNB", "MVB", "MDX", "MDY", "MDW")),
              ("group", "output mirror cascode bias VCPO and clamp bias VCN", ("MCO", "MCOS", "MCN", "QCN1", "QCN2")),
              ("group", "scaler cascode bias: VCP_IN always, VCP_OUT held at VDD until ready",
               ("MVI1", "MVI2", "MVIS", "MVO1", "MVO2", "MVOS", "MVOH", "MVOC")),
              ("group", "bias ready: VDD above the driver stack and the core running",
-              ("MRP", "MRQ", "MRD", "MRS", "MRI1P", "MRI1N", "MRI2P", "MRI2N")))),
+              ("MRP", "MRQ", "MRD", "MRS", "MRI1P", "MRI1N", "MRI2P", "MRI2N")),
+             ("group", "outputs running: VCP_OUT released far enough for NUM and DEN to carry current",
+              ("MRUA", "MRUB", "MRUS", "MRUL", "MRU1P", "MRU1N", "MRU2P", "MRU2N")))),
         (2300, (("units", "core mirror PM and its copies: branches A and B, amplifier tail, bias lines, "
                  "cascode and clamp bias,", ("PM", "PA", "PB", "PT", "PN", "PV")),
                 ("units", "follower currents, bias ready and the trim reference",
-                 ("PC", "PDY", "PDW", "PRP", "PRS", "PR")),
+                 ("PC", "PDX", "PDY", "PDW", "PRP", "PRS", "PR")),
                 ("group", "trim reference: PR into base + 7.5 cells",
                  ("MDR_unit", "MDR_cascode", "MDH_unit", "MDH_cascode")),
                 ("group", "trim cells: base, enabled by READY", ("MDB_unit", "MDB_cascode", "MEN", "MED")),
                 *trim_bits[:2])),
-        (4200, (("banks", "trimmed Iy: the sum PS, the source PY into Y and the copy PX for the sink",
-                 ("PS", "PY", "PX")),
-                ("banks", "sink at A: diode NA with its cascodes, output NS", ("NA", "NS")),
-                ("group", "cascodes of the sink's diode", ("MNC",)),
+        (4200, (("banks", "trimmed Iy: the sum PS and the source PY into Y", ("PS", "PY")),
                 *trim_bits[2:])),
     )
 
@@ -239,7 +249,7 @@ BANK_GAP = 80
 
 def schematic(sizes):
     """cref drawn in three columns: the core, its amplifier and start-up and the bias circuits; the core
-    mirror's copies on pg and the trim; and the trimmed copies of Iy as banks of chains."""
+    mirror's copies on pg and the trim; and the copy of the trimmed Iy as banks of chains."""
     sheet = devices.Sheet(PORTS, groups(sizes))
     pieces = [(x, piece) for x, column in sheet_columns(sizes["trim"]["bits"]) for piece in column]
     users = {}
@@ -283,7 +293,7 @@ def write_views(sizes, schematic_path, symbol_path, netlist_path):
 
 C1_UA = 5.0
 Y_VOLTAGE = 1.6
-A_VOLTAGE = 0.65
+DX_BASE_VOLTAGE = 0.65
 DY_BASE_VOLTAGE = 1.3
 DW_BASE_VOLTAGE = 0.65
 FOLLOWER_DROP_V = 1.0
@@ -293,17 +303,15 @@ STARTUP_STOP_US = 40
 STARTUP_STEP_NS = 20
 SETTLE_BAND = 0.01
 
-# Largest Vce of any npn13G2: every HBT of the cell is a diode, so Vce is its collector over its emitter.
-HBT_NODES = (("a", None), ("c", None), ("vcn_q", "vcn_r"), ("vcn_r", None))
 
-# KLU ran cref_dc, cref_copy and cref_startup 12 to 25 % faster than the default solver. With the
-# trapezoidal rule the copies ring after a code step. With reltol 1e-3 or 1e-4 the VDD ramp stopped on a
-# time step too small in the npn13G2 diodes of VCN at one corner or another, and the operating points of
-# the stored states need 1e-5 for the copy error.
+# KLU ran cref_dc and cref_startup 12 to 25 % faster than the default solver. With the trapezoidal rule
+# the copies ring after a code step. With reltol 1e-3 or 1e-4 the VDD ramp stopped on a time step too
+# small in the npn13G2 diodes of VCN at one corner or another, and the trim steps of the stored states
+# were read with 1e-5.
 MODELS = kit.corner_lib_lines(cap=None, full_path=False)
 OPTIONS = ".option klu method=gear reltol=1e-5"
 
-INSTANCE = "xdut VDD 0 T0 T1 T2 T3 IY IA VCP_IN VCP_OUT VCPO VCN IDYN IDYP IDWN IDWP READY cref"
+INSTANCE = "xdut VDD 0 T0 T1 T2 T3 IY VCP_IN VCP_OUT VCPO VCN IDXN IDXP IDYN IDYP IDWN IDWP READY RUN cref"
 STATES = "cref"
 
 # The state figures show that the run is in normal operation: bias ready high, the start-up kick off.
@@ -313,12 +321,13 @@ STATE_KEPT = (("state_ready_share", "min", "v(READY)/v(VDD)"),
 
 def following_loads():
     """Loads at the outputs that follow the supply up and reach their working voltages from 3.0 V on,
-    as the loop's nodes do; vy and va read the two Iy outputs."""
+    as the loop's nodes do; vy reads Iy."""
     return ["* Loads that follow the supply up to their working voltages, as the loop's nodes do.",
             "vy IY ly 0", f"by ly 0 v = min({Y_VOLTAGE:g}, max(v(VDD) - 1.2, 0))",
-            "va IA la 0", f"ba la 0 v = min({A_VOLTAGE:g}, 0.25*v(VDD))",
+            f"bdxn IDXN 0 v = min({DX_BASE_VOLTAGE:g}, 0.25*v(VDD))",
             f"bdyn IDYN 0 v = min({DY_BASE_VOLTAGE:g}, max(v(VDD) - 1.5, 0))",
             f"bdwn IDWN 0 v = min({DW_BASE_VOLTAGE:g}, 0.25*v(VDD))",
+            f"bdxp IDXP 0 v = max(v(VDD) - {FOLLOWER_DROP_V:g}, 0)",
             f"bdyp IDYP 0 v = max(v(VDD) - {FOLLOWER_DROP_V:g}, 0)",
             f"bdwp IDWP 0 v = max(v(VDD) - {FOLLOWER_DROP_V:g}, 0)"]
 
@@ -341,23 +350,21 @@ def head(title, sizes, code=MIDDLE_CODE, assumed=True):
 
 
 def code_lines(codes):
-    """Each code in turn from its stored state: one operating point, Iy into Y and out of A appended to
-    the variables iy_list and ia_list, and the state figures kept. The bench is read at the first code."""
-    lines = ["set iy_list = ( )", "set ia_list = ( )"] + control.kept_start_lines(STATE_KEPT)
+    """Each code in turn from its stored state: one operating point, Iy into Y appended to the variable
+    iy_list, and the state figures kept. The bench is read at the first code."""
+    lines = ["set iy_list = ( )"] + control.kept_start_lines(STATE_KEPT)
     for index, code in enumerate(codes):
         lines += states.select_lines(None if index == 0 else code) + ["op"] + control.kept_lines(STATE_KEPT)
         lines += ["let source = i(vy)",
-                  "let sink = -i(va)",
                   'set iy_list = ( $iy_list "$&source" )',
-                  'set ia_list = ( $ia_list "$&sink" )',
-                  f'echo "code {code} source $&source A sink $&sink A"']
-    return lines + ["compose iy_codes values $iy_list", "compose ia_codes values $ia_list"]
+                  f'echo "code {code} Iy $&source A"']
+    return lines + ["compose iy_codes values $iy_list"]
 
 
 def bench_dc(sizes):
     codes = 2 ** sizes["trim"]["bits"]
     middle = codes // 2
-    lines = head("cref_dc: Iy at every trim code, its steps and range, and its copy into Y and out of A", sizes, 0)
+    lines = head("cref_dc: Iy at every trim code, its steps and range", sizes, 0)
     lines += ["", ".control"] + code_lines(range(codes))
     lines += [
         f"let centre = (iy_codes[{middle - 1}] + iy_codes[{middle}])/2",
@@ -375,38 +382,21 @@ def bench_dc(sizes):
         "else",
         "  let margin = min(range_low - need, range_high - spread)",
         "end",
-        "let copy = 100*vecmax(abs(iy_codes - ia_codes)/ia_codes)",
         'echo "step_pct = $&step"',
         'echo "step_error_steps = $&step_error"',
         'echo "range_low_pct = $&range_low"',
         'echo "range_high_pct = $&range_high"',
         'echo "correction_pct = $&correction"',
         'echo "need_pct = $&need"',
-        'echo "trim_margin_pct = $&margin"',
-        'echo "copy_error_pct = $&copy"']
+        'echo "trim_margin_pct = $&margin"']
     lines += control.kept_echo_lines(STATE_KEPT) + [f'echo "{runlog.END_MARK}"', ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def bench_copy(sizes):
-    """The copy error alone, at code 0 and at the top code."""
-    top = 2 ** sizes["trim"]["bits"] - 1
-    lines = head("cref_copy: Iy into Y against Iy out of A at the lowest and the highest trim code", sizes, 0)
-    lines += ["", ".control"] + code_lines((0, top))
-    lines += ["let copy_each = abs(iy_codes - ia_codes)/ia_codes",
-              "let low = copy_each[0]",
-              "let high = copy_each[1]",
-              "let copy = 100*vecmax(copy_each)",
-              f'echo "code 0 copy error $&low, code {top} copy error $&high"',
-              'echo "copy_error_pct = $&copy"']
-    lines += control.kept_echo_lines(STATE_KEPT) + [f'echo "{runlog.END_MARK}"', ".endc", ".end"]
-    return "\n".join(lines) + "\n"
-
-
-def vce_max_expression():
+def vce_max_expression(sizes):
     """The largest Vce of any HBT over the analysis, a max of each position's vecmax."""
-    terms = [f"vecmax(v(xdut.{collector})" + (f" - v(xdut.{emitter}))" if emitter else ")")
-             for collector, emitter in HBT_NODES]
+    terms = [f"vecmax(v({collector})" + (f" - v({emitter}))" if emitter else ")")
+             for collector, emitter in devices.hbt_terminals(INSTANCE, PORTS, groups(sizes))]
     expression = terms[0]
     for term in terms[1:]:
         expression = f"max({expression}, {term})"
@@ -459,7 +449,7 @@ def bench_startup(sizes, nets):
         "let done = after * (drop gt 0.9*full)",
         "let release = 1e6*(vecmin(time*done + late*(1 - done)) - vecmin(time*begun + late*(1 - begun)))",
         f"let ready_vdd = ready_at*v(VDD)[length(time) - 1]/{STARTUP_RAMP_US}e-6",
-        f"let vce_max = {vce_max_expression()}",
+        f"let vce_max = {vce_max_expression(sizes)}",
         "if ramp_reached > 0",
         '  echo "settle_us = $&settle"',
         '  echo "release_us = $&release"',

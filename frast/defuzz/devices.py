@@ -92,6 +92,37 @@ def subcircuit(name, ports, groups):
     return lines
 
 
+# BENCH NETS
+
+def hbt_terminals(instance, ports, groups):
+    """(collector, emitter) bench nets of every npn13G2 of a cell instantiated by the instance line
+    `instance` (name, one net for each port, cell). Inner nets are read through the instance, and an
+    emitter on the bench's ground is None. Each distinct pair once, in the device list's order."""
+    words = instance.split()
+    if len(words) != len(ports) + 2:
+        raise FrastError(f"the instance line '{instance}' has {len(words) - 2} nets for {len(ports)} ports")
+    outer = dict(zip(ports, words[1:-1]))
+
+    def bench_net(net):
+        found = outer.get(net, f"{words[0]}.{net}")
+        return None if found == "0" else found
+
+    pairs = []
+    for group in groups:
+        for device in group.devices:
+            if device.model != NPN:
+                continue
+            collector, _, emitter = device.nets[:3]
+            pair = (bench_net(collector), bench_net(emitter))
+            if pair[0] is None:
+                raise FrastError(f"{device.name} has its collector on the bench's ground")
+            if pair not in pairs:
+                pairs.append(pair)
+    if not pairs:
+        raise FrastError(f"the cell of '{instance}' has no npn13G2")
+    return pairs
+
+
 # SCHEMATIC
 
 SYMBOLS = {PMOS: ("sg13_hv_pmos.sym", ("D", "G", "S", "B")), NMOS: ("sg13_hv_nmos.sym", ("D", "G", "S", "B")),
@@ -208,7 +239,7 @@ class Sheet:
     or point, and a wire between two pins of different nets is refused, so a drawing error stops the
     writer."""
 
-    def __init__(self, ports, groups):
+    def __init__(self, ports, groups, port_x=PORT_X):
         self.drawing = xschem.Schematic()
         self.runs = {}
         for index, run in enumerate(runs([device for group in groups for device in group.devices])):
@@ -217,7 +248,7 @@ class Sheet:
             self.runs[run.name] = (index, run)
         self.placed = {}
         for number, port in enumerate(ports):
-            self.drawing.port(port, PORT_X, 40 * number)
+            self.drawing.port(port, port_x, 40 * number)
 
     def place(self, name, x, y, flip=0, hidden=False):
         if name not in self.runs:

@@ -49,12 +49,15 @@ def rising(value):
 
 
 def groups():
-    held = [f"ix VDD NUM {rising(md.IX_A[0])}", f"iw VDD DEN {rising(md.IW_A)}", f"vout OUT 0 {rising(md.OUT_V)}"]
+    held = [f"ix VDD NUM {rising(md.STATE_IX_A)}", f"iw VDD DEN {rising(md.IW_A)}", f"vout OUT 0 {rising(md.OUT_V)}"]
     heights = [f"ih{height} H{height} 0 {rising(md.RATIO_OTHER_A)}" for height in (1, 2, 4, 5)]
     heights += ["ih3 H3 0 0", f"vout OUT 0 {rising(md.OUT_V)}"]
+    equal = [f"ih{height} H{height} 0 {rising(md.STARTUP_HEIGHT_A)}" for height in range(1, 6)]
+    equal += [f"vout OUT 0 {rising(md.OUT_V)}"]
     return (Group(cref.STATES, ("cref",), tuple(cref.instances()), ()),
             Group(md.STATES, ("cref", "md"), tuple(md.instances()), tuple(held)),
-            Group(md.RATIO_STATES, ("scalers", "cref", "md"), tuple(md.ratio_instances()), tuple(heights)))
+            Group(md.RATIO_STATES, ("scalers", "cref", "md"), tuple(md.ratio_instances()), tuple(heights)),
+            Group(md.STARTUP_STATES, ("scalers", "cref", "md"), tuple(md.startup_instances()), tuple(equal)))
 
 
 def conditions(limits):

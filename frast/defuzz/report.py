@@ -187,7 +187,8 @@ def drivers_section(sizing):
     design = sizing.drivers
     rules = design.rules
     rows = []
-    for name, option, tail in (("DY", design.dy, "nMOS follower current"), ("DW", design.dw, "nMOS follower tail")):
+    for name, option, tail in (("DX", design.dx, "nMOS follower tail"), ("DY", design.dy, "nMOS follower current"),
+                               ("DW", design.dw, "nMOS follower tail")):
         follower = option.follower
         rows.append((name, f"{follower.nmos.label}, {option.nmos_current_a * 1e6:g} uA ({tail})",
                      f"{follower.pmos.label}, {option.pmos_current_a * 1e6:g} uA",
@@ -198,17 +199,24 @@ def drivers_section(sizing):
             for (ix, iw), lag in zip(defuzz_sizing.STEP_POINTS_A, design.lags_s)]
     verdict = "meets" if design.meets_lag else "does not meet"
     return ["## Drivers and compensation", "",
-            "DY and DW are a pMOS follower from the collector onto the gate of an nMOS follower that drives "
+            "DX, DY and DW are a pMOS follower from the collector onto the gate of an nMOS follower that drives "
             "the base node. The stability rule of the plan, C_collector >= 2 gm_HBT C_base / gm_follower at "
-            "each loop's fastest point (DY at Ix = 150 uA, DW at Iw = 50 uA), is taken with the time "
+            "each loop's fastest point (DX and DY at Ix = 150 uA, DW at Iw = 50 uA), is taken with the time "
             "constant of the pMOS stage added to that of the base node. DW's tail also carries QO's emitter "
-            f"current and keeps {rules.tail_floor_a * 1e6:g} uA for itself at Iout = 25 uA. The collector "
+            f"current and keeps {rules.tail_floor_a * 1e6:g} uA for itself at Iout = 25 uA, and DX's tail "
+            "carries QY's emitter current, Iy, and keeps as much for itself at the largest Iy. The collector "
             f"must sit {rules.collector_to_base_v[0]:g} to {rules.collector_to_base_v[1]:g} V above its base "
             "at the fastest point. Among the drivers on the grid that hold both, the search takes the least "
             "current that keeps the lag of the h3 step within its limit.", ""] + \
         table(("driver", "nMOS follower", "pMOS follower", "follower delay (ns)", "collector over base (V)",
                "least collector capacitance (pF)"), rows) + [
-            "", f"The collector capacitances are {capacitors['collector_y_pf']:.2f} pF at Y and "
+            "", "DX is the cheapest driver on the grid. The rule would ask "
+            f"{capacitors['collector_a_rule_pf']:.2f} pF at node A, which makes the NUM path lag the DEN path "
+            "in the h3 step (design review, R2), so the capacitance at A is set from simulation instead: "
+            f"{sizing.sizes['md']['capacitor_a_units']} capacitor units, {capacitors['capacitor_a_pf']:.2f} pF, "
+            f"and {capacitors['collector_a_pf']:.2f} pF with QX's base-collector capacitance and DX's pMOS gate "
+            "(the multiplier-divider's design note gives the runs).", "",
+            f"The collector capacitances are {capacitors['collector_y_pf']:.2f} pF at Y and "
             f"{capacitors['collector_w_pf']:.2f} pF at W. The positions' own base-collector capacitance and "
             f"the pMOS follower's gate give {sizing.parasitic_f['y'] * 1e12:.3f} pF and "
             f"{sizing.parasitic_f['w'] * 1e12:.3f} pF of that, so the drawn capacitors are "
@@ -216,8 +224,8 @@ def drivers_section(sizing):
             f"gates in inversion to VDD at {sizing.capacitor_density_f_um2 * 1e15:.2f} fF/um2, because an nMOS "
             "to VSS would sit near its threshold at a collector voltage of 0.6 to 1.2 V.", "",
             "In the h3 step NUM and DEN move together with Ix = 3 Iw, and the output errs by the lag of the "
-            "DEN path (C_W over QW's gm) behind the NUM path (node A, then the DY loop moving node B after "
-            "A). C_Y is raised from its least value where that matches part of the DW lag. The lag over the "
+            "DEN path (C_W over QW's gm) behind the NUM path (C_A over QX's gm times the gain of DX's "
+            "follower chain, then the DY loop moving node B after P). C_Y is raised from its least value where that matches part of the DW lag. The lag over the "
             f"step, against a limit of {rules.lag_limit_s * 1e9:g} ns, {verdict} it:", ""] + \
         table(("Iw (uA)", "Ix (uA)", "lag of DEN (ns)"), lags) + [""]
 

@@ -176,22 +176,20 @@ CREF_RULES = {
     "ready_sink_scale": 0.2,
     "inverter_pmos_width_um": 1.0, "inverter_nmos_width_um": 0.5, "inverter_length_um": 0.5,
     "switch_width_um": 2.0, "switch_length_um": 0.5,
-    "sink_cascode_width_um": 10.0, "sink_cascode_length_um": 1.0,
+    "run_detector_width_um": 10.0, "run_detector_length_um": 1.0, "run_sink_scale": 0.2,
+    "run_leak_width_um": 0.3, "run_leak_length_um": 30.0,
 }
 CREF_STARTUP_SENSE_UNITS = 2
 CREF_STARTUP_PULL_UNITS = 4
 CREF_AMPLIFIER_CAPACITORS = 4
-CREF_RELEASE_CAPACITORS = 8
-CREF_SINK_CASCODES = 2
+# Three 10/10 um capacitors release VCP_OUT in about 2 us, over the 1 us that the scalers' surge row needs.
+CREF_RELEASE_CAPACITORS = 3
 
-# The Iy copies: pMOS units of four chains of 6 x 4 x 9 um and an nMOS sink mirror of long chains in strong
-# inversion. Monte Carlo runs of the copy path alone, run once outside the repository (40 draws), put the
-# floor of the pMOS pair near 0.13 % with 9 um segments whatever the number of chains, and at 0.07 % with
-# four segments; the nMOS pair of eight chains gave 0.12 %.
-CREF_COPY = {"copy_pmos_chains": 4, "copy_pmos_segments": 4, "copy_pmos_width_um": 6.0,
+# The one copy of the trimmed Iy into Y: its mismatch is a gain error, which the trim takes out, so the
+# pair is two chains of 6 x 2 x 9 um, a quarter of the four chains of 6 x 4 x 9 um that matched it to the
+# sink at node A before QX was regulated.
+CREF_COPY = {"copy_pmos_chains": 2, "copy_pmos_segments": 2, "copy_pmos_width_um": 6.0,
              "copy_pmos_segment_length_um": 9.0, "copy_pmos_cascode_length_um": 1.0}
-CREF_SINK = {"copy_nmos_chains": 8, "copy_nmos_segments": 8, "copy_nmos_width_um": 3.0,
-             "copy_nmos_segment_length_um": 9.0}
 
 
 # MULTIPLIER-DIVIDER
@@ -201,7 +199,13 @@ CREF_SINK = {"copy_nmos_chains": 8, "copy_nmos_segments": 8, "copy_nmos_width_um
 MD_RULES = {"capacitor_width_um": CAPACITOR_DEVICE.width_um, "capacitor_length_um": CAPACITOR_DEVICE.length_um,
             "switch_width_um": 2.0, "switch_length_um": 0.5,
             "inverter_pmos_width_um": 1.0, "inverter_nmos_width_um": 0.5, "inverter_length_um": 0.5}
-MD_UNITS = ("capacitor_y_units", "capacitor_w_units", "clamp_units")
+MD_UNITS = ("capacitor_a_units", "capacitor_y_units", "capacitor_w_units", "clamp_units")
+
+# Node A is not compensated by the stability rule, which asks about 14 pF there and makes the NUM path lag
+# the DEN path in the h3 step (review R2). From 0 to 8 units of 10/10 um the DX step at Ix = 150 uA settled
+# alike, and 33 units broke the h3 step's 500 ns; two units keep some room for the capacitance of the
+# drawn node P. The multiplier-divider's design note gives the runs.
+MD_CAPACITOR_A_UNITS = 2
 
 
 # FILE LAYOUT
@@ -262,6 +266,12 @@ TABLES = {
     },
     "trim": {"bits": int, "base_units": int, "unit_current_ua": float},
     "drivers": {
+        "dx_nmos_width_um": float,
+        "dx_nmos_length_um": float,
+        "dx_tail_current_ua": float,
+        "dx_pmos_width_um": float,
+        "dx_pmos_length_um": float,
+        "dx_pmos_current_ua": float,
         "dy_nmos_width_um": float,
         "dy_nmos_length_um": float,
         "dy_nmos_current_ua": float,
@@ -274,8 +284,11 @@ TABLES = {
         "dw_pmos_width_um": float,
         "dw_pmos_length_um": float,
         "dw_pmos_current_ua": float,
+        "collector_a_rule_pf": float,
+        "collector_a_pf": float,
         "collector_y_pf": float,
         "collector_w_pf": float,
+        "capacitor_a_pf": float,
         "capacitor_y_pf": float,
         "capacitor_w_pf": float,
     },
@@ -291,10 +304,8 @@ TABLES = {
     "cref": {key: kind for key, kind in (
         [(f"copy_pmos_{part}", int if part in ("chains", "segments") else float)
          for part in ("chains", "segments", "width_um", "segment_length_um", "cascode_length_um")]
-        + [(f"copy_nmos_{part}", int if part in ("chains", "segments") else float)
-           for part in ("chains", "segments", "width_um", "segment_length_um")]
         + [(key, int) for key in ("startup_sense_units", "startup_pull_units", "amplifier_capacitors",
-                                  "release_capacitors", "sink_cascodes", "dy_units", "dw_units")]
+                                  "release_capacitors", "dx_units", "dy_units", "dw_units")]
         + [(key, float) for key in CREF_RULES] + [("follower_pmos_scale", float)])},
     "md": {**{key: float for key in MD_RULES}, **{key: int for key in MD_UNITS},
            "clamp_width_um": float, "clamp_length_um": float},
@@ -419,13 +430,19 @@ def vbe_at(points, current_a):
                               [point.vbe_v for point in points]))
 
 
-def size_drivers(curve, points, counts, iy_a, folder):
-    """The two drivers and their collector capacitances, from the stability rule at the fastest points."""
+def size_drivers(curve, points, counts, iy_a, capacitor_a_f, folder):
+    """The three drivers and the collector capacitances of Y and W, from the stability rule at the fastest
+    points. DX is the cheapest on the grid; the capacitance at A is set from simulation."""
     rules = DRIVER_RULES
     position = lambda instances, current: drivers.position(curve, instances, current)
 
-    # DY at Ix = 150 uA: QY's gm degenerated by QX's, node B with the bases of QY and QO.
+    # DX at Ix = 150 uA: node P with QX's bases and QY's emitters, which also load it with QY's gm.
     qx, qy = position(counts.qx, DY_FASTEST_IX_A), position(counts.qy, iy_a)
+    base = qx.emitter_capacitance_f + qx.collector_capacitance_f + qy.emitter_capacitance_f
+    dx_loop = drivers.RegulatedLoop("DX", qx.transconductance_s, base, qy.transconductance_s)
+    node_p = vbe_at(points, DY_FASTEST_IX_A / counts.qx)
+
+    # DY at Ix = 150 uA: QY's gm degenerated by QX's, node B with the bases of QY and QO.
     degenerated = 1.0 / (1.0 / qy.transconductance_s + 1.0 / qx.transconductance_s)
     dy_loops = []
     for iout in DY_FASTEST_IOUT_A:
@@ -449,18 +466,33 @@ def size_drivers(curve, points, counts, iy_a, folder):
     nmos_b = drivers.follower_points(rules.nmos, currents, node_b, 3.3, "tt", 27.0, folder / "dy_nmos")
     pmos_b = drivers.follower_points(rules.pmos, rules.pmos_currents_a, node_b + 0.8, 3.3, "tt", 27.0,
                                      folder / "dy_pmos")
+    nmos_p = drivers.follower_points(rules.nmos, currents, node_p, 3.3, "tt", 27.0, folder / "dx_nmos")
+    pmos_p = drivers.follower_points(rules.pmos, rules.pmos_currents_a, node_p + 0.8, 3.3, "tt", 27.0,
+                                     folder / "dx_pmos")
     nmos_e = drivers.follower_points(rules.nmos, currents, node_e, 3.3, "tt", 27.0, folder / "dw_nmos")
     pmos_e = drivers.follower_points(rules.pmos, rules.pmos_currents_a, node_e + 0.8, 3.3, "tt", 27.0,
                                      folder / "dw_pmos")
 
-    # DW's tail carries QO's emitter current too, and keeps tail_floor_a at the largest Iout.
+    # DW's tail carries QO's emitter current too, and keeps tail_floor_a at the largest Iout. DX's tail
+    # carries Iy, and keeps tail_floor_a at the largest Iy.
     tails = [current + max(DW_FASTEST_IOUT_A) for current in currents
              if current + max(DW_FASTEST_IOUT_A) - LOOP_MAXIMUM_A["qo"] >= rules.tail_floor_a]
+    dx_tails = [current + iy_a for current in currents if current + iy_a - LOOP_MAXIMUM_A["qy"] >= rules.tail_floor_a]
+    dx_options = drivers.loop_options([(dx_loop, iy_a)], currents, nmos_p, pmos_p, rules, dx_tails)
+    if not dx_options:
+        low, high = rules.collector_to_base_v
+        raise FrastError(f"no DX driver on the grid keeps node A within {low:g} to {high:g} V of node P")
+    dx = dx_options[0]
+    parasitic_a = qx.collector_capacitance_f + dx.follower.pmos_point.gate_capacitance_f
+    node_a = drivers.NodeA(parasitic_a + capacitor_a_f,
+                           drivers.follower_gain(dx.follower.nmos_point.conductance_s,
+                                                 position(counts.qy, iy_a).transconductance_s))
     dy_options = drivers.loop_options(dy_loops, currents, nmos_b, pmos_b, rules, currents)
     dw_options = drivers.loop_options(dw_loops, currents, nmos_e, pmos_e, rules, tails)
-    design = drivers.design(dy_options, dw_options, curve, counts, STEP_POINTS_A, iy_a, rules)
+    design = drivers.design(dy_options, dw_options, curve, counts, STEP_POINTS_A, iy_a, rules, dx, node_a)
 
     parasitic = {
+        "a": parasitic_a,
         "y": qy.collector_capacitance_f + design.dy.follower.pmos_point.gate_capacitance_f,
         "w": qw.collector_capacitance_f + design.dw.follower.pmos_point.gate_capacitance_f,
     }
@@ -636,7 +668,9 @@ def supply_budgets(limits, core, design, shifts):
         ("scaler outputs NUM and DEN", ix + iw, False, "Ix and Iw"),
         ("reference core, two branches and the amplifier tail", 3 * branch, True, "branch current of the core"),
         ("core's copy into the trim DAC", branch, True, "branch current of the core"),
-        ("Iy into Y and the DAC branch that sets the sink at A", 2 * budget.C1_A, False, "trimmed Iy"),
+        ("the DAC's sum and its copy into Y", 2 * budget.C1_A, False, "trimmed Iy"),
+        ("DX follower tail less Iy, and its pMOS follower", design.dx.nmos_current_a - budget.C1_A
+         + design.dx.pmos_current_a, True, "driver sizing"),
         ("DY followers", design.dy.nmos_current_a + design.dy.pmos_current_a, True, "driver sizing"),
         ("DW follower tail and pMOS follower", design.dw.nmos_current_a + design.dw.pmos_current_a, True,
          "driver sizing"),
@@ -753,10 +787,12 @@ def size_defuzzifier(table, limits, folder=RUNS):
 
     # Drivers and compensation
     curve, points = hbt_curve(folder / "hbt")
-    design, parasitic, node_b, node_e = size_drivers(curve, points, counts, budget.C1_A, folder / "drivers")
     density = drivers.capacitance_density(CAPACITOR_DEVICE, CAPACITOR_GATE_V, "ss", 3.0, 27.0,
                                           folder / "capacitor")
-    capacitors = {"y": max(0.0, design.collector_y_f - parasitic["y"]),
+    capacitor_a = MD_CAPACITOR_A_UNITS * density * CAPACITOR_DEVICE.width_um * CAPACITOR_DEVICE.length_um
+    design, parasitic, node_b, node_e = size_drivers(curve, points, counts, budget.C1_A, capacitor_a,
+                                                     folder / "drivers")
+    capacitors = {"a": capacitor_a, "y": max(0.0, design.collector_y_f - parasitic["y"]),
                   "w": max(0.0, design.collector_w_f - parasitic["w"])}
 
     # Per-instance currents and Vbe
@@ -819,7 +855,7 @@ def sizes_tables(counts, core, design_trim, design, capacitors, output, loop_sig
     mirror = core_design.mirror
     (pair_instances, pair_width, pair_length), (load_instances, load_width, load_length) = \
         core_design.pair, core_design.load
-    dy, dw = design.dy, design.dw
+    dx, dy, dw = design.dx, design.dy, design.dw
     unit = output.unit
     return {
         "hbt_loop": {"device": translinear.DEVICE, "nx": 1, "qx": counts.qx, "qy": counts.qy, "qw": counts.qw,
@@ -842,6 +878,10 @@ def sizes_tables(counts, core, design_trim, design, capacitors, output, loop_sig
         "trim": {"bits": design_trim.bits, "base_units": design_trim.base_units,
                  "unit_current_ua": microamps(budget.C1_A * design_trim.step)},
         "drivers": {
+            "dx_nmos_width_um": dx.follower.nmos.width_um, "dx_nmos_length_um": dx.follower.nmos.length_um,
+            "dx_tail_current_ua": microamps(dx.nmos_current_a),
+            "dx_pmos_width_um": dx.follower.pmos.width_um, "dx_pmos_length_um": dx.follower.pmos.length_um,
+            "dx_pmos_current_ua": microamps(dx.pmos_current_a),
             "dy_nmos_width_um": dy.follower.nmos.width_um, "dy_nmos_length_um": dy.follower.nmos.length_um,
             "dy_nmos_current_ua": microamps(dy.nmos_current_a),
             "dy_pmos_width_um": dy.follower.pmos.width_um, "dy_pmos_length_um": dy.follower.pmos.length_um,
@@ -850,8 +890,11 @@ def sizes_tables(counts, core, design_trim, design, capacitors, output, loop_sig
             "dw_tail_current_ua": microamps(dw.nmos_current_a),
             "dw_pmos_width_um": dw.follower.pmos.width_um, "dw_pmos_length_um": dw.follower.pmos.length_um,
             "dw_pmos_current_ua": microamps(dw.pmos_current_a),
+            "collector_a_rule_pf": round(dx.collector_minimum_f * 1e12, 4),
+            "collector_a_pf": round(design.node_a.capacitance_f * 1e12, 4),
             "collector_y_pf": round(design.collector_y_f * 1e12, 4),
             "collector_w_pf": round(design.collector_w_f * 1e12, 4),
+            "capacitor_a_pf": round(capacitors["a"] * 1e12, 4),
             "capacitor_y_pf": round(capacitors["y"] * 1e12, 4),
             "capacitor_w_pf": round(capacitors["w"] * 1e12, 4),
         },
@@ -879,21 +922,20 @@ def cref_table(sizes):
     branch = reference_table["branch_current_ua"]
     table = {}
     table.update(CREF_COPY)
-    table.update(CREF_SINK)
     table["startup_sense_units"] = CREF_STARTUP_SENSE_UNITS
     table["startup_pull_units"] = CREF_STARTUP_PULL_UNITS
     table["amplifier_capacitors"] = CREF_AMPLIFIER_CAPACITORS
     table["release_capacitors"] = CREF_RELEASE_CAPACITORS
-    table["sink_cascodes"] = CREF_SINK_CASCODES
-    for name, current in (("dy_units", drive["dy_nmos_current_ua"]), ("dw_units", drive["dw_tail_current_ua"])):
+    for name, current in (("dx_units", drive["dx_tail_current_ua"]), ("dy_units", drive["dy_nmos_current_ua"]),
+                          ("dw_units", drive["dw_tail_current_ua"])):
         units = round(current / branch)
         if abs(units * branch - current) > 1e-6:
             raise FrastError(f"the follower current of {current:g} uA is no whole number of {branch:g} uA units")
         table[name] = units
     table.update(CREF_RULES)
     scale = drive["dy_pmos_current_ua"] / branch
-    if drive["dw_pmos_current_ua"] != drive["dy_pmos_current_ua"]:
-        raise FrastError("the pMOS follower currents of DY and DW differ; cref gives both the same")
+    if not drive["dx_pmos_current_ua"] == drive["dy_pmos_current_ua"] == drive["dw_pmos_current_ua"]:
+        raise FrastError("the pMOS follower currents of DX, DY and DW differ; cref gives them the same")
     table["follower_pmos_scale"] = round(scale, 6)
     return table
 
@@ -903,6 +945,7 @@ def md_table(sizes, density_f_um2):
     drive, table = sizes["drivers"], sizes["cref"]
     unit_f = density_f_um2 * MD_RULES["capacitor_width_um"] * MD_RULES["capacitor_length_um"]
     found = dict(MD_RULES)
+    found["capacitor_a_units"] = MD_CAPACITOR_A_UNITS
     found["capacitor_y_units"] = math.ceil(drive["capacitor_y_pf"] * 1e-12 / unit_f - 1e-9)
     found["capacitor_w_units"] = math.ceil(drive["capacitor_w_pf"] * 1e-12 / unit_f - 1e-9)
     found["clamp_units"] = math.ceil(LOOP_MAXIMUM_A["qo"] * 1e6 / sizes["reference"]["branch_current_ua"] - 1e-9)

@@ -66,6 +66,12 @@ base_units = 60
 unit_current_ua = 0.0741
 
 [drivers]
+dx_nmos_width_um = 20.0
+dx_nmos_length_um = 0.5
+dx_tail_current_ua = 20.0
+dx_pmos_width_um = 50.0
+dx_pmos_length_um = 0.5
+dx_pmos_current_ua = 2.0
 dy_nmos_width_um = 50.0
 dy_nmos_length_um = 0.5
 dy_nmos_current_ua = 5.0
@@ -78,8 +84,11 @@ dw_tail_current_ua = 45.0
 dw_pmos_width_um = 50.0
 dw_pmos_length_um = 0.5
 dw_pmos_current_ua = 2.0
+collector_a_rule_pf = 14.2
+collector_a_pf = 1.903
 collector_y_pf = 1.2
 collector_w_pf = 3.05
+capacitor_a_pf = 1.7031
 capacitor_y_pf = 1.0821
 capacitor_w_pf = 2.9022
 

@@ -79,28 +79,27 @@ The c1 reference, bias and trim, `cref`, is built at schematic level. The same k
 
 | figure | value | limit |
 |---|---|---|
-| cref_step_error, worst of tt, slow and fast | 0.0001 steps | 0.1 steps |
-| cref_copy_error, worst of tt, slow and fast | 0.058 % | 0.5 % |
-| cref_copy_error_mc, worst over 40 draws | 0.252 % | 0.5 % |
-| cref_trim_margin, least of tt, slow and fast | 1.138 % | at least 0 |
-| cref_startup, cref_release and cref_vce, worst of the three corners | 12.67 us, 4.90 us, 0.712 V | 20 us, at least 1 us, 1.2 V |
+| cref_step_error, worst of tt, slow and fast | 0.0026 steps | 0.1 steps |
+| cref_trim_margin, least of tt, slow and fast | 1.143 % | at least 0 |
+| cref_startup, cref_release and cref_vce, worst of the three corners | 9.01 us, 1.88 us, 0.711 V | 20 us, at least 1 us, 1.2 V |
 
-The multiplier-divider, `md`, is built at schematic level, and md_dc, md_step and md_ratio_step hold it, driven by cref, to its rows on the schematic netlists:
+The multiplier-divider, `md`, is built at schematic level with QX and QW regulated by their drivers, and md_dc, md_step, md_ratio_step and md_startup hold it, driven by cref, to its rows on the schematic netlists:
 
 | figure | value | limit |
 |---|---|---|
-| md_error_corners, worst of tt, slow and fast | 0.738 % | 1 % |
-| md_error_mc, worst over 40 draws | 0.821 % | 1 % |
-| md_error_out_low and md_error_out_high, worst of the three corners | 0.738 % and 0.741 % | 1 % |
+| md_error_corners, worst of tt, slow and fast | 0.688 % | 1 % |
+| md_error_mc, worst over 40 draws | 0.742 % | 1 % |
+| md_error_out_low and md_error_out_high, worst of the three corners | 0.687 % and 0.690 % | 1 % |
 | md_vce, worst of the three corners | 0.975 V | 1.2 V |
+| md_vce_startup, worst of the three corners, the project's own row | 1.048 V | 1.2 V |
 | md_settle, worst of the three corners | 120 ns | 500 ns |
-| md_ratio_settle, worst of the three corners | 80 ns | 500 ns |
+| md_ratio_settle, worst of the three corners | 0 ns | 500 ns |
 | planted fault iy_iw_swapped | caught by md_error_corners | |
 
-md_error_mc took a second attempt, with larger trim cells in cref, and the multiplier-divider's design note gives both. The log_*, state_* and op_match_* rows of cref and md read 0 or held in the same run, and stand in `signoff/pending` only because neither cell is laid out. Three log rows of the scalers fail, as the scalers' design note describes under "Run logs".
+The figures of cref and md come from one whole signoff run at the commit that regulates QX, on 8 cores. md_error_mc took a second attempt, with larger trim cells in cref, and the multiplier-divider's design note gives both. The rows cref_copy_error and cref_copy_error_mc went with the sink at node A that they measured, as the c1 reference's design note says. The log_*, state_* and op_match_* rows of cref and md read 0 or held in the same run, and stand in `signoff/pending` only because neither cell is laid out. Three log rows of the scalers fail, as the scalers' design note describes under "Run logs".
 
 The design notes of the scalers, the c1 reference and the multiplier-divider in `doc/` describe the three cells and their figures, and the design review of the defuzzifier lists the review findings and what covers each.
 
-The sizing report in `doc/` is what `frast size` writes beside the sizing table. It gives what the sizing chose for every block of the plan and every budget of the plan recomputed from the fitted matching. Its figures are predictions of the sizing, not signoff figures. In the report as committed, the error budget of md_error_mc and the area of the first floorplan do not close, and the report says by how much.
+The sizing report in `doc/` is what `frast size` writes beside the sizing table. It gives what the sizing chose for every block of the plan and every budget of the plan recomputed from the fitted matching. Its figures are predictions of the sizing, not signoff figures. In the report as committed, the linear error budget of md_error_mc and the area of the plan's floorplans do not close, and the report says by how much. It also gives the worst of 40 modelled draws for both error rows.
 
 On this machine, `.ci/run` on a clean clone of commit 39a6f43, held to 2 cores with taskset and run with an empty HOME, took 23 min 8 s, against CI's bound of 60 minutes and the plan's 30. In that run the unit tests took 126 s, and the signoff run reported 532 s for spec and 656 s for faults, of which the build of the fault iy_iw_swapped, with its six power-ups, took 407 s. The design notes of cref and md give the time of each bench against the plan's budget.

@@ -142,30 +142,33 @@ Corners run without mismatch, so a part at the slow or fast corner with a 3.5 si
 
 ## Drivers and compensation
 
-DY and DW are a pMOS follower from the collector onto the gate of an nMOS follower that drives the base node. The stability rule of the plan, C_collector >= 2 gm_HBT C_base / gm_follower at each loop's fastest point (DY at Ix = 150 uA, DW at Iw = 50 uA), is taken with the time constant of the pMOS stage added to that of the base node. DW's tail also carries QO's emitter current and keeps 5 uA for itself at Iout = 25 uA. The collector must sit -0.1 to 0.4 V above its base at the fastest point. Among the drivers on the grid that hold both, the search takes the least current that keeps the lag of the h3 step within its limit.
+DX, DY and DW are a pMOS follower from the collector onto the gate of an nMOS follower that drives the base node. The stability rule of the plan, C_collector >= 2 gm_HBT C_base / gm_follower at each loop's fastest point (DX and DY at Ix = 150 uA, DW at Iw = 50 uA), is taken with the time constant of the pMOS stage added to that of the base node. DW's tail also carries QO's emitter current and keeps 5 uA for itself at Iout = 25 uA, and DX's tail carries QY's emitter current, Iy, and keeps as much for itself at the largest Iy. The collector must sit -0.1 to 0.4 V above its base at the fastest point. Among the drivers on the grid that hold both, the search takes the least current that keeps the lag of the h3 step within its limit.
 
 | driver | nMOS follower | pMOS follower | follower delay (ns) | collector over base (V) | least collector capacitance (pF) |
 |---|---|---|---|---|---|
+| DX | sg13_hv_nmos 20/0.5 um, 20 uA (nMOS follower tail) | sg13_hv_pmos 50/0.5 um, 2 uA | 1.25 | +0.229 | 14.20 |
 | DY | sg13_hv_nmos 50/0.5 um, 5 uA (nMOS follower current) | sg13_hv_pmos 50/0.5 um, 2 uA | 3.24 | +0.271 | 1.20 |
 | DW | sg13_hv_nmos 10/0.5 um, 45 uA (nMOS follower tail) | sg13_hv_pmos 50/0.5 um, 2 uA | 0.80 | +0.345 | 3.05 |
 
+DX is the cheapest driver on the grid. The rule would ask 14.20 pF at node A, which makes the NUM path lag the DEN path in the h3 step (design review, R2), so the capacitance at A is set from simulation instead: 2 capacitor units, 0.85 pF, and 1.05 pF with QX's base-collector capacitance and DX's pMOS gate (the multiplier-divider's design note gives the runs).
+
 The collector capacitances are 1.20 pF at Y and 3.05 pF at W. The positions' own base-collector capacitance and the pMOS follower's gate give 0.118 pF and 0.148 pF of that, so the drawn capacitors are 1.08 pF and 2.90 pF. They are hv pMOS gates in inversion to VDD at 4.26 fF/um2, because an nMOS to VSS would sit near its threshold at a collector voltage of 0.6 to 1.2 V.
 
-In the h3 step NUM and DEN move together with Ix = 3 Iw, and the output errs by the lag of the DEN path (C_W over QW's gm) behind the NUM path (node A, then the DY loop moving node B after A). C_Y is raised from its least value where that matches part of the DW lag. The lag over the step, against a limit of 5 ns, meets it:
+In the h3 step NUM and DEN move together with Ix = 3 Iw, and the output errs by the lag of the DEN path (C_W over QW's gm) behind the NUM path (C_A over QX's gm times the gain of DX's follower chain, then the DY loop moving node B after P). C_Y is raised from its least value where that matches part of the DW lag. The lag over the step, against a limit of 5 ns, meets it:
 
 | Iw (uA) | Ix (uA) | lag of DEN (ns) |
 |---|---|---|
-| 8 | 24 | +2.04 |
-| 9 | 27 | +1.11 |
-| 10 | 30 | +0.37 |
-| 11 | 33 | -0.25 |
-| 12 | 36 | -0.75 |
-| 13 | 39 | -1.19 |
-| 14 | 42 | -1.55 |
-| 15 | 45 | -1.87 |
-| 16 | 48 | -2.15 |
-| 17 | 51 | -2.40 |
-| 18 | 54 | -2.62 |
+| 8 | 24 | +0.57 |
+| 9 | 27 | -0.20 |
+| 10 | 30 | -0.82 |
+| 11 | 33 | -1.32 |
+| 12 | 36 | -1.74 |
+| 13 | 39 | -2.09 |
+| 14 | 42 | -2.40 |
+| 15 | 45 | -2.66 |
+| 16 | 48 | -2.89 |
+| 17 | 51 | -3.09 |
+| 18 | 54 | -3.28 |
 
 ## Output mirror
 
@@ -241,7 +244,7 @@ The sums above add 3.5 sigma lines as if they met in one part, while md_error_mc
 | emitter area of QW | 1.319% |
 | emitter area of QO | 1.275% |
 | c1's own spread | 0.997% |
-| copy into Y against the DAC's sum diode | 0.073% |
+| copy into Y against the DAC's sum diode | 0.138% |
 | output mirror pair, threshold | 0.423 mV |
 | output mirror pair, the rest as a gain | 0.053% |
 | one trim cell | 1.537% |
@@ -254,8 +257,8 @@ We run 500 sets of 40 draws from one fixed seed. The table gives the worst draw 
 
 | row | limit (%) | worst of the first set (%) | median worst (%) | sets over the limit | sets over the limit less the wiring share | draws beyond the trim's range |
 |---|---|---|---|---|---|---|
-| md_error_mc | 1 | 0.743 | 0.774 | 2 of 500 | 5 of 500 (at 0.95 %) | 2 of 20000 |
-| defuzz_error_mc | 2 | 0.813 | 0.803 | 1 of 500 | 1 of 500 (at 1.85 %) | 2 of 20000 |
+| md_error_mc | 1 | 0.705 | 0.772 | 1 of 500 | 6 of 500 (at 0.95 %) | 2 of 20000 |
+| defuzz_error_mc | 2 | 0.740 | 0.804 | 1 of 500 | 1 of 500 (at 1.85 %) | 2 of 20000 |
 
 The draws leave out what the sizing does not know yet: the wiring after extraction, the cascodes and switches of the trim cells, the drivers, and any change of the loop's shape with Iy or within a draw. The scalers' spread is the one at 5 uA at every height, and at 2 uA, where gm/ID is higher, it is larger.
 
@@ -265,9 +268,9 @@ A smaller scaler unit is a lever of the area row (design review, row A4). We ran
 
 | gate area (um2) | unit sigma at 5 uA | defuzz_error_mc median worst (%) | sets over the limit | scaler_ratio_mc median worst (%) | sets with a ratio over 0.5 % |
 |---|---|---|---|---|---|
-| 216 | 0.098% | 0.803 | 1 of 500 | 0.412 | 31 of 500 |
-| 108 | 0.138% | 0.849 | 1 of 500 | 0.583 | 465 of 500 |
-| 54 | 0.196% | 0.948 | 1 of 500 | 0.824 | 500 of 500 |
+| 216 | 0.098% | 0.804 | 1 of 500 | 0.412 | 31 of 500 |
+| 108 | 0.138% | 0.856 | 1 of 500 | 0.583 | 465 of 500 |
+| 54 | 0.196% | 0.946 | 1 of 500 | 0.824 | 500 of 500 |
 
 ### Stretch rows
 
@@ -289,35 +292,75 @@ Current into VDD with every h_k at 10 uA, the input currents included. Lines tha
 | scaler outputs NUM and DEN | 200.0 | 200.0 | Ix and Iw |
 | reference core, two branches and the amplifier tail | 15.0 | 16.6 | branch current of the core, scaled by the corner shift of c1 |
 | core's copy into the trim DAC | 5.0 | 5.5 | branch current of the core, scaled by the corner shift of c1 |
-| Iy into Y and the DAC branch that sets the sink at A | 10.0 | 10.0 | trimmed Iy |
+| the DAC's sum and its copy into Y | 10.0 | 10.0 | trimmed Iy |
+| DX follower tail less Iy, and its pMOS follower | 17.0 | 18.8 | driver sizing, scaled by the corner shift of c1 |
 | DY followers | 7.0 | 7.8 | driver sizing, scaled by the corner shift of c1 |
 | DW follower tail and pMOS follower | 47.0 | 52.1 | driver sizing, scaled by the corner shift of c1 |
 | output path, QO's collector and OUT | 30.0 | 30.0 | Iout at every h = 10 uA |
 | bias lines, clamps and start-up | 20.0 | 22.2 | allowance until cref is built, scaled by the corner shift of c1 |
-| sum | 384.0 | 394.1 |  |
+| sum | 401.0 | 412.9 |  |
 
 Against the limit of 600 uA: tt closes, fast closes.
 
 ## Area
 
-The parts of the defuzzifier in um2, and the first floorplan of the plan: the HBT array above the scalers, with the other parts in a column beside the array, a channel of 10 um and a ring of 5 um.
+Every part counts as it is drawn or as its generator will draw it. The HBT array holds md's loop HBTs at the pitch of the kit's PCell with its tie strips, and the scalers count at their outline as drawn. cref and md count from their device lists, one line for each group of devices.
 
-| part | um2 | from |
-|---|---|---|
-| HBT array of the loop, dummies and tie strips | 15203 | 12 x 22 sites of 7.10 x 7.51 um and 5 tie strips |
-| scalers as drawn | 9344 | 241.8 x 38.6 um from the layout generator |
-| followers of DY and DW | 160 | gate area times the area factor |
-| output mirror | 1152 | input and output unit, gate area times the area factor |
-| compensation capacitors | 1872 | 4.26 fF/um2 of the hv pMOS gate, times the area factor |
-| reference core | 4129 | reference sizing |
-| tails, clamps, trim DAC, bias lines, start-up | 2000 | allowance until cref and md are drawn |
+An hv MOS takes the box of a lone device with a contact column at each end and a gate contact on one side, grown by the space to its neighbour. The pMOS sits in its own NWell and ThickGateOx as our chain primitive draws it, and the nMOS has the ThickGateOx enclosures of the kit's nmosHV PCell. A gate narrower than 0.34 um counts at that width, which its contact columns need. npn13G2 and rppd take the boxes of the kit's PCells as klayout draws them, with the gap of the HBT array or the pSD and EXTBlock space.
 
-The parts add up to 33860 um2. The floorplan's box is 292.0 x 148.8 um, 43443 um2, against the limit of 40000 um2 (does not close) and over the plan's target of 36000 um2.
+Parallel devices of one cell, of one model, W and L on the same four nets, are drawn as one block under one gate. The block is as long as one of its devices. Its Activ is a stripe of the device's width, at least 0.34 um, for each device and each count of m, with the Activ space Act.b of 0.21 um between stripes, and the gate extension, gate contact, enclosures and space to a neighbour count once. The groups share a block's footprint by their count of stripes.
+
+The scalers as drawn take 9344 um2 for 10462 um2 of footprints of their 150 devices. We apply this packing factor of 0.893 to the MOS footprints of cref and md, and none to the PCells. The factor holds the scalers' tie strips and ring, but also their gates in series on shared diffusion, so a part of cref or md drawn as lone devices will take more.
+
+| part | group | um2 | from |
+|---|---|---|---|
+| HBT array |  | 15203 | 12 x 22 sites of 7.10 x 7.51 um and 5 tie strips, holding md's 240 loop HBTs |
+| scalers |  | 9344 | 241.8 x 38.6 um as drawn by the layout generator |
+| cref | core: Vbe/R1 + dVbe/R2 | 3464 | 18 npn13G2, 3 rppd |
+| cref | core mirror: master, branches A and B, amplifier tail | 337 | 8 MOS in 8 blocks, 377 um2 of footprints times 0.893 |
+| cref | amplifier: pMOS pair on A and B, nMOS load, control of the master | 1122 | 24 MOS in 6 blocks, 1256 um2 of footprints times 0.893 |
+| cref | start-up: kicks the master until the bias line carries current | 179 | 9 MOS in 8 blocks, 200 um2 of footprints times 0.893 |
+| cref | bias lines: nMOS mirror line and the cascode bias of the trim | 229 | 6 MOS in 6 blocks, 256 um2 of footprints times 0.893 |
+| cref | scaler cascode bias: VCP_IN always, VCP_OUT held at VDD until ready | 591 | 10 MOS in 8 blocks, 662 um2 of footprints times 0.893 |
+| cref | output mirror cascode bias VCPO and clamp bias VCN | 309 | 5 MOS in 5 blocks, 227 um2 of footprints times 0.893, 2 npn13G2 |
+| cref | follower currents of DX, DY and DW | 1038 | 20 MOS in 9 blocks, 1163 um2 of footprints times 0.893 |
+| cref | bias ready: VDD above the driver stack and the core running | 240 | 12 MOS in 12 blocks, 269 um2 of footprints times 0.893 |
+| cref | outputs running: VCP_OUT released far enough for NUM and DEN to carry current | 192 | 8 MOS in 8 blocks, 215 um2 of footprints times 0.893 |
+| cref | trim reference: one core unit into base + 7.5 cells | 1480 | 72 MOS in 6 blocks, 1657 um2 of footprints times 0.893 |
+| cref | trim cells: base and bits T0 to T3, enabled by READY | 1751 | 98 MOS in 28 blocks, 1961 um2 of footprints times 0.893 |
+| cref | trimmed Iy: the DAC's sum and its copy into Y | 748 | 12 MOS in 12 blocks, 837 um2 of footprints times 0.893 |
+| md | DX, DY and DW: pMOS follower from the collector onto an nMOS follower to the base | 779 | 6 MOS in 6 blocks, 872 um2 of footprints times 0.893 |
+| md | compensation at A, Y and W: hv pMOS gates in inversion to VDD | 1428 | 12 MOS in 3 blocks, 1598 um2 of footprints times 0.893 |
+| md | clamp: holds QO's collector near VCN less a Vgs | 83 | 5 MOS in 1 block, 93 um2 of footprints times 0.893 |
+| md | output mirror: 1:1 wide-swing cascode on VCPO | 1245 | 32 MOS in 32 blocks, 1393 um2 of footprints times 0.893 |
+| md | power-up clamps: on until bias ready at Y, until the scalers' outputs run elsewhere | 58 | 8 MOS in 8 blocks, 64 um2 of footprints times 0.893 |
+
+The parts add up to 39818 um2, of which cref and md take 15271 um2.
+
+Both floorplans of the plan have a channel of 10 um between blocks and a ring of 5 um around the box. cref and md fill a column whose width gives the least box. The folded floorplan is tried with each fold of the scalers into fewer columns than built, each fold drawn by the scalers' generator.
+
+| floorplan | box (um) | um2 | layout |
+|---|---|---|---|
+| stacked | 358.1 x 148.8 | 53278 | array of 12 x 22 sites above the scalers as built, cref and md in a column beside the array |
+| folded in 7 rows | 387.4 x 217.8 | 84372 | array of 14 x 22 sites above the scalers folded into 7 rows of 4 units (202.6 x 53.0 um), cref and md in a column beside the scalers |
+| folded in 9 rows | 332.2 x 227.4 | 75532 | array of 14 x 22 sites above the scalers folded into 9 rows of 3 units (162.8 x 67.4 um), cref and md in a column beside the scalers |
+| folded in 13 rows | 275.2 x 240.7 | 66242 | array of 14 x 22 sites above the scalers folded into 13 rows of 2 units (123.1 x 96.1 um), cref and md in a column beside the scalers |
+| folded in 25 rows | 186.6 x 307.4 | 57349 | array of 14 x 22 sites above the scalers folded into 25 rows of 1 unit (82.8 x 182.2 um), cref and md in a column beside the scalers |
+
+The stacked floorplan gives the least box, 53278 um2. That is over the specification's limit of 40000 um2 and over the plan's target of 36000 um2.
+
+The largest parts are these.
+
+- HBT array, 15203 um2
+- scalers, 9344 um2
+- cref: core: Vbe/R1 + dVbe/R2, 3464 um2
+- cref: trim cells: base and bits T0 to T3, enabled by READY, 1751 um2
+- cref: trim reference: one core unit into base + 7.5 cells, 1480 um2
 
 ## Budgets that do not close
 
 - md_error_mc: the budget sums to 1.074 % against 1 %.
-- area: the floorplan's box is 43443 um2 against 40000 um2.
-- md_error_mc over draws: 2 of 500 modelled sets of 40 have a draw over 1 %, with a median worst of 0.774 %.
-- defuzz_error_mc over draws: 1 of 500 modelled sets of 40 have a draw over 2 %, with a median worst of 0.803 %.
+- area: the stacked floorplan's box is 53278 um2, over the limit of 40000 um2.
+- md_error_mc over draws: 1 of 500 modelled sets of 40 have a draw over 1 %, with a median worst of 0.772 %.
+- defuzz_error_mc over draws: 1 of 500 modelled sets of 40 have a draw over 2 %, with a median worst of 0.804 %.
 - model range: QX, QY, QW, QO, QA, QB run below the kit's stated Vbe of 0.65 V at some current (first review, row 13).
