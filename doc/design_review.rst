@@ -456,7 +456,9 @@ now covers each finding.
        NUM path as C_A over QX's gm times the follower gain.
      - ``make studies`` runs md_step and md_ratio_step with 1 to 33 units at A (the
        multiplier-divider's design note, Compensation at node A): 33 units fail the h3 step
-       at 630 to 660 ns, and the DX step settles alike from 0 to 8 units. md has two units.
+       at 630 to 660 ns, and the DX step settles alike from 0 to 8 units. md has two units, and
+       the DX step settles in 50 to 80 ns at the four crossings; the h3 step gives no figure at
+       slow_cold and fast_hot_low (``todo:study:crossings``).
        ``tests/test_md.py`` holds the lag model to a simulated step (8.9 against 9.9 ns).
        md_step, md_ratio_step and md_settle in every signoff run.
    * - R3

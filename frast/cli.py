@@ -89,6 +89,19 @@ def command_study(arguments):
     for corner, figure in found:
         print(f"{corner:18s} vce_max_v = {figure:.4g}")
 
+    limits = spec.read_limits(arguments.limits)
+    folders = {crossing: studies.crossing_states(sizes, limits, arguments.cells, arguments.out, crossing, arguments.jobs)
+               for crossing in studies.CROSSINGS}
+    runs = [(bench, crossing) for crossing in studies.CROSSINGS for bench in studies.CROSSING_BENCHES]
+    with ThreadPoolExecutor(arguments.jobs) as pool:
+        found = list(pool.map(lambda run: (run, studies.crossing_step(sizes, run[0], arguments.cells,
+                                                                       folders[run[1]], arguments.out, run[1])[0]),
+                              runs))
+    print("== the step benches at the crossings, ns (md_step: its three steps; md_ratio_step: worse edge)")
+    for (bench, crossing), figures in found:
+        steps = " ".join(f"{figures[key]:g}" for key in sorted(figures) if key.startswith("settle_step_"))
+        print(f"{bench:14s} {crossing:18s} settle_ns = {figures['settle_ns']:g}  {steps}")
+
 
 def command_layout(arguments):
     from frast.defuzz import scalers_layout, sizing

@@ -60,9 +60,9 @@ def groups():
             Group(md.STARTUP_STATES, ("scalers", "cref", "md"), tuple(md.startup_instances()), tuple(equal)))
 
 
-def conditions(limits):
+def conditions(limits, names=CONDITIONS):
     found = []
-    for name in CONDITIONS:
+    for name in names:
         corner = spec.corner(limits, name)
         found.append(states.Condition(name, float(corner["vdd"]), float(corner["temp"])))
     return found
@@ -150,11 +150,12 @@ def group_nets(name, cells_folder):
     raise FrastError(f"no group of cells is named {name}")
 
 
-def plan(group, sizes, limits, cells_folder):
+def plan(group, sizes, limits, cells_folder, names=CONDITIONS):
     """The group's nets, its power-up deck at each condition and the digest of netlists and decks."""
     texts, subcircuits = cell_netlists(cells_folder, group.cells)
     nets = states.instance_nets(group.instances, subcircuits, FIXED)
-    decks = [(condition, *power_up_deck(group, sizes, limits, condition, nets)) for condition in conditions(limits)]
+    decks = [(condition, *power_up_deck(group, sizes, limits, condition, nets))
+             for condition in conditions(limits, names)]
     digest = states.digest([texts[cell] for cell in group.cells] + [deck for _, deck, _ in decks]
                            + ["\n".join(ngspice.SETTINGS)])
     return nets, decks, digest, texts
@@ -174,14 +175,17 @@ def power_up(group, texts, condition, deck, work):
     return (folder / "run" / "power_up.log").read_text()
 
 
-def write_states(sizes, limits, cells_folder, committed, out, work, jobs=None):
-    """Write out/GROUP.nodeset for every group. A committed file of the same digest is copied; any other
-    group is powered up at every condition. Returns the names of the groups powered up."""
+def write_states(sizes, limits, cells_folder, committed, out, work, jobs=None, names=CONDITIONS, only=None):
+    """Write out/GROUP.nodeset for every group, or for the groups named in only, at the conditions named in
+    names. A committed file of the same digest is copied; any other group is powered up at every condition.
+    Returns the names of the groups powered up."""
     out, committed = Path(out), Path(committed)
     out.mkdir(parents=True, exist_ok=True)
     runs, planned = [], {}
     for group in groups():
-        nets, decks, digest, texts = plan(group, sizes, limits, cells_folder)
+        if only is not None and group.name not in only:
+            continue
+        nets, decks, digest, texts = plan(group, sizes, limits, cells_folder, names)
         target = out / f"{group.name}.nodeset"
         source = committed / f"{group.name}.nodeset"
         if states.stored_digest(source) == digest:

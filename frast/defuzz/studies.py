@@ -4,7 +4,7 @@ import shutil
 from pathlib import Path
 
 from frast import ngspice
-from frast.defuzz import md
+from frast.defuzz import groups, md
 
 # Corner sections, supply and temperature of the specification's binding corners and crossings.
 CONDITIONS = {"tt": ("mos_tt", "hbt_typ", "res_typ", 3.3, 27), "slow": ("mos_ss", "hbt_wcs", "res_wcs", 3.0, 27),
@@ -81,3 +81,32 @@ def startup_ramp(sizes, cells_folder, states_folder, out, corner):
     folder = prepare(Path(out) / f"md_startup_ramp_{corner}", cells_folder, cells, states_folder)
     figures = ngspice.run(at_corner(writer(sizes), cells, corner), folder, "md_startup_ramp", expect=[figure])
     return figures[figure], (folder / "md_startup_ramp.log").read_text()
+
+
+# STEPS AT THE CROSSINGS
+# The crossings share vdd and temperature with the binding corners, so each gets its own stored states,
+# made by the same power-ups in a folder of the study.
+CROSSING_BENCHES = {"md_step": (md.bench_step, ("cref", "md"), md.STATES),
+                    "md_ratio_step": (md.bench_ratio_step, ("scalers", "cref", "md"), md.RATIO_STATES)}
+
+
+def crossing_states(sizes, limits, cells_folder, out, crossing, jobs):
+    """Stored states of the step benches' groups at one crossing, in a folder of their own."""
+    folder = Path(out) / f"states_{crossing}"
+    empty = Path(out) / "no_committed_states"
+    empty.mkdir(parents=True, exist_ok=True)
+    wanted = {group for _, _, group in CROSSING_BENCHES.values()}
+    groups.write_states(sizes, limits, cells_folder, empty, folder, Path(out) / "power_ups",
+                        jobs, names=(crossing,), only=wanted)
+    return folder
+
+
+def crossing_step(sizes, bench, cells_folder, states_folder, out, crossing):
+    """One step bench at a crossing from that crossing's stored states; returns its figures and log."""
+    writer, cells, _ = CROSSING_BENCHES[bench]
+    folder = prepare(Path(out) / f"{bench}_{crossing}", cells_folder, cells, states_folder)
+    figures = ngspice.run(at_corner(writer(sizes), cells, crossing), folder, bench, expect=["settle_ns"])
+    log = (folder / f"{bench}.log").read_text()
+    for step, value in STEP_LINE.findall(log):
+        figures[f"settle_step_{step}"] = float(value)
+    return figures, log

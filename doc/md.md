@@ -118,6 +118,17 @@ The stability rule of the plan asks 14.2 pF at node A, which makes the NUM path 
 | 8 | 50 to 55 | 110 | 295 | 0 |
 | 33, the rule's ask | 85 | 645 | 660 | 630 |
 
+At the four crossings `make studies` makes stored states of the step benches' groups at that crossing alone, since slow_mos_low_res shares vdd and temperature with slow, and runs md_step and md_ratio_step with the committed two units:
+
+| crossing | DX step | md_step, worst step | md_ratio_step, worse edge |
+|---|---|---|---|
+| slow_cold | 80 | 100 | no figure |
+| fast_hot_low | 65 | 170 | no figure |
+| slow_mos_low_res | 50 | 115 | 0 |
+| fast_mos_high_res | 55 | 125 | 0 |
+
+At slow_cold and fast_hot_low the operating point of md_ratio_step from its stored state failed every fallback of ngspice (singular matrices at DEN, E and QW's base), while md_step's converged from the same kind of state. The h3 step at the two temperature crossings is therefore not measured yet, and `todo:study:crossings` stays open for it.
+
 The DX step overshot by 8.0 to 8.8 % of its step with 0, 1 and 4 units alike, so the overshoot comes from the other loops and not from DX, and the lower bound does not bind on the schematic. We take two units, 0.85 pF, which keeps room for the capacitance that the drawn node P will add to the follower's pole. With 33 units the h3 step failed as the review found with 37. Frast's lag model takes the NUM path as C_A over QX's gm times the gain of DX's follower chain, and then C_Y over QY's degenerated gm. `tests/test_md.py` holds it to the Elmore delay of node B after a 1 % step of Ix at Ix = 30 uA (8.9 ns from the model against 9.9 ns simulated).
 
 ## Results
@@ -165,7 +176,7 @@ At tt the errors at the chosen codes differ by 0.0012 % of full scale, and the e
 
 ## Studies
 
-`make studies` (`frast study`) runs two decks outside signoff at tt, slow and fast, with the netlists of `build/cells` and the stored states of `build/design/states`.
+`make studies` (`frast study`) runs two decks outside signoff at tt, slow and fast, with the netlists of `build/cells` and the stored states of `build/design/states`. It also runs the compensation and start-up studies above, md_startup's ramp at the crossings and the step benches at the crossings from states of their own.
 
 - md_mean hangs a test pair from node B, 56 instances with their collectors at 1.6 V over 60 diode instances, so that it carries Iz = sqrt(Ix Iy), as in the published geometric-mean circuit (Design of an analog defuzzifier in CMOS technology, section 2.3). It holds Ix at 5, 10, 20, 50, 100 and 150 uA with Iw = 50 uA.
 - md_compliance holds OUT at 1.2, 1.0, 0.5, 1.5 and 2.0 V and at VDD - 0.8 V, at Ix = 10 and 50 uA with Iw = 10 uA and code 8, and gives the shift of Iout from its value at 1.2 V.
