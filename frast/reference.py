@@ -293,10 +293,14 @@ def pcell_boxes(nx_values, resistors=(), folder=RUNS / "pcells"):
                   f"print('{RESISTOR_DEVICE} {index} %.4f %.4f' % (box.width(), box.height()))"]
     script = folder / "boxes.py"
     script.write_text("\n".join(lines) + "\n")
-    # klayout keeps its settings under HOME; a HOME of its own keeps parallel builds apart.
-    home = folder / "home"
+    # klayout keeps its settings under HOME, and the kit's PCell library writes its preprocessed modules
+    # under a fixed name in the temporary folder, where two klayout runs at once removed each other's
+    # and one drew no PCell. A HOME and a TMPDIR of its own keep parallel builds apart.
+    home, temporary = folder / "home", folder / "tmp"
     home.mkdir(exist_ok=True)
-    environment = dict(os.environ, KLAYOUT_PATH=str(kit.tech_path("klayout")), HOME=str(home.resolve()))
+    temporary.mkdir(exist_ok=True)
+    environment = dict(os.environ, KLAYOUT_PATH=str(kit.tech_path("klayout")), HOME=str(home.resolve()),
+                       TMPDIR=str(temporary.resolve()))
     result = subprocess.run(["klayout", "-zz", "-r", script.name], cwd=folder, env=environment,
                             capture_output=True, text=True)
     (folder / "boxes.log").write_text(result.stdout + result.stderr)

@@ -161,6 +161,16 @@ class ReferenceTest(unittest.TestCase):
                 self.assertGreaterEqual(height + 1e-6, pcell_height)
                 self.assertLessEqual(width * height, 1.03 * pcell_width * pcell_height)
 
+    def test_pcells_drawn_by_runs_side_by_side(self):
+        # The kit's PCell library preprocesses its modules under fixed names in the temporary folder;
+        # eight runs at once each drew every PCell only with a temporary folder of their own.
+        from concurrent.futures import ThreadPoolExecutor
+        with ThreadPoolExecutor(6) as pool:
+            found = list(pool.map(lambda index: reference.pcell_boxes((1,), (), RUNS / f"side_by_side_{index}"),
+                                  range(6)))
+        for npn, _ in found:
+            self.assertAlmostEqual(npn[1][0], 6.7, delta=0.05)
+
     def test_core_netlist_has_whole_instances_and_no_multiplier(self):
         lines = reference.core_lines(self.design)
         hbts = [line for line in lines if f" {reference.HBT_DEVICE} " in line]
