@@ -1,9 +1,9 @@
 Design review of the defuzzifier
 ================================
 
-The plan of the defuzzifier had two reviews before design work began and three more during it. Each
-was read against the plan and the locked specification. We keep one row per finding, with the case that failed, what
-changed and the test or signoff row that now covers it. A row whose test does not exist yet says
+The plan's design review records two reviews before design work began and three more during it,
+each read against the plan and the locked specification. We keep one row per finding, with the case
+that failed, what changed and the test or signoff row that now covers it. A row whose test does not exist yet says
 so and names the open item in ``signoff/pending`` that holds it.
 
 Several rows are now covered at schematic level by the c1 reference cref, which holds the
@@ -369,9 +369,9 @@ those of the multiplier-divider's design note ("Stored operating points", "Resul
 Review of the area against the error budgets
 --------------------------------------------
 
-The third review also counted the parts of the defuzzifier from the netlists and the kit's
-footprints against the area row and weighed each cut against the error budgets. The levers and
-their effects are in the c1 reference's design note, under Area.
+The rows below are those of the plan's design review, "Review of the area against the error
+budgets", with the test or run that now covers each. The levers and their effects are in the c1
+reference's design note, under Area.
 
 .. list-table::
    :header-rows: 1
@@ -428,8 +428,8 @@ their effects are in the c1 reference's design note, under Area.
 Review of the regulated QX
 --------------------------
 
-The change of md to a regulated QX was reviewed in one more round. The rows below name what
-now covers each finding.
+The rows below are those of the plan's design review, "Review of the regulated QX", with the
+test or run that now covers each.
 
 .. list-table::
    :header-rows: 1

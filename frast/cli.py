@@ -78,8 +78,7 @@ def command_study(arguments):
                                                                       arguments.out, run[2])[0]), runs))
     print("== settling with other capacitor units at node A, ns (md_step: its three steps; md_ratio_step: worse edge)")
     for (units, bench, corner), figures in found:
-        steps = " ".join(f"{figures[key]:g}" for key in sorted(figures) if key.startswith("settle_step_"))
-        print(f"{units:3d} units  {bench:14s} {corner:5s} settle_ns = {figures['settle_ns']:g}  {steps}")
+        print(f"{units:3d} units  {bench:14s} {corner:5s} {studies.step_text(figures)}")
 
     corners = studies.CORNERS + studies.CROSSINGS
     with ThreadPoolExecutor(arguments.jobs) as pool:
@@ -99,8 +98,7 @@ def command_study(arguments):
                               runs))
     print("== the step benches at the crossings, ns (md_step: its three steps; md_ratio_step: worse edge)")
     for (bench, crossing), figures in found:
-        steps = " ".join(f"{figures[key]:g}" for key in sorted(figures) if key.startswith("settle_step_"))
-        print(f"{bench:14s} {crossing:18s} settle_ns = {figures['settle_ns']:g}  {steps}")
+        print(f"{bench:14s} {crossing:18s} {studies.step_text(figures)}")
 
 
 def command_layout(arguments):

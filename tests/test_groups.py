@@ -27,34 +27,34 @@ class ConditionsTest(unittest.TestCase):
             groups.conditions(self.limits, ("nocorner",))
 
     def test_study_conditions_follow_the_specification(self):
-        # The study's own table of sections must name the same supply and temperature as the limits.
-        for name, (_, _, _, vdd, temperature) in studies.CONDITIONS.items():
+        # The study's own table must name the sections, supply and temperature of the limits.
+        for name, (process, hbt, res, vdd, temperature) in studies.CONDITIONS.items():
             with self.subTest(condition=name):
                 corner = spec.corner(self.limits, name)
-                self.assertEqual((float(corner["vdd"]), float(corner["temp"])), (vdd, float(temperature)))
+                self.assertEqual((process, hbt, res, vdd, float(temperature)),
+                                 (f"mos_{corner['process']}", f"hbt_{corner['hbt']}", f"res_{corner['res']}",
+                                  float(corner["vdd"]), float(corner["temp"])))
 
 
 class SelectedGroupsTest(unittest.TestCase):
 
+    def setUp(self):
+        self.sizes = sizing.read_sizes(ROOT / "design" / "sizes.toml")
+        self.limits = spec.read_limits(ROOT / "signoff" / "defuzz.limits.toml")
+
+    def write(self, folder, only):
+        out = Path(folder) / "states"
+        powered = groups.write_states(self.sizes, self.limits, ROOT / "cells", ROOT / "design" / "states", out,
+                                      Path(folder) / "work", 1, only=only)
+        return powered, sorted(path.name for path in out.iterdir())
+
     def test_no_group_selected_powers_nothing_up(self):
-        sizes = sizing.read_sizes(ROOT / "design" / "sizes.toml")
-        limits = spec.read_limits(ROOT / "signoff" / "defuzz.limits.toml")
         with tempfile.TemporaryDirectory() as folder:
-            out = Path(folder) / "states"
-            powered = groups.write_states(sizes, limits, ROOT / "cells", ROOT / "design" / "states", out,
-                                          Path(folder) / "work", 1, only=set())
-            self.assertEqual(powered, [])
-            self.assertEqual(list(out.iterdir()), [])
+            self.assertEqual(self.write(folder, set()), ([], []))
 
     def test_selected_group_with_its_committed_digest_is_copied(self):
-        sizes = sizing.read_sizes(ROOT / "design" / "sizes.toml")
-        limits = spec.read_limits(ROOT / "signoff" / "defuzz.limits.toml")
         with tempfile.TemporaryDirectory() as folder:
-            out = Path(folder) / "states"
-            powered = groups.write_states(sizes, limits, ROOT / "cells", ROOT / "design" / "states", out,
-                                          Path(folder) / "work", 1, only={md.STATES})
-            self.assertEqual(powered, [])
-            self.assertEqual([path.name for path in out.iterdir()], [f"{md.STATES}.nodeset"])
+            self.assertEqual(self.write(folder, {md.STATES}), ([], [f"{md.STATES}.nodeset"]))
 
 
 if __name__ == "__main__":

@@ -387,6 +387,7 @@ def bench_dc(sizes):
     10 uA at Iw = 10 uA with OUT at 1.2 V, at VDD - 0.8 V and at 0.5 V. Each set of points is one DC sweep
     of an index, and Ix only falls along it."""
     bits = sizes["trim"]["bits"]
+    figures_kept = kept(sizes)
     count = len(IX_A)
     top = 2 ** bits - 1
     outputs = (f"{OUT_V:g}", f"{{vdd-{OUT_HEADROOM_V:g}}}", f"{OUT_LOW_V:g}")
@@ -407,10 +408,10 @@ def bench_dc(sizes):
               "",
               ".control",
               "* STORED STATE AT THE MIDDLE CODE"]
-    lines += states.select_lines() + control.kept_start_lines(kept(sizes))
+    lines += states.select_lines() + control.kept_start_lines(figures_kept)
     lines += ["* CALIBRATION AT THE MIDDLE CODE",
               f"dc vindex 0 {count - 1} 1"]
-    lines += control.kept_lines(kept(sizes)) + compose
+    lines += control.kept_lines(figures_kept) + compose
     lines += ["let middle = i(vout)",
               f"let calibration_first = middle[{count - 1}]",
               "let calibration_second = middle[0]",
@@ -430,7 +431,7 @@ def bench_dc(sizes):
               '  set chosen_code = "$&trim_code"']
     lines += ["  " + line for line in states.select_lines("$chosen_code")]
     lines += [f"  dc vindex {count} {count * (1 + len(outputs)) - 1} 1"]
-    lines += ["  " + line for line in control.kept_lines(kept(sizes)) + compose]
+    lines += ["  " + line for line in control.kept_lines(figures_kept) + compose]
     lines += ["  let points = i(vout)"]
     for offset, name in enumerate(("trimmed", "high", "low")):
         lines.append(f"  let {name} = vector({count})")
@@ -440,7 +441,7 @@ def bench_dc(sizes):
               '  echo "error_out_high_pct = $&high_error"',
               '  echo "error_out_low_pct = $&low_error"',
               "end"]
-    lines += control.kept_echo_lines(kept(sizes)) + [f'echo "{runlog.END_MARK}"', ".endc", ".end"]
+    lines += control.kept_echo_lines(figures_kept) + [f'echo "{runlog.END_MARK}"', ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -489,13 +490,14 @@ def time_pwl(times_ns, values):
 
 def step_lines(sizes, stop_ns, largest_ns=LARGEST_STEP_NS):
     """The transient of a step bench from the operating point of the stored state."""
-    return states.select_lines() + control.kept_start_lines(kept(sizes)) + [
+    figures_kept = kept(sizes)
+    return states.select_lines() + control.kept_start_lines(figures_kept) + [
         f"tran {SETTLE_STEP_NS}n {stop_ns:g}n 0 {largest_ns}n",
         f"let steps_reached = time[length(time) - 1] ge {(stop_ns - SETTLE_STEP_NS) * 1e-9:.6g}",
         "if steps_reached = 0",
         "  let stopped = time[length(time) - 1]",
         f'  echo "the transient stopped at $&stopped s, before {stop_ns:g} ns"',
-        "end"] + control.kept_lines(kept(sizes))
+        "end"] + control.kept_lines(figures_kept)
 
 
 def bench_step(sizes):
@@ -590,18 +592,22 @@ def startup_inputs():
     return lines + ["vout OUT out_level 0", f"bout out_level 0 v = min({OUT_V:g}, v(VDD))"]
 
 
+def startup_ramp_lines(sizes, title, vce):
+    """The deck of the scalers, cref and md up to the ramp from 0 V, with the kept Vce figures vce folded
+    over it."""
+    lines = head(title, ["scalers", "cref", "md"], STARTUP_STATES, DC_RELTOL, klu=True, assumed=False)
+    lines += startup_instances() + [f"vsupply VDD 0 dc {{vdd}} pwl(0 0 {STARTUP_RAMP_US}u {{vdd}})"]
+    lines += states.trim_source_lines(sizes["trim"]["bits"]) + startup_inputs() + ["", ".control"]
+    lines += cref.ramp_first_lines(f"tran {STARTUP_STEP_NS}n {STARTUP_STOP_US}u uic", STARTUP_STOP_US, STARTUP_STEP_NS)
+    return lines + ["* VCE THROUGH THE RAMP"] + control.kept_start_lines(vce) + control.kept_lines(vce)
+
+
 def bench_startup(sizes, nets):
     """The scalers, cref and md from 0 V, every HBT's Vce through the ramp, and the end of the ramp against
     the stored state. nets are the group's nets."""
-    bits = sizes["trim"]["bits"]
     vce = vce_kept(sizes)
-    lines = head("md_startup: the scalers, cref and md from a VDD ramp, every h at 5 uA, against the operating "
-                 "point of the stored state", ["scalers", "cref", "md"], STARTUP_STATES, DC_RELTOL, klu=True,
-                 assumed=False)
-    lines += startup_instances() + [f"vsupply VDD 0 dc {{vdd}} pwl(0 0 {STARTUP_RAMP_US}u {{vdd}})"]
-    lines += states.trim_source_lines(bits) + startup_inputs() + ["", ".control"]
-    lines += cref.ramp_first_lines(f"tran {STARTUP_STEP_NS}n {STARTUP_STOP_US}u uic", STARTUP_STOP_US, STARTUP_STEP_NS)
-    lines += ["* VCE THROUGH THE RAMP"] + control.kept_start_lines(vce) + control.kept_lines(vce)
+    lines = startup_ramp_lines(sizes, "md_startup: the scalers, cref and md from a VDD ramp, every h at 5 uA, "
+                               "against the operating point of the stored state", vce)
     lines += ["* OPERATING POINT OF THE STORED STATE"] + states.select_lines(assumed=False)
     lines += ["op", "set op_plot = $curplot"]
     lines += control.kept_start_lines(STATE_KEPT) + control.kept_lines(STATE_KEPT)
@@ -623,13 +629,9 @@ def bench_startup(sizes, nets):
 def study_startup(sizes):
     """md_startup's ramp alone, the largest Vce of any HBT through it, for conditions without a stored state."""
     vce = vce_kept(sizes)
-    lines = head("md_startup_ramp: the scalers, cref and md from a VDD ramp, every h at 5 uA, the largest Vce",
-                 ["scalers", "cref", "md"], STARTUP_STATES, DC_RELTOL, klu=True, assumed=False)
+    lines = startup_ramp_lines(sizes, "md_startup_ramp: the scalers, cref and md from a VDD ramp, every h at "
+                               "5 uA, the largest Vce", vce)
     lines[1] = "* Generated by frast study; do not edit."
-    lines += startup_instances() + [f"vsupply VDD 0 dc {{vdd}} pwl(0 0 {STARTUP_RAMP_US}u {{vdd}})"]
-    lines += states.trim_source_lines(sizes["trim"]["bits"]) + startup_inputs() + ["", ".control"]
-    lines += cref.ramp_first_lines(f"tran {STARTUP_STEP_NS}n {STARTUP_STOP_US}u uic", STARTUP_STOP_US, STARTUP_STEP_NS)
-    lines += control.kept_start_lines(vce) + control.kept_lines(vce)
     lines += ["if ramp_reached > 0"] + ["  " + line for line in control.kept_echo_lines(vce)] + ["end", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 

@@ -60,19 +60,30 @@ STEP_LINE = re.compile(r"^step (\d) settles in (\S+) ns", re.MULTILINE)
 
 
 def compensation(sizes, units, bench, cells_folder, states_folder, out, corner):
-    """One step bench at one corner with `units` capacitors at node A; returns its figures, each step's
-    settling time of md_step as settle_step_N, and the log."""
+    """One step bench at one corner with `units` capacitors at node A, as run_step returns it."""
     changed = copy.deepcopy(sizes)
     changed["md"]["capacitor_a_units"] = units
     writer, cells = COMPENSATION_BENCHES[bench]
     name = f"{bench}_a{units}_{corner}"
     folder = prepare(Path(out) / name, cells_folder, cells, states_folder)
     (folder.parent / "cells" / "md.spice").write_text("\n".join(md.spice_subcircuit(changed)) + "\n")
-    figures = ngspice.run(at_corner(writer(changed), cells, corner), folder, bench, expect=["settle_ns"])
+    return run_step(at_corner(writer(changed), cells, corner), folder, bench)
+
+
+def run_step(deck, folder, bench):
+    """Run a step bench; returns its figures, each step's settling time of md_step as settle_step_N, and
+    the log."""
+    figures = ngspice.run(deck, folder, bench, expect=["settle_ns"])
     log = (folder / f"{bench}.log").read_text()
     for step, value in STEP_LINE.findall(log):
         figures[f"settle_step_{step}"] = float(value)
     return figures, log
+
+
+def step_text(figures):
+    """A step bench's settling figures as one line of a study's table."""
+    steps = " ".join(f"{figures[key]:g}" for key in sorted(figures) if key.startswith("settle_step_"))
+    return f"settle_ns = {figures['settle_ns']:g}  {steps}"
 
 
 def startup_ramp(sizes, cells_folder, states_folder, out, corner):
@@ -102,11 +113,7 @@ def crossing_states(sizes, limits, cells_folder, out, crossing, jobs):
 
 
 def crossing_step(sizes, bench, cells_folder, states_folder, out, crossing):
-    """One step bench at a crossing from that crossing's stored states; returns its figures and log."""
+    """One step bench at a crossing from that crossing's stored states, as run_step returns it."""
     writer, cells, _ = CROSSING_BENCHES[bench]
     folder = prepare(Path(out) / f"{bench}_{crossing}", cells_folder, cells, states_folder)
-    figures = ngspice.run(at_corner(writer(sizes), cells, crossing), folder, bench, expect=["settle_ns"])
-    log = (folder / f"{bench}.log").read_text()
-    for step, value in STEP_LINE.findall(log):
-        figures[f"settle_step_{step}"] = float(value)
-    return figures, log
+    return run_step(at_corner(writer(sizes), cells, crossing), folder, bench)
