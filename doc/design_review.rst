@@ -145,7 +145,7 @@ First review
      - ``frast size`` sizes both followers and the collector capacitances from the stability
        rule at each loop's fastest point (sizing report, "Drivers and compensation"). md_step
        runs in every signoff run on the schematic of md, and md_settle is met there: the worst
-       step settled within 125 ns at every corner. It waits for the layout
+       step settled within 134 ns at every corner. It waits for the layout
        (``defuzz:spec:md_settle``).
    * - 8
      - DW loop. Compensating with a 5 to 10 uA follower needs 18 to 40 pF at W, which gives a
@@ -154,7 +154,7 @@ First review
      - Followers raised (DW tail about 60 uA, DY about 20 uA) and C_W near 3 pF.
      - ``frast size`` picks the least follower current that keeps the lag of the DEN path over
        the h3 step within 5 ns, with C_Y raised to match part of it (sizing report). md_step,
-       whose third step is Iw 5 -> 6 uA at Ix = 5 uA, settled within 125 ns at every corner
+       whose third step is Iw 5 -> 6 uA at Ix = 5 uA, settled within 134 ns at every corner
        (md_settle). Still to come: settle_corners and settle_mc.
    * - 9
      - Area as a bounding box. A ring of 76 dummies around 320 HBTs adds about 3,600 um2, and the
@@ -456,8 +456,8 @@ test or run that now covers each.
        NUM path as C_A over QX's gm times the follower gain.
      - ``make studies`` runs md_step and md_ratio_step with 1 to 33 units at A (the
        multiplier-divider's design note, Compensation at node A): 33 units fail the h3 step
-       at 630 to 660 ns, and the DX step settles alike from 0 to 8 units. md has two units, and
-       the DX step settles in 50 to 80 ns at the four crossings; the h3 step gives no figure at
+       at 630 to 660 ns, and the DX step settles alike from 0 to 33 units. md has two units, and
+       the DX step settles in 42 to 62 ns at the four crossings; the h3 step gives no figure at
        slow_cold and fast_hot_low (``todo:study:crossings``).
        ``tests/test_md.py`` holds the lag model to a simulated step (8.9 against 9.9 ns).
        md_step, md_ratio_step and md_settle in every signoff run.
@@ -469,9 +469,10 @@ test or run that now covers each.
        the scalers' outputs carry current; a start-up bench of the scalers, cref and md reads
        every Vce over the whole ramp.
      - md_startup and the project row md_vce_startup at tt, slow and fast, 0.992, 1.048 and
-       0.942 V. The crossings, run once with ``make studies``, read up to 1.197 V at slow_cold
-       (the multiplier-divider's design note, Start-up). Still to come: hbt_vce_startup of
-       the top.
+       0.942 V over the specification's 10 us ramp. The crossings, run once with ``make
+       studies``, read up to 1.197 V at slow_cold. A 1 us ramp takes QW and QY over 1.2 V at
+       the temperature crossings (the multiplier-divider's design note, Start-up). Still to
+       come: hbt_vce_startup of the top.
    * - R4
      - With QY's emitter on P the benches still read QY's Vce from Y to NUM.
      - low

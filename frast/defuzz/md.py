@@ -450,9 +450,9 @@ def bench_dc(sizes):
 STEP_EDGE_NS = 1
 START_NS = 100
 PREPARE_NS = 200
-# Largest time step of the step benches, and so the resolution of their settling times.
-SETTLE_STEP_NS = 5
-LARGEST_STEP_NS = 20
+# md_step's slowest step, Iw 5 -> 6 uA at Ix = 5 uA, decays with a time constant of about 33 ns, and a
+# largest time step of 20 ns damped that decay in the solver.
+LARGEST_STEP_NS = 2
 WINDOW_NS = 1000
 
 # md_step: (Ix before, Ix after, Iw before, Iw after) of each step of the md_settle row, in A.
@@ -488,12 +488,13 @@ def time_pwl(times_ns, values):
     return source_pwl([(time * 1e-9, value) for time, value in zip(times_ns, values)])
 
 
-def step_lines(sizes, stop_ns, largest_ns=LARGEST_STEP_NS):
-    """The transient of a step bench from the operating point of the stored state."""
+def step_lines(sizes, stop_ns, step_ns):
+    """The transient of a step bench from the operating point of the stored state. Its largest time step
+    is also the grid on which the settling time is read."""
     figures_kept = kept(sizes)
     return states.select_lines() + control.kept_start_lines(figures_kept) + [
-        f"tran {SETTLE_STEP_NS}n {stop_ns:g}n 0 {largest_ns}n",
-        f"let steps_reached = time[length(time) - 1] ge {(stop_ns - SETTLE_STEP_NS) * 1e-9:.6g}",
+        f"tran {step_ns}n {stop_ns:g}n 0 {step_ns}n",
+        f"let steps_reached = time[length(time) - 1] ge {(stop_ns - step_ns) * 1e-9:.6g}",
         "if steps_reached = 0",
         "  let stopped = time[length(time) - 1]",
         f'  echo "the transient stopped at $&stopped s, before {stop_ns:g} ns"',
@@ -511,7 +512,7 @@ def bench_step(sizes):
               f"vout OUT 0 {OUT_V:g}",
               "",
               ".control"]
-    lines += step_lines(sizes, stop)
+    lines += step_lines(sizes, stop, LARGEST_STEP_NS)
     lines += ["if steps_reached > 0",
               "  linearize i(vout)"]
     names = []

@@ -91,12 +91,12 @@ The multiplier-divider, `md`, is built at schematic level with QX and QW regulat
 | md_error_mc, worst over 40 draws | 0.742 % | 1 % |
 | md_error_out_low and md_error_out_high, worst of the three corners | 0.687 % and 0.690 % | 1 % |
 | md_vce, worst of the three corners | 0.975 V | 1.2 V |
-| md_vce_startup, worst of the three corners, the project's own row | 1.048 V | 1.2 V |
-| md_settle, worst of the three corners | 120 ns | 500 ns |
+| md_vce_startup, worst of the three corners over a 10 us ramp of VDD, the project's own row | 1.048 V | 1.2 V |
+| md_settle, worst of the three corners | 134 ns | 500 ns |
 | md_ratio_settle, worst of the three corners | 0 ns | 500 ns |
 | planted fault iy_iw_swapped | caught by md_error_corners | |
 
-The figures of cref and md come from one whole signoff run at the commit that regulates QX, on 8 cores. md_error_mc took a second attempt, with larger trim cells in cref, and the multiplier-divider's design note gives both. The rows cref_copy_error and cref_copy_error_mc went with the sink at node A that they measured, as the c1 reference's design note says. The log_*, state_* and op_match_* rows of cref and md read 0 or held in the same run, and stand in `signoff/pending` only because neither cell is laid out. Three log rows of the scalers fail, as the scalers' design note describes under "Run logs".
+The figures of cref and md come from one whole signoff run on 8 cores, at the commit that runs md_step at a largest time step of 2 ns. md_error_mc took a second attempt, with larger trim cells in cref, and the multiplier-divider's design note gives both. The rows cref_copy_error and cref_copy_error_mc went with the sink at node A that they measured, as the c1 reference's design note says. The log_*, state_* and op_match_* rows of cref and md read 0 or held in the same run, and stand in `signoff/pending` only because neither cell is laid out. Three log rows of the scalers fail, as the scalers' design note describes under "Run logs".
 
 The design notes of the scalers, the c1 reference and the multiplier-divider in `doc/` describe the three cells and their figures, and the design review of the defuzzifier lists the review findings and what covers each.
 

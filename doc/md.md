@@ -33,7 +33,7 @@ The sheet writes the instances in the order of the device list of `frast/defuzz/
 
 - QX is 84 npn13G2 from VSS to node A with their bases on P. QY is 40 instances from P to Y, QW 56 from VSS to W, and QO 60 from E to the clamp. Every instance has Nx = 1, and each position is its count of separate instances. The counts and the follower sizes are those of the sizing table (`doc/sizing.md`), and K_QX K_QY = K_QW K_QO = 3,360.
 - DX, DY and DW are a pMOS follower from the collector, in its own NWell, onto the gate of an nMOS follower that drives the base node. DX is a 50/0.5 um pMOS on 2 uA and a 20/0.5 um nMOS on a 20 uA tail, which also takes QY's emitter current, Iy. DY is 50/0.5 um for both followers. DW is a 50/0.5 um pMOS and a 10/0.5 um nMOS on a 45 uA tail, which also takes QO's emitter current. `frast size` chose DX as the cheapest driver on its grid that keeps node A 0.1 V below to 0.4 V above P and keeps 5 uA of tail at the largest Iy.
-- Node A carries 4 hv pMOS capacitors of 10/10 um to VDD, set from simulation (see "Compensation at node A"). Y and W carry 3 and 7, the units rounded up from the drivers' need of 1.08 and 2.90 pF.
+- Node A carries 2 hv pMOS capacitors of 10/10 um to VDD, set from simulation (see "Compensation at node A"). Y and W carry 3 and 7, the units rounded up from the drivers' need of 1.08 and 2.90 pF.
 - The clamp at QO's collector is 5 repeats of VCN's 6/1 um nMOS diode, one for each 5 uA of the largest Iout, so that its Vgs at 25 uA is the diode's.
 - The output mirror is the 1:1 wide-swing cascode of the sizing, two units of eight 6 um chains of one 5 um segment under a 1 um cascode, on VCPO.
 - Four 2/0.5 um nMOS switches hold the HBTs' collectors during power-up. Until READY rises, one ties Y to B, so that QY is a diode, and DY regulates Y from then on. Until RUN rises, the others tie A to P and W to E, so that QX and QW are diodes, and QO's collector to E. See "Start-up".
@@ -74,12 +74,13 @@ A name in a states file that the netlist does not hold makes ngspice warn, which
 The DC benches run at a reltol of 1e-5, since at the default of 1e-3 Newton stopped up to 0.07 % of full scale short of the answer at 1e-4 and below, and at 1e-4 md_dc's error at slow came out 0.044 % of full scale high. The step benches run at 1e-3.
 
 - md_dc and md_step use ngspice's default sparse solver, which ran md_dc in 6.2 s against 10.1 s with KLU, with the same figures to six digits. With KLU the operating point of the planted fault iy_iw_swapped failed every fallback, and signoff voids a run with an ngspice error.
+- md_step runs with a largest time step of 2 ns, which is also the grid on which its settling times are read. Its slowest step decays with a time constant of about 33 ns, and a largest step of 20 ns damped that decay in the solver.
 - md_ratio_step runs with KLU and a largest time step of 5 ns. With 20 ns, the h3 step on the extracted scalers stopped at tt about 240 ns after the rising edge, as scaler 3's input unit turns on, on a time step too small in QCN2 of cref. Whether it stopped changed with the order of the nodes between two extractions of the same layout, with KLU at 1e-3 and 1e-4 and with the default solver at 1e-4. With 5 ns both extractions ran through at tt and fast.
 - md_startup runs with KLU, which ran its ramp in 46.7 s against 53.9 s.
 
 ## Start-up
 
-The power-up clamps keep every HBT within 1.2 V from collector to emitter while VDD ramps, and they let go in an order that keeps the loop in regulation (design review, R3).
+The power-up clamps keep every HBT within 1.2 V from collector to emitter while VDD ramps from 0 V in 10 us or more slowly. A 1 us ramp takes QW and QY over 1.2 V at the temperature crossings. The clamps let go in an order that keeps the loop in regulation (design review, R3).
 
 - Until bias ready rises, MHY ties Y to B, so QY is a diode. Iy is off until then. From bias ready on, DY regulates Y.
 - Until RUN rises, MHA ties A to P and MHW ties W to E, so QX and QW are diodes, and MHO ties QO's collector to E. cref raises RUN once VCP_OUT has fallen far enough for the scalers' outputs to carry current, so NUM and DEN already flow into the diodes QX and QW when they are let go, and A and W start from about a Vbe.
@@ -112,28 +113,30 @@ The stability rule of the plan asks 14.2 pF at node A, which makes the NUM path 
 
 | units at A | DX step | h3 step, tt | slow | fast |
 |---|---|---|---|---|
-| 1 | 50 to 55 | 0 | 0 | 0 |
-| 2 | 50 to 55 | 0 | 0 | 0 |
-| 4 | 50 to 55 | 0 | 90 | 0 |
-| 8 | 50 to 55 | 110 | 295 | 0 |
-| 33, the rule's ask | 85 | 645 | 660 | 630 |
+| 1 | 50 to 52 | 0 | 0 | 0 |
+| 2 | 50 to 52 | 0 | 0 | 0 |
+| 4 | 50 to 52 | 0 | 90 | 0 |
+| 8 | 50 to 52 | 110 | 295 | 0 |
+| 33, the rule's ask | 50 to 52 | 645 | 660 | 630 |
 
 At the four crossings `make studies` makes stored states of the step benches' groups at that crossing alone, since slow_mos_low_res shares vdd and temperature with slow, and runs md_step and md_ratio_step with the committed two units:
 
 | crossing | DX step | md_step, worst step | md_ratio_step, worse edge |
 |---|---|---|---|
-| slow_cold | 80 | 100 | no figure |
-| fast_hot_low | 65 | 170 | no figure |
-| slow_mos_low_res | 50 | 115 | 0 |
-| fast_mos_high_res | 55 | 125 | 0 |
+| slow_cold | 42 | 112 | no figure |
+| fast_hot_low | 62 | 180 | no figure |
+| slow_mos_low_res | 48 | 126 | 0 |
+| fast_mos_high_res | 54 | 138 | 0 |
 
 At slow_cold and fast_hot_low the operating point of md_ratio_step from its stored state failed every fallback of ngspice (singular matrices at DEN, E and QW's base), while md_step's converged from the same kind of state. The h3 step at the two temperature crossings is therefore not measured yet, and `todo:study:crossings` stays open for it.
 
-The DX step overshot by 8.0 to 8.8 % of its step with 0, 1 and 4 units alike, so the overshoot comes from the other loops and not from DX, and the lower bound does not bind on the schematic. We take two units, 0.85 pF, which keeps room for the capacitance that the drawn node P will add to the follower's pole. With 33 units the h3 step failed as the review found with 37. Frast's lag model takes the NUM path as C_A over QX's gm times the gain of DX's follower chain, and then C_Y over QY's degenerated gm. `tests/test_md.py` holds it to the Elmore delay of node B after a 1 % step of Ix at Ix = 30 uA (8.9 ns from the model against 9.9 ns simulated).
+The figures of both tables come from the step studies of `frast study` alone, run at the commit that runs md_step at a largest time step of 2 ns.
+
+The DX step settles in 50 to 52 ns with 1 to 33 units alike, and at tt it reaches its final value without overshoot with 0 to 33 units, so neither bound of the DX step binds on the schematic. We take two units, 0.85 pF, which keeps room for the capacitance that the drawn node P will add to the follower's pole. With 33 units the h3 step failed as the review found with 37. Frast's lag model takes the NUM path as C_A over QX's gm times the gain of DX's follower chain, and then C_Y over QY's degenerated gm. `tests/test_md.py` holds it to the Elmore delay of node B after a 1 % step of Ix at Ix = 30 uA (8.9 ns from the model against 9.9 ns simulated).
 
 ## Results
 
-The rows come from one whole `signoff run signoff/defuzz.toml` on the schematic netlists of md and cref and the extracted scalers, with the benches from stored operating points, at the commit that regulates QX. The 40 draws run at tt.
+The rows come from one whole `signoff run signoff/defuzz.toml` on the schematic netlists of md and cref and the extracted scalers, with the benches from stored operating points, at the commit that runs md_step at a largest time step of 2 ns. The 40 draws run at tt.
 
 | row | tt | slow | fast | 40 draws | limit |
 |---|---|---|---|---|---|
@@ -144,7 +147,7 @@ The rows come from one whole `signoff run signoff/defuzz.toml` on the schematic 
 | md_error_untrimmed (stretch), code 8 | 0.790 | 7.926 | 11.650 | | 1 % of 25 uA |
 | md_vce, vce_max_v | 0.955 | 0.975 | 0.939 | | 1.2 V |
 | md_vce_startup, vce_max_v over the whole ramp | 0.992 | 1.048 | 0.942 | | 1.2 V |
-| md_settle, settle_ns | 120 | 120 | 115 | | 500 ns |
+| md_settle, settle_ns | 132 | 134 | 130 | | 500 ns |
 | md_ratio_settle, settle_ns | 0 | 0 | 0 | | 500 ns |
 
 - The calibration chose code 7 at tt, 14 at slow and 1 at fast, so one code is left to each end at the extreme corners. cref_dc gives a range of 11.12 % down and up against a need of 9.97 %, 3.5 sigma of the sizing's gain spread. At slow and fast the untrimmed error of 7.9 and 11.7 % of full scale is the corner shift of c1, which the trim takes to 0.19 and 0.17 %.
@@ -192,19 +195,20 @@ The published circuit gives an error under 0.4 % of full scale for its geometric
 
 ## Cost
 
-The times come from the run folders of one whole `signoff run` at the commit that regulates QX, on 8 cores with up to eight runs side by side, so they are not the 2-core CI times of the plan's budget table. A run's time is from the writing of its deck to the last line of its log.
+The times come from the run folders of one whole `signoff run` at the commit that regulates QX, on 8 cores with up to eight runs side by side, so they are not the 2-core CI times of the plan's budget table. md_step's times come from the run at the commit that sets its largest time step to 2 ns. A run's time is from the writing of its deck to the last line of its log.
 
 | bench | runs | time of one run | plan's budget |
 |---|---|---|---|
 | md_dc | 43 | 2.7 to 3.7 s at the corners, 4.3 s mean and 6.7 s worst over the 40 draws | 6 s |
-| md_step | 3 | 6.1 to 8.0 s | 15 s |
+| md_step | 3 | 25.3 to 30.3 s | 15 s |
 | md_ratio_step | 3 | 15.9 to 20.8 s | 15 s |
 | md_startup | 6 | 61.7 to 63.1 s at the corners, 58.7 s mean over the 3 draws | none; cref_startup has 40 s |
 | build of the fault iy_iw_swapped, with nine power-ups | 1 | 237 s | 100 s a power-up |
 
 - md_startup now ramps the scalers with cref and md, which took it from about 42 s to about 60 s a run. The plan's table has no line for it.
 - The fault iy_iw_swapped changes md's netlist, so its build powers up the three groups that hold md, at three corners each. Before the start-up bench took the scalers, that was six power-ups.
+- md_step needs its largest time step of 2 ns to resolve its slowest step (see "Stored operating points"). With 20 ns it took 6.1 to 8.0 s a run in the signoff run at the commit that regulates QX.
 - md_ratio_step needs its largest time step of 5 ns to run through the turn-on of scaler 3's input unit (see "Stored operating points"). With 20 ns it stopped in one of two extractions at tt and at fast.
 - In the CI run of 39a6f43 on 2 cores md_dc took 8.1 to 13.9 s at the corners and 4.9 s mean over the draws. md_dc reads the kit's model libraries twice, once with the deck and once at the reset for the chosen code, at 1.3 to 2 s each.
 
-md_ratio_step and the power-ups stay over the plan's budget, and `signoff/pending` holds them in `todo:check:bench_speed`.
+md_step, md_ratio_step and the power-ups stay over the plan's budget, and `signoff/pending` holds them in `todo:check:bench_speed`.
